@@ -1,0 +1,197 @@
+* clkgen testbench
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.param vsup=1.2
+.temp 27
+
+.include ../../build/cells/clkgen.spice
+.include ../../build/cells/comparator.spice
+.options method=gear reltol=1e-4
+.param per=1.953125u
+
+* split the supplies of the clock generator and the comparator
+vddg vddg 0 {vsup}
+vddc vddc 0 {vsup}
+
+* drive clock and reset through 1 kOhm and release reset after two cycles
+vclk clks 0 pulse(0 {vsup} {per/2} 2n 2n {per/2-2n} {per})
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 {2.2*per} 0 {2.2*per+2n} {vsup})
+rrst rsts rst_n 1k
+vint ints 0 pwl(0 0 {13*per} 0 {13*per+2n} {vsup} {14*per} {vsup} {14*per+2n} 0)
+rint ints int_rst 1k
+
+* step the modes: normal up to cycle 13, then short, tie_n and tie_p for two cycles each
+* change short and the ties mid phase 2 and dac_en mid phase 1 so that no line is cut short
+vshort shorts 0 pwl(0 0 {13.25*per} 0 {13.25*per+2n} {vsup} {15.25*per} {vsup} {15.25*per+2n} 0)
+vtien tiens 0 pwl(0 0 {15.25*per} 0 {15.25*per+2n} {vsup} {17.25*per} {vsup} {17.25*per+2n} 0)
+vtiep tieps 0 pwl(0 0 {17.25*per} 0 {17.25*per+2n} {vsup})
+vdacen dacens 0 pwl(0 {vsup} {13.75*per} {vsup} {13.75*per+2n} 0 {15.75*per} 0 {15.75*per+2n} {vsup})
+rshort shorts short 1k
+rtien tiens tie_n 1k
+rtiep tieps tie_p 1k
+rdacen dacens dac_en 1k
+
+* clock the comparator from the same net and flip its input every cycle
+vinp inp 0 pulse(0.59 0.61 {0.25*per} 2n 2n {per-2n} {2*per})
+vinn inn 0 0.6
+xcmp inp inn clk rst_n d db vddc 0 comparator
+cdb db 0 20f
+
+xdut clk rst_n int_rst d short tie_n tie_p dac_en p1 p1b p2 p2b p1d p1db p2d p2db chop chopb
++ irst irstb prst prstb smp smpb zro zrob smp0 smp0b zro0 zro0b tien tienb tiep tiepb
++ dpu_b dpd dnu_b dnd dz dzb vddg 0 clkgen
+
+* load every output with its switch gates
+xl1 p1 0 cparasitic C=30f
+xl2 p1b 0 cparasitic C=30f
+xl3 p2 0 cparasitic C=30f
+xl4 p2b 0 cparasitic C=30f
+xl5 p1d 0 cparasitic C=30f
+xl6 p1db 0 cparasitic C=30f
+xl7 p2d 0 cparasitic C=30f
+xl8 p2db 0 cparasitic C=30f
+xl9 chop 0 cparasitic C=40f
+xl10 chopb 0 cparasitic C=40f
+xl11 irst 0 cparasitic C=20f
+xl12 irstb 0 cparasitic C=20f
+xl13 prst 0 cparasitic C=20f
+xl14 prstb 0 cparasitic C=20f
+xl15 smp 0 cparasitic C=20f
+xl16 smpb 0 cparasitic C=20f
+xl17 zro 0 cparasitic C=20f
+xl18 zrob 0 cparasitic C=20f
+xl19 smp0 0 cparasitic C=20f
+xl20 smp0b 0 cparasitic C=20f
+xl21 zro0 0 cparasitic C=20f
+xl22 zro0b 0 cparasitic C=20f
+xl23 tien 0 cparasitic C=20f
+xl24 tienb 0 cparasitic C=20f
+xl25 tiep 0 cparasitic C=20f
+xl26 tiepb 0 cparasitic C=20f
+xl27 dpu_b 0 cparasitic C=20f
+xl28 dpd 0 cparasitic C=20f
+xl29 dnu_b 0 cparasitic C=20f
+xl30 dnd 0 cparasitic C=20f
+xl31 dz 0 cparasitic C=20f
+xl32 dzb 0 cparasitic C=20f
+
+* monitor each phase group, above vsup/2 while any of its switches is on
+bg1 g1 0 v=max(max(max(max(v(p1),{vsup}-v(p1b)),max(v(p1d),{vsup}-v(p1db))),max(max(v(smp),{vsup}-v(smpb)),max(v(zro),{vsup}-v(zrob)))),
++ max(max(max(v(smp0),{vsup}-v(smp0b)),max(v(zro0),{vsup}-v(zro0b))),max(max(v(tien),{vsup}-v(tienb)),max(v(tiep),{vsup}-v(tiepb)))))
+bg2 g2 0 v=max(max(max(v(p2),{vsup}-v(p2b)),max(v(p2d),{vsup}-v(p2db))),max(max(max({vsup}-v(dpu_b),v(dpd)),max({vsup}-v(dnu_b),v(dnd))),max(v(dz),{vsup}-v(dzb))))
+
+.control
+set num_threads=1
+echo running clkgen transient, 19 cycles
+tran 0.5n 37.5u
+let per = 1.953125u
+let vh = 0.5*v(vddg)[0]
+let bad = 0
+
+* measure group gaps, p2 width and the lag of p1d and p2d, cycle by cycle
+echo checking edge order
+let gap = 1
+let wmin = 1
+let lag = 1
+let k = 1
+while k <= 17
+  let kk = k + 1
+  let gx = -1
+  meas tran gx trig v(g1) val=$&vh fall=$&k targ v(g2) val=$&vh rise=$&k
+  if gx < 0
+    let bad = bad + 1
+  end
+  if gx < gap
+    let gap = gx
+  end
+  let gx = -1
+  meas tran gx trig v(g2) val=$&vh fall=$&k targ v(g1) val=$&vh rise=$&k
+  if gx < 0
+    let bad = bad + 1
+  end
+  if gx < gap
+    let gap = gx
+  end
+  let wx = -1
+  meas tran wx trig v(p2) val=$&vh rise=$&k targ v(p2) val=$&vh fall=$&kk
+  if wx < wmin
+    let wmin = wx
+  end
+  let lx = -1
+  meas tran lx trig v(p1) val=$&vh fall=$&k targ v(p1d) val=$&vh fall=$&k
+  if lx < lag
+    let lag = lx
+  end
+  let lx = -1
+  meas tran lx trig v(p1) val=$&vh rise=$&k targ v(p1d) val=$&vh rise=$&k
+  if lx < lag
+    let lag = lx
+  end
+  let lx = -1
+  meas tran lx trig v(p2) val=$&vh fall=$&k targ v(p2d) val=$&vh fall=$&k
+  if lx < lag
+    let lag = lx
+  end
+  let lx = -1
+  meas tran lx trig v(p2) val=$&vh rise=$&k targ v(p2d) val=$&vh rise=$&k
+  if lx < lag
+    let lag = lx
+  end
+  let k = k + 1
+end
+let gap_ns = gap*1e9
+let wmin_ns = wmin*1e9
+let lag_ns = lag*1e9
+echo gap_min_ns = $&gap_ns
+echo p2_width_min_ns = $&wmin_ns
+echo delayed_lag_min_ns = $&lag_ns
+
+* check that chop holds 1 in reset, then toggles once per cycle
+echo checking chop and reset lines
+meas tran cx find v(chop) at=3.8e-6
+if cx < vh
+  let bad = bad + 1
+end
+let last = 1
+let k = 2
+while k <= 18
+  let tat = (k + 0.9)*per
+  meas tran cx find v(chop) at=$&tat
+  let now = cx > vh
+  if now eq last
+    let bad = bad + 1
+  end
+  let last = now
+  let k = k + 1
+end
+
+* check the reset lines in reset, in normal operation and with int_rst
+meas tran rx find v(irst) at=3.8e-6
+meas tran px find v(prst) at=3.8e-6
+if (rx < vh) or (px < vh)
+  let bad = bad + 1
+end
+meas tran rx find v(irst) at=7.8e-6
+meas tran px find v(prst) at=7.8e-6
+if (rx > vh) or (px > vh)
+  let bad = bad + 1
+end
+meas tran rx find v(irst) at=26.4e-6
+meas tran px find v(prst) at=26.4e-6
+if (rx < vh) or (px > vh)
+  let bad = bad + 1
+end
+echo check_failures = $&bad
+
+* average the supply current over eight normal cycles
+meas tran ig avg i(vddg) from=7.8125e-6 to=23.4375e-6
+meas tran ic avg i(vddc) from=7.8125e-6 to=23.4375e-6
+let ig_ua = -ig*1e6
+let ic_ua = -ic*1e6
+let itot_ua = ig_ua + ic_ua
+echo i_clkgen_ua = $&ig_ua
+echo i_comparator_ua = $&ic_ua
+echo i_total_ua = $&itot_ua
+.endc
+.end

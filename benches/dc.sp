@@ -1,0 +1,69 @@
+mimcapdelta DC accuracy at -0.5 FS and +0.5 FS
+
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/mimcapdelta.spice
+
+* records: cycles 24 to 279 at -0.5 FS, then 288 to 543 at +0.5 FS after 8 cycles of settling
+.param period=1.953125u amp=0.15
+.param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
+
+* long record: trapezoidal steps, KLU and 0.1 fF on every node keep it fast and converging
+.options method=trap reltol=2e-3 gmin=1e-10 cshunt=1e-16 klu
+
+* supplies and references, ramped together
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vdd})
+vss vss 0 0
+vrp vrps 0 pwl(0 0 10u {vrefp})
+vrn vrns 0 pwl(0 0 10u {vrefn})
+vcm vcms 0 pwl(0 0 10u {vcm})
+rrp vrps vrefp 100
+rrn vrns vrefn 100
+rcm vcms vcm 100
+iib ibias 0 pwl(0 0 10u 500n)
+
+* input steps at the start of cycle 280, through the source impedance
+binp inps 0 v = min(1, time/10u) * ({vcm} + {amp}*(time > 0.000546875 ? 1 : -1))
+binn inns 0 v = min(1, time/10u) * ({vcm} - {amp}*(time > 0.000546875 ? 1 : -1))
+rinp inps vinp 1k
+rinn inns vinn 1k
+
+* clock from cycle 6, reset released at 20 us
+vclk clks 0 pulse(0 {vdd} {6*period} 2n 2n {period/2-2n} {period})
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 20u 0 20.002u {vdd})
+rrst rsts rst_n 1k
+vden dens 0 pwl(0 0 10u {vdd})
+rden dens dac_en 1k
+rsh short 0 1k
+rtn tie_n 0 1k
+rtp tie_p 0 1k
+rir int_rst 0 1k
+
+xdut vdd vddd vss vinp vinn vrefp vrefn vcm ibias clk rst_n short tie_n tie_p int_rst dac_en dout mimcapdelta
+cout dout 0 50f
+
+.save v(dout) v(xdut.y1p) v(xdut.y1n)
+.tran 1.953125u 0.00106298828125 4.833984375e-05 40n
+
+.meas tran y1p_high max v(xdut.y1p) from=4.833984375e-05 to=0.00106298828125
+.meas tran y1n_high max v(xdut.y1n) from=4.833984375e-05 to=0.00106298828125
+
+.control
+run
+let y1diff = v(xdut.y1p) - v(xdut.y1n)
+meas tran y1_max max y1diff from=4.833984375e-05 to=0.00106298828125
+meas tran y1_min min y1diff from=4.833984375e-05 to=0.00106298828125
+let y1_peak = max(abs(y1_max), abs(y1_min))
+let y1_side_high = max(y1p_high, y1n_high)
+echo "y1_peak = $&y1_peak"
+echo "y1_side_high = $&y1_side_high"
+
+* bitstream, one sample a cycle
+linearize v(dout)
+set wr_vecnames
+set wr_singlescale
+wrdata bits.txt v(dout)
+.endc
+.end

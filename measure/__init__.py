@@ -1,0 +1,21 @@
+"""mimcapdelta measurements"""
+
+from .bitstream import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
+from .loop import phase_margin
+from .noise import NoiseEstimate, noise_estimate
+from .transient import edge_time, settling_time
+from .wrdata import read_wrdata
+
+__all__ = [
+    "NoiseEstimate",
+    "bits_from_levels",
+    "edge_time",
+    "error_pct",
+    "noise_estimate",
+    "phase_margin",
+    "read_wrdata",
+    "settling_time",
+    "sinc2_density",
+    "sndr_db",
+    "spectrum_dbfs",
+]

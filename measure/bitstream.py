@@ -1,0 +1,136 @@
+"""Bitstream figures"""
+
+import math
+
+import numpy as np
+
+
+def bits_from_levels(volts, vdd):
+    """Slice comparator output levels at vdd/2 into +1 and -1.
+
+    Raises ValueError if a sample lies within 0.1 vdd of the threshold,
+    because such a sample was taken while the output was still moving.
+    """
+    volts = _finite_array(volts, "levels")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply {vdd} is not a positive number")
+
+    threshold = vdd / 2
+    distance = np.abs(volts - threshold)
+    undecided = np.flatnonzero(distance < 0.1 * vdd)
+    if undecided.size:
+        first = undecided[0]
+        raise ValueError(
+            f"{undecided.size} undecided samples, first at index {first} ({volts[first]:.4g} V)"
+        )
+    return np.where(volts > threshold, 1.0, -1.0)
+
+
+def hann(length):
+    """Periodic Hann window."""
+    # Use the periodic form, not np.hanning. The symmetric window leaks a
+    # coherent tone into the noise bins at about -90 dBc.
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+
+
+def sndr_db(bits, signal_bin, osr):
+    """SNDR in dB of a coherently sampled +1/-1 record.
+
+    The record length N must be a power of two, and the tone must complete
+    exactly ``signal_bin`` cycles in it. The record is weighted with a
+    periodic Hann window, which spreads a coherent tone over exactly three
+    bins, and the power of each bin up to the band edge N/(2 osr) is taken.
+
+    ==========================  ==============================================
+    bins                        use
+    ==========================  ==============================================
+    0 and 1                     excluded (DC spread by the window)
+    signal_bin - 1 to + 1       signal, summed
+    the rest, 2 to N/(2 osr)    noise and distortion, summed
+    ==========================  ==============================================
+
+    This is the customary rule for delta-sigma spectra. The excluded bins
+    are not extrapolated, so white noise reads low by the share of the band
+    that they hold (5 of 17 bins at N = 4096 and OSR 128), while shaped
+    quantisation noise, which rises as f^4, loses well under 0.1 dB.
+    """
+    bits = _finite_array(bits, "bitstream")
+    length = bits.size
+    if length < 8 or length & (length - 1):
+        raise ValueError(f"record length {length} is not a power of two")
+    if osr < 1 or int(osr) != osr:
+        raise ValueError(f"OSR {osr} is not a positive integer")
+    band = length // (2 * int(osr))
+    low, high = signal_bin - 1, signal_bin + 1
+    if int(signal_bin) != signal_bin or low < 2 or high > band:
+        raise ValueError(
+            f"signal bin {signal_bin} must lie from bin 3 to bin {band - 1}"
+        )
+
+    power = np.abs(np.fft.rfft(bits * hann(length))) ** 2
+    signal = power[low:high + 1].sum()
+    noise = power[2:low].sum() + power[high + 1:band + 1].sum()
+    if signal <= 0:
+        raise ValueError(f"no signal in bins {low} to {high}")
+    if noise <= 0:
+        raise ValueError("no noise in band, the record cannot be real")
+    return float(10 * math.log10(signal / noise))
+
+
+def noise_bins(length, signal_bin, osr):
+    """Number of bins that sndr_db counts as noise and distortion."""
+    band = length // (2 * int(osr))
+    return (band + 1) - 2 - 3
+
+
+def spectrum_dbfs(bits, sample_rate):
+    """One-sided spectrum of a +1/-1 record for plotting.
+
+    Returns (frequency in Hz, level in dBFS) for bins 0 to N/2. The record is
+    weighted with the periodic Hann window of sndr_db and scaled so that a
+    coherent sine of amplitude 1 reads 0 dBFS in its centre bin. Noise is
+    shown per bin, and levels are floored at -300 dBFS.
+    """
+    bits = _finite_array(bits, "bitstream")
+    length = bits.size
+    if length < 2:
+        raise ValueError("record too short for a spectrum")
+
+    amplitude = np.abs(np.fft.rfft(bits * hann(length))) * 4 / length
+    level = 20 * np.log10(np.maximum(amplitude, 1e-15))
+    frequency = np.arange(amplitude.size) * sample_rate / length
+    return frequency, level
+
+
+def sinc2_density(bits):
+    """Sinc2-weighted mean of a +1/-1 record of even length L.
+
+    The weights are a boxcar of L/2 samples convolved with itself, a triangle
+    of L - 1 samples normalised to sum 1. They lie over the last L - 1
+    samples, so the first sample carries no weight.
+    """
+    bits = _finite_array(bits, "bitstream")
+    length = bits.size
+    if length < 4 or length % 2:
+        raise ValueError(f"record length {length} must be even and at least 4")
+
+    boxcar = np.ones(length // 2)
+    weights = np.convolve(boxcar, boxcar)
+    weights /= weights.sum()
+    return float(np.dot(weights, bits[1:]))
+
+
+def error_pct(measured_mean, expected_fraction):
+    """Density error in percent of full scale."""
+    if not (math.isfinite(measured_mean) and math.isfinite(expected_fraction)):
+        raise ValueError("density or expected fraction not finite")
+    return 100 * abs(measured_mean - expected_fraction)
+
+
+def _finite_array(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{what} is empty or not one-dimensional")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{what} holds values that are not finite")
+    return values

@@ -1,0 +1,194 @@
+"""Bench post-processing"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .bitstream import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
+from .loop import phase_margin
+from .transient import edge_time, settling_time, time_to_band
+from .wrdata import only_vector, read_wrdata, vector
+
+CLOCK_HZ = 512e3
+OSR = 128
+MODULATOR_SAMPLES = 4096
+SIGNAL_BIN = 5
+DC_SAMPLES = 256
+DC_SETTLE = 8
+DC_LEVELS = {"low": -0.5, "high": 0.5}
+PHASE_END_MARGIN_S = 5e-9
+STARTUP_BAND_V = 0.02
+LOOPS = {"ota1": "ota1_dm", "ota1_cm": "ota1_cm", "ota2": "ota2_dm", "ota2_cm": "ota2_cm"}
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def load(folder, name):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    table = read_wrdata(path)
+    progress(f"read {path} ({len(next(iter(table.values())))} points)")
+    return path, table
+
+
+def read_bits(folder, name, samples, vdd):
+    """Slice a sampled comparator output into +1/-1, checking count and spacing."""
+    path, table = load(folder, name)
+    time = next(iter(table.values()))
+    volts = only_vector(table, path)
+    if volts.size != samples:
+        raise ValueError(f"{path}: {volts.size} samples where {samples} are expected")
+
+    # check one sample per clock cycle
+    spacing = np.diff(time)
+    period = 1 / CLOCK_HZ
+    if np.any(np.abs(spacing - period) > 0.01 * period):
+        raise ValueError(f"{path}: samples are not spaced by one clock period ({period:.6g} s)")
+    return bits_from_levels(volts, vdd)
+
+
+def modulator(folder, vdd):
+    bits = read_bits(folder, "bits.txt", MODULATOR_SAMPLES, vdd)
+    sndr = sndr_db(bits, SIGNAL_BIN, OSR)
+
+    # write the spectrum beside the bits
+    frequency, level = spectrum_dbfs(bits, CLOCK_HZ)
+    spectrum = Path(folder) / "spectrum.csv"
+    np.savetxt(
+        spectrum,
+        np.column_stack([frequency, level]),
+        delimiter=",",
+        fmt="%.6g",
+        header="frequency_hz,level_dbfs",
+        comments="",
+    )
+    progress(f"wrote {spectrum}")
+    return {"sndr_db": sndr}
+
+
+def dc(folder, vdd):
+    """bits.txt holds each level's record in turn, with the settling cycles of the second between them."""
+    levels = len(DC_LEVELS)
+    bits = read_bits(folder, "bits.txt", levels * DC_SAMPLES + (levels - 1) * DC_SETTLE, vdd)
+    figures = {}
+    for index, (name, fraction) in enumerate(DC_LEVELS.items()):
+        start = index * (DC_SAMPLES + DC_SETTLE)
+        density = sinc2_density(bits[start:start + DC_SAMPLES])
+        progress(f"{name}: density {density:.6f} for {fraction:+.2f} FS")
+        figures[f"error_{name}_pct"] = error_pct(density, fraction)
+    figures["error_pct"] = worst(figures.values())
+    return figures
+
+
+def worst(errors):
+    return max(abs(error) for error in errors)
+
+
+def settling(folder, vdd):
+    path, table = load(folder, "settle.txt")
+    time = next(iter(table.values()))
+    output = vector(table, "y1", path)
+    clock = vector(table, "p2d", path)
+
+    # find the p2 phase
+    start = edge_time(time, clock, vdd / 2, rising=True)
+    end = edge_time(time, clock, vdd / 2, rising=False, after=start)
+    stop = end - PHASE_END_MARGIN_S
+    progress(f"p2d high from {start * 1e6:.4f} to {end * 1e6:.4f} us")
+
+    settle = settling_time(time, output, start, stop)
+    return {"time_us": settle * 1e6}
+
+
+def startup(folder, vdd):
+    path, table = load(folder, "startup.txt")
+    time = next(iter(table.values()))
+    release = edge_time(time, vector(table, "rst_n", path), vdd / 2, rising=True)
+    progress(f"rst_n rises at {release * 1e6:.4f} us")
+
+    # judge both output common modes against vcm
+    target = parameter("VCM")
+    settle = 0.0
+    for name in ("cm1", "cm2"):
+        delay = time_to_band(time, vector(table, name, path), target, STARTUP_BAND_V, release)
+        progress(f"{name} within {STARTUP_BAND_V * 1e3:g} mV of {target:g} V after {delay * 1e6:.4f} us")
+        settle = max(settle, delay)
+    return {"time_us": settle * 1e6}
+
+
+def loops(folder, vdd):
+    figures = {}
+    for loop, name in LOOPS.items():
+        path, table = load(folder, f"{name}.txt")
+        frequency = next(iter(table.values()))
+        unity, margin = phase_margin(frequency, only_vector(table, path, complex_data=True))
+        figures[f"{loop}_pm_deg"] = margin
+        figures[f"{loop}_ugf_mhz"] = unity / 1e6
+    return figures
+
+
+BENCHES = {"modulator": modulator, "dc": dc, "settling": settling, "startup": startup, "loops": loops}
+NEEDS_SUPPLY = {"modulator", "dc", "settling", "startup"}
+
+
+def parameter(name):
+    """A corner parameter that the sign-off tool passes as SIGNOFF_<NAME>."""
+    text = os.environ.get(f"SIGNOFF_{name}")
+    if not text:
+        raise ValueError(f"SIGNOFF_{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_{name} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"SIGNOFF_{name} {value} is not finite")
+    return value
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise ValueError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_VDD '{text}' is not a number") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"SIGNOFF_VDD {vdd} is not a positive supply")
+    return vdd
+
+
+def run(bench):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise ValueError(f"SIGNOFF_DIR {folder} is not a folder")
+    vdd = supply() if bench in NEEDS_SUPPLY else None
+    progress(f"{bench}: post-processing {folder}")
+    return BENCHES[bench](folder, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.post", description="Print the figures of one bench.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    try:
+        figures = run(arguments.bench)
+    except ValueError as error:
+        progress(f"{arguments.bench}: error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

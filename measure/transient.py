@@ -1,0 +1,104 @@
+"""Transient figures"""
+
+import math
+
+import numpy as np
+
+
+def edge_time(t, v, level, rising=True, after=None):
+    """Time of the first crossing of ``level``, interpolated between samples.
+
+    A rising crossing goes from below the level to at or above it, a falling
+    one the other way. With ``after`` set, crossings before that time are
+    skipped.
+    """
+    t, v = _waveform(t, v)
+    if after is None:
+        after = t[0]
+
+    if rising:
+        index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    else:
+        index = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    times = t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+    times = times[times >= after]
+    if times.size == 0:
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"no {direction} crossing of {level:.4g} after {after:.6g} s")
+    return float(times[0])
+
+
+def settling_time(t, v, t_start, t_stop, tolerance=5e-4):
+    """Time from t_start until v stays within tolerance of its final value.
+
+    The final value is v at t_stop and the step is measured from v at
+    t_start. The band is tolerance times the step, and the result ends at
+    the last entry into the band before t_stop.
+    """
+    t, v = _waveform(t, v)
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise ValueError(
+            f"window {t_start:.6g} to {t_stop:.6g} s not inside the data ({t[0]:.6g} to {t[-1]:.6g} s)"
+        )
+    if not 0 < tolerance < 1:
+        raise ValueError(f"tolerance {tolerance} must lie between 0 and 1")
+
+    # cut the window
+    inside = (t > t_start) & (t < t_stop)
+    times = np.r_[t_start, t[inside], t_stop]
+    values = np.r_[np.interp(t_start, t, v), v[inside], np.interp(t_stop, t, v)]
+    final = values[-1]
+    step = final - values[0]
+    if step == 0:
+        raise ValueError("step is zero")
+    band = tolerance * abs(step)
+
+    # find the last sample outside the band
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    last = outside[-1]
+
+    # interpolate the entry into the band
+    edge = final + math.copysign(band, values[last] - final)
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    entry = times[last] + fraction * (times[last + 1] - times[last])
+    return float(entry - t_start)
+
+
+def time_to_band(t, v, target, band, t_start):
+    """Time from t_start until v stays within band of target to the end of the data.
+
+    Returns 0 when v is already inside at t_start and never leaves. Raises
+    ValueError when v ends outside the band, because it never settled.
+    """
+    t, v = _waveform(t, v)
+    if not t[0] <= t_start < t[-1]:
+        raise ValueError(f"start {t_start:.6g} s not inside the data ({t[0]:.6g} to {t[-1]:.6g} s)")
+    if not band > 0:
+        raise ValueError(f"band {band} must be positive")
+
+    # cut the record at the start
+    inside = t > t_start
+    times = np.r_[t_start, t[inside]]
+    error = np.abs(np.r_[np.interp(t_start, t, v), v[inside]] - target)
+    if error[-1] > band:
+        raise ValueError(f"still {error[-1]:.4g} from {target:.4g} at the end of the data, outside {band:.4g}")
+
+    # find the last sample outside the band
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time and value must be equal one-dimensional arrays of two or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds values that are not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time runs backwards")
+    return t, v

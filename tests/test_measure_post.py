@@ -1,0 +1,204 @@
+"""Bench post script tests"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import post, sndr_db
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 512e3
+VDD = 1.08
+
+
+def write_wrdata(path, scale, columns):
+    """Write a file as ngspice wrdata does with wr_vecnames and wr_singlescale."""
+    names = [scale[0]]
+    data = [scale[1]]
+    for name, values in columns.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in np.column_stack(data):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def modulate(inputs):
+    first = second = 0.0
+    bits = np.empty(len(inputs))
+    for index, value in enumerate(inputs):
+        bit = 1.0 if second >= 0 else -1.0
+        bits[index] = bit
+        second += 0.5 * (first - bit)
+        first += 0.5 * (value - bit)
+    return bits
+
+
+def write_bits(path, inputs, start=256):
+    bits = modulate(inputs)[start:]
+    time = (np.arange(bits.size) + 1000) * PERIOD
+    write_wrdata(path, ("time", time), {"v(dout)": VDD / 2 + VDD / 2 * bits})
+
+
+def run_post(folder, bench, monkeypatch, capsys, vdd=VDD):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    code = post.main([bench])
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, output.err
+
+
+def test_modulator_bench(tmp_path, monkeypatch, capsys):
+    inputs = 0.5 * np.sin(2 * np.pi * 5 * np.arange(-256, 4096) / 4096)
+    write_bits(tmp_path / "bits.txt", inputs)
+    code, figures, _ = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 0
+
+    # compare with a direct measurement of the same bits
+    expected = sndr_db(modulate(inputs)[256:], 5, 128)
+    assert figures["sndr_db"] == pytest.approx(expected, abs=1e-4)
+    assert 75 < figures["sndr_db"] < 88
+
+    spectrum = np.loadtxt(tmp_path / "spectrum.csv", delimiter=",", skiprows=1)
+    assert spectrum.shape == (2049, 2)
+    assert spectrum[5, 0] == pytest.approx(625.0)
+    assert spectrum[5, 1] == pytest.approx(-6.0, abs=0.3)
+
+
+def test_modulator_bench_checks_the_record(tmp_path, monkeypatch, capsys):
+    inputs = 0.5 * np.sin(2 * np.pi * 5 * np.arange(-256, 4000) / 4096)
+    write_bits(tmp_path / "bits.txt", inputs)
+    code, _, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 1 and "4000 samples" in error
+
+    # sample twice per clock cycle
+    bits = modulate(np.zeros(4096))
+    time = np.arange(4096) * PERIOD / 2
+    write_wrdata(tmp_path / "bits.txt", ("time", time), {"v(dout)": VDD / 2 + VDD / 2 * bits})
+    code, _, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 1 and "clock period" in error
+
+
+@pytest.mark.parametrize("low, high", [(-0.497, 0.5), (-0.5, 0.492)])
+def test_dc_bench_reports_the_worse(tmp_path, monkeypatch, capsys, low, high):
+    # 256 samples at the low level, 8 settling and 256 at the high level
+    inputs = np.r_[np.full(512, low), np.full(8, high), np.full(256, high)]
+    write_bits(tmp_path / "bits.txt", inputs)
+    code, figures, _ = run_post(tmp_path, "dc", monkeypatch, capsys)
+    assert code == 0
+
+    expected_low = 100 * abs(low + 0.5)
+    expected_high = 100 * abs(high - 0.5)
+    assert figures["error_low_pct"] == pytest.approx(expected_low, abs=0.03)
+    assert figures["error_high_pct"] == pytest.approx(expected_high, abs=0.03)
+    assert figures["error_pct"] == max(figures["error_low_pct"], figures["error_high_pct"])
+    assert figures["error_pct"] == pytest.approx(max(expected_low, expected_high), abs=0.03)
+
+
+def test_settling_bench(tmp_path, monkeypatch, capsys):
+    # p2d high from 100 ns to 900 ns, first-order step of 50 ns from its rise
+    tau, rise, fall = 50e-9, 100e-9, 900e-9
+    time = np.linspace(0, 1e-6, 20001)
+    clock = np.where((time > rise - 0.5e-9) & (time < fall + 0.5e-9), VDD, 0.0)
+    output = -0.2 + 0.3 * (1 - np.exp(-np.clip(time - rise, 0, None) / tau))
+    write_wrdata(tmp_path / "settle.txt", ("time", time), {"y1": output, "v(p2d)": clock})
+    code, figures, _ = run_post(tmp_path, "settling", monkeypatch, capsys)
+    assert code == 0
+
+    tail = math.exp(-(fall - 5e-9 - rise) / tau)
+    expected = -tau * math.log(tail + 5e-4 * (1 - tail))
+    assert figures["time_us"] == pytest.approx(expected * 1e6, rel=5e-3)
+
+
+def test_startup_bench(tmp_path, monkeypatch, capsys):
+    # rst_n rises at 20 us; cm1 enters 20 mV at 23 us, cm2 leaves it again until 26 us
+    time = np.linspace(0, 40e-6, 4001)
+    reset = np.where(time < 20e-6, 0.0, VDD)
+    cm1 = 0.6 + 0.1 * np.clip((23e-6 - time) / 3e-6, 0, None) + 0.02 * (time < 20e-6)
+    cm2 = 0.6 - np.where((time > 25e-6) & (time < 26e-6), 0.05, 0.0)
+    write_wrdata(tmp_path / "startup.txt", ("time", time), {"cm1": cm1, "cm2": cm2, "v(rst_n)": reset})
+    monkeypatch.setenv("SIGNOFF_VCM", "0.6")
+    code, figures, _ = run_post(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0
+    assert figures["time_us"] == pytest.approx(6.0, abs=0.011)
+
+    # the same bench without vcm cannot run
+    monkeypatch.delenv("SIGNOFF_VCM")
+    code, figures, error = run_post(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 1 and not figures and "SIGNOFF_VCM" in error
+
+
+def test_loops_bench(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(0, 10, 1001)
+    second_poles = {"ota1_dm": 10e6, "ota1_cm": 20e6, "ota2_dm": 50e6, "ota2_cm": 100e6}
+    for name, second in second_poles.items():
+        loop = 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / second))
+        write_wrdata(tmp_path / f"{name}.txt", ("frequency", frequency), {"t": loop})
+    code, figures, _ = run_post(tmp_path, "loops", monkeypatch, capsys)
+    assert code == 0
+
+    assert figures["ota1_pm_deg"] == pytest.approx(51.8, abs=0.2)
+    assert figures["ota1_cm_pm_deg"] == pytest.approx(65.5, abs=0.2)
+    assert figures["ota2_pm_deg"] == pytest.approx(78.9, abs=0.2)
+    assert figures["ota2_cm_pm_deg"] > figures["ota2_pm_deg"]
+    assert figures["ota1_ugf_mhz"] == pytest.approx(7.86, abs=0.02)
+    assert set(figures) == {
+        f"{loop}_{figure}"
+        for loop in ("ota1", "ota1_cm", "ota2", "ota2_cm")
+        for figure in ("pm_deg", "ugf_mhz")
+    }
+
+
+def test_loops_bench_needs_complex_data(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(0, 10, 101)
+    for name in ("ota1_dm", "ota1_cm", "ota2_dm", "ota2_cm"):
+        write_wrdata(tmp_path / f"{name}.txt", ("frequency", frequency), {"t": 1e4 / frequency})
+    code, _, error = run_post(tmp_path, "loops", monkeypatch, capsys)
+    assert code == 1 and "not complex" in error
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [(None, "no such file"), ("", "empty"), (" time v(dout)\n 0.0 1.2\n 1.9e-6 1.2 0\n", "columns")],
+)
+def test_bad_input_file_fails(tmp_path, monkeypatch, capsys, text, message):
+    if text is not None:
+        (tmp_path / "bits.txt").write_text(text)
+    code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 1 and message in error and not figures
+
+
+def test_command_line(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    command = [sys.executable, "-m", "measure.post", "modulator"]
+
+    # fail without SIGNOFF_DIR
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+    # fail without SIGNOFF_VDD
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    write_bits(tmp_path / "bits.txt", 0.5 * np.sin(2 * np.pi * 5 * np.arange(-256, 4096) / 4096))
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0 and "SIGNOFF_VDD" in result.stderr
+
+    # print the figure on stdout and progress on stderr
+    environment["SIGNOFF_VDD"] = str(VDD)
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("sndr_db = ") and len(result.stdout.splitlines()) == 1
+    assert "bits.txt" in result.stderr

@@ -1,0 +1,93 @@
+"""Edge and settling tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import edge_time, settling_time
+from measure.transient import time_to_band
+
+
+def test_edge_times_of_a_pulse():
+    # ramp up over 1..2 ns, hold, ramp down over 5..6 ns
+    t = np.array([0, 1, 2, 5, 6, 8]) * 1e-9
+    v = np.array([0, 0, 1.2, 1.2, 0, 0])
+    assert edge_time(t, v, 0.6) == pytest.approx(1.5e-9)
+    assert edge_time(t, v, 0.3) == pytest.approx(1.25e-9)
+    assert edge_time(t, v, 0.6, rising=False) == pytest.approx(5.5e-9)
+    assert edge_time(t, v, 0.3, rising=False) == pytest.approx(5.75e-9)
+
+
+def test_edge_time_after():
+    t = np.arange(0, 40) * 1e-9
+    v = np.where((t // 10e-9) % 2 == 1, 1.0, 0.0)
+    assert edge_time(t, v, 0.5) == pytest.approx(9.5e-9)
+    assert edge_time(t, v, 0.5, after=12e-9) == pytest.approx(29.5e-9)
+    assert edge_time(t, v, 0.5, rising=False, after=12e-9) == pytest.approx(19.5e-9)
+    with pytest.raises(ValueError, match="no rising crossing"):
+        edge_time(t, v, 0.5, after=30e-9)
+    with pytest.raises(ValueError, match="no falling crossing"):
+        edge_time(t, v, 2.0, rising=False)
+
+
+def first_order_step(tau, start, stop, step, samples=20001):
+    t = np.linspace(0, stop, samples)
+    v = 0.1 + step * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
+    return t, v
+
+
+@pytest.mark.parametrize("step", [0.4, -0.4])
+def test_settling_of_first_order_step(step):
+    tau, start, stop = 50e-9, 0.1e-6, 0.9e-6
+    t, v = first_order_step(tau, start, stop, step)
+
+    # solve exp(-x/tau) - exp(-T/tau) = 5e-4 (1 - exp(-T/tau)) for x
+    tail = math.exp(-(stop - start) / tau)
+    expected = -tau * math.log(tail + 5e-4 * (1 - tail))
+    measured = settling_time(t, v, start, stop)
+    print(f"step {step:+.1f} V: {measured * 1e9:.2f} ns against {expected * 1e9:.2f} ns")
+    assert measured == pytest.approx(expected, rel=2e-3)
+    assert settling_time(t, v, start, stop, tolerance=1e-2) == pytest.approx(tau * math.log(100), rel=2e-3)
+
+
+def test_settling_keeps_the_last_entry():
+    # ring out of the band and back in before the phase ends
+    t = np.array([0, 1, 2, 3, 4, 5, 6, 10]) * 1e-9
+    v = np.array([0, 1.0, 1.0, 1.01, 1.0, 1.0, 1.0, 1.0])
+    assert settling_time(t, v, 0, 10e-9, tolerance=1e-3) == pytest.approx(3.9e-9)
+
+
+def test_settling_rejects_bad_window():
+    t, v = first_order_step(50e-9, 0.1e-6, 0.9e-6, 0.4)
+    with pytest.raises(ValueError, match="not inside"):
+        settling_time(t, v, 0.1e-6, 1.0e-6)
+    with pytest.raises(ValueError, match="not inside"):
+        settling_time(t, v, 0.5e-6, 0.4e-6)
+    with pytest.raises(ValueError, match="step is zero"):
+        settling_time(t, np.full_like(t, 0.3), 0.1e-6, 0.9e-6)
+    with pytest.raises(ValueError, match="not finite"):
+        settling_time(t, np.where(t > 0.5e-6, np.nan, v), 0.1e-6, 0.9e-6)
+
+
+def test_time_to_band_of_a_decay():
+    # 100 mV decaying with tau = 1 us from t = 2 us enters 20 mV at tau ln 5
+    t = np.linspace(0, 10e-6, 10001)
+    v = 0.6 + np.where(t < 2e-6, 0.1, 0.1 * np.exp(-(t - 2e-6) / 1e-6))
+    assert time_to_band(t, v, 0.6, 0.02, 2e-6) == pytest.approx(1e-6 * math.log(5), rel=1e-3)
+    assert time_to_band(t, 1.2 - v, 0.6, 0.02, 2e-6) == pytest.approx(1e-6 * math.log(5), rel=1e-3)
+    assert time_to_band(t, v, 0.6, 0.2, 2e-6) == 0.0
+
+
+def test_time_to_band_keeps_the_last_exit():
+    t = np.arange(0, 11) * 1e-6
+    v = np.array([0, 0, 0, 0.05, 0, 0, 0, 0.05, 0, 0, 0])
+    assert time_to_band(t, v, 0.0, 0.02, 1e-6) == pytest.approx(6.6e-6, rel=1e-6)
+
+
+def test_time_to_band_rejects_no_settling():
+    t = np.arange(0, 11) * 1e-6
+    with pytest.raises(ValueError, match="end of the data"):
+        time_to_band(t, np.full(11, 0.1), 0.0, 0.02, 1e-6)
+    with pytest.raises(ValueError, match="not inside"):
+        time_to_band(t, np.zeros(11), 0.0, 0.02, 20e-6)

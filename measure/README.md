@@ -1,0 +1,67 @@
+# Measurements
+
+The `measure` package turns the files written by the ngspice benches into the figures that the sign-off tool reads. Every bench deck writes its vectors with `wrdata`, and the post script then prints one line `name = number` for each figure on stdout. Progress and errors go to stderr, and the script exits non-zero when any input is missing or wrong.
+
+## Running a post script
+
+You run the script from the repository root, with the bench folder and the corner supply in the environment:
+
+```
+SIGNOFF_DIR=/path/to/run SIGNOFF_VDD=1.2 python3 -m measure.post modulator
+```
+
+| variable | meaning |
+| --- | --- |
+| `SIGNOFF_DIR` | folder that holds the files the deck wrote |
+| `SIGNOFF_VDD` | corner supply in volts, used as the logic threshold (vdd/2) of `dout` and `p2d` |
+
+## Writing the files from a deck
+
+Every deck must set both options in its `.control` block before the first `wrdata`:
+
+```
+set wr_vecnames
+set wr_singlescale
+```
+
+The file then starts with a header line that names the scale and each vector, and the scale is written once. A complex vector takes two columns (real and imaginary) under its name written twice. The reader refuses a file without the header or with the scale repeated. Vector names must not contain spaces, so you should name an expression with `let` before you write it.
+
+| bench | file | `wrdata` line | content |
+| --- | --- | --- | --- |
+| modulator | `bits.txt` | `wrdata bits.txt v(dout)` | 4096 samples of the comparator output, one per clock period |
+| dc | `bits.txt` | `wrdata bits.txt v(dout)` | 520 samples: 256 at an input of -0.5 FS, 8 while the +0.5 FS input settles, 256 at +0.5 FS |
+| settling | `settle.txt` | `wrdata settle.txt y1 v(p2d)` | differential first integrator output (`let y1 = ...`) and the p2d control line |
+| loops | `ota1_dm.txt`, `ota1_cm.txt`, `ota2_dm.txt`, `ota2_cm.txt` | `wrdata ota1_dm.txt t` and so on | complex return ratio (`let t = ...`) from an `ac` analysis |
+
+A bitstream file must hold exactly one vector. Its samples must be spaced by one clock period (1/512 kHz within 1%), and every sample must lie more than 0.1 vdd away from vdd/2. One way to get such a record is to run `tran 1.953125u tstop tstart tmax`, then `linearize v(dout)`, and to place tstart where `dout` has settled after the comparator decision. Note that `linearize` writes (tstop - tstart)/tstep + 1 points, so tstop must be tstart plus 4095 periods for the modulator (519 periods for the DC bench).
+
+The settling file must begin before the p2d rise of the phase you want to judge, because the first rising edge in the file is used. It must also contain the falling edge that ends that phase. The names `y1` and `p2d` can also be given as `v(y1)` and `v(p2d)`.
+
+Each loop file must hold one complex vector, the return ratio T of the broken loop, signed so that T is large, positive and real at the lowest frequency. The sweep must start where |T| is above 1 and extend past unity gain. At least 20 points per decade are recommended.
+
+## Figures
+
+| bench | figure | unit | definition |
+| --- | --- | --- | --- |
+| modulator | `sndr_db` | dB | SNDR over 2 kHz of the tone in bin 5 (fin = 5 fs / 4096), OSR 128 |
+| dc | `error_low_pct`, `error_high_pct` | %FS | 100 times the difference between the sinc2 density and -0.5 or +0.5 |
+| dc | `error_pct` | %FS | the larger of the two errors |
+| settling | `time_us` | us | time from the p2d rise until y1 stays within 0.05% of its step, judged 5 ns before the p2d fall |
+| loops | `ota1_pm_deg`, `ota1_cm_pm_deg`, `ota2_pm_deg`, `ota2_cm_pm_deg` | deg | 180 plus the unwrapped phase of T at the first crossing of \|T\| = 1 |
+| loops | `ota1_ugf_mhz`, `ota1_cm_ugf_mhz`, `ota2_ugf_mhz`, `ota2_cm_ugf_mhz` | MHz | frequency of that crossing, interpolated in log frequency |
+
+The modulator bench also writes `spectrum.csv` (frequency in Hz, level in dBFS) beside `bits.txt` for plotting. A full-scale sine reads 0 dBFS in its centre bin.
+
+## SNDR method
+
+The record is weighted with a periodic Hann window, which spreads a coherent tone over exactly three bins. Bins 0 and 1 are excluded as DC, bins 4 to 6 hold the signal, and the sum of the remaining bins up to the band edge (bins 2, 3 and 7 to 16) is the noise and distortion power. This is the customary rule for delta-sigma spectra. The excluded bins are not extrapolated, which costs well under 0.1 dB for shaped quantisation noise but reads white noise low by the 5 of 17 bins left out.
+
+Because only twelve bins carry the noise, a single record scatters by several dB with the tone phase and start-up state. An ideal second-order modulator with integrator gains of one half measures 81 to 86 dB at -6 dBFS over eight tone phases, about 83 dB on average, which agrees with a 65536-sample record of the same modulator.
+
+## Noise estimate
+
+`noise_estimate` gives the in-band input-referred noise of the first integrator in uVrms. The switch term is 4kT/(Cs OSR) and the OTA term is S (pi/2) f_u / OSR, with S the white input-referred density of the OTA and f_u the unity-gain frequency of the integrator loop in p2. At 70 C with Cs = 1 pF and OSR 128, the switch term is 12.2 uVrms.
+
+## Tests
+
+You run the tests from the repository root with `python3 -m pytest -q tests`. The reader tests use small files under `tests/cases` that ngspice wrote, and the other tests build their waveforms in numpy.
