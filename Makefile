@@ -9,9 +9,13 @@ CONFIG := signoff/mimcapdelta.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells rtl test signoff modulator clean
+.PHONY: all deps cells rtl test modulator clean
 
-all: cells rtl
+all: deps cells rtl
+
+# python packages the measurements and plots import
+deps:
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 # netlist the leaf cells
 cells: $(NETLISTS)
@@ -30,10 +34,10 @@ build/testctl.vvp: rtl/testctl.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s testctl -o $@ $<
 
-# modulator at tt: SNDR, power and the spectrum plot
+# modulator at tt over the 4096-cycle record: SNDR, power and the spectrum plot (hours of one core)
 modulator: all
-	signoff sim $(CONFIG) modulator --corner tt | tee build/modulator_tt.log
-	$(PYTHON) scripts/plot_spectrum.py build/signoff build/plots/spectrum_tt.png
+	signoff sim $(CONFIG) modulator_record --corner tt | tee build/modulator_record_tt.log
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/mimcapdelta.sim.modulator_record/spec/modulator_record/tt/spectrum.csv doc/spectrum_tt.png
 
 # unit tests, then the whole sign-off
 test: all

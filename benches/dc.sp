@@ -7,9 +7,10 @@ mimcapdelta DC accuracy at -0.5 FS and +0.5 FS
 * records: cycles 24 to 279 at -0.5 FS, then 288 to 543 at +0.5 FS after 8 cycles of settling
 .param period=1.953125u amp=0.15
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
+.param vincm={vcm}
 
-* long record: trapezoidal steps, KLU and 0.1 fF on every node keep it fast and converging
-.options method=trap reltol=2e-3 gmin=1e-10 cshunt=1e-16 klu
+* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
+.options method=gear reltol=1e-3 gmin=1e-10
 
 * supplies and references, ramped together
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -21,11 +22,15 @@ vcm vcms 0 pwl(0 0 10u {vcm})
 rrp vrps vrefp 100
 rrn vrns vrefn 100
 rcm vcms vcm 100
+* decoupling of the chip's reference buffer
+crp vrefp 0 20p
+crn vrefn 0 20p
+ccm vcm 0 20p
 iib ibias 0 pwl(0 0 10u 500n)
 
 * input steps at the start of cycle 280, through the source impedance
-binp inps 0 v = min(1, time/10u) * ({vcm} + {amp}*(time > 0.000546875 ? 1 : -1))
-binn inns 0 v = min(1, time/10u) * ({vcm} - {amp}*(time > 0.000546875 ? 1 : -1))
+binp inps 0 v = min(1, time/10u) * ({vincm} + {amp}*(time > 0.000546875 ? 1 : -1))
+binn inns 0 v = min(1, time/10u) * ({vincm} - {amp}*(time > 0.000546875 ? 1 : -1))
 rinp inps vinp 1k
 rinn inns vinn 1k
 
@@ -47,21 +52,17 @@ cout dout 0 50f
 .save v(dout) v(xdut.y1p) v(xdut.y1n)
 .tran 1.953125u 0.00106298828125 4.833984375e-05 40n
 
-.meas tran y1p_high max v(xdut.y1p) from=4.833984375e-05 to=0.00106298828125
-.meas tran y1n_high max v(xdut.y1n) from=4.833984375e-05 to=0.00106298828125
-
 .control
 run
-let y1diff = v(xdut.y1p) - v(xdut.y1n)
-meas tran y1_max max y1diff from=4.833984375e-05 to=0.00106298828125
-meas tran y1_min min y1diff from=4.833984375e-05 to=0.00106298828125
-let y1_peak = max(abs(y1_max), abs(y1_min))
-let y1_side_high = max(y1p_high, y1n_high)
+
+* bitstream and integrator output, one sample a cycle after settling in p2
+let y1 = v(xdut.y1p) - v(xdut.y1n)
+let y1high = (v(xdut.y1p) + v(xdut.y1n)) / 2 + abs(v(xdut.y1p) - v(xdut.y1n)) / 2
+linearize v(dout) y1 y1high
+let y1_peak = max(abs(y1))
+let y1_side_high = max(y1high)
 echo "y1_peak = $&y1_peak"
 echo "y1_side_high = $&y1_side_high"
-
-* bitstream, one sample a cycle
-linearize v(dout)
 set wr_vecnames
 set wr_singlescale
 wrdata bits.txt v(dout)

@@ -21,7 +21,7 @@ vlo lo 0 0
 .include ota1_p2.inc
 vt1p t1p 0 dc 0 ac 0.5
 vt1n t1n 0 dc 0 ac -0.5
-vcg1 cmg1 0 dc 0.3 ac 1
+vcg1 cmg1 0 dc 0.3 ac 0
 
 * second integrator network: Cs2 and Cdac2 on vcm and the references, Cint2
 xcsc1 tp2 bp2 cap_cmim w=12.86u l=12.86u
@@ -60,7 +60,7 @@ vt2n t2n 0 dc 0 ac -0.5
 xota2 i2p i2n y2n y2p cms2 cmg2 vcm vbp2 vbpc vbn2 vbnc vbcm2 lo hi hi lo lo hi vdd vss ota
 lfb2p y2p vg2p 1e12
 lfb2n y2n vg2n 1e12
-vcg2 cmg2 0 dc 0.3 ac 1
+vcg2 cmg2 0 dc 0.3 ac 0
 rcs2 cms2 cmg2 1e12
 xrg2a rd2 cms2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 xrg2b rd2 cms2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
@@ -111,6 +111,7 @@ let ota2_out_cm = (v(y2p) + v(y2n)) / 2
 echo "ota1_out_cm = $&ota1_out_cm"
 echo "ota2_out_cm = $&ota2_out_cm"
 
+* differential loops, common-mode drive off
 ac dec 20 10 1g
 set wr_vecnames
 set wr_singlescale
@@ -118,10 +119,6 @@ let t = -(v(vg1p) - v(vg1n)) / (v(c1p) - v(c1n))
 wrdata ota1_dm.txt t
 let t = -(v(vg2p) - v(vg2n)) / (v(i2p) - v(i2n))
 wrdata ota2_dm.txt t
-let t = -v(cms1) / v(cmg1)
-wrdata ota1_cm.txt t
-let t = -v(cms2) / v(cmg2)
-wrdata ota2_cm.txt t
 
 * feedback factor and effective load of OTA 1 at 1 kHz
 let fb = mag((v(vg1p) - v(vg1n)) / (v(y1p) - v(y1n)))
@@ -133,5 +130,19 @@ meas ac fu_open when gain1=1
 let load1 = gm1_us / (2 * pi * fu_open) * 1e6
 echo "ota1_gm_us = $&gm1_us"
 echo "ota1_load_pf = $&load1"
+
+* common-mode loops, differential drive off
+alter @vt1p[acmag]=0
+alter @vt1n[acmag]=0
+alter @vt2p[acmag]=0
+alter @vt2n[acmag]=0
+alter @vg1s[acmag]=0
+alter @vcg1[acmag]=1
+alter @vcg2[acmag]=1
+ac dec 20 10 1g
+let t = -v(cms1) / v(cmg1)
+wrdata ota1_cm.txt t
+let t = -v(cms2) / v(cmg2)
+wrdata ota2_cm.txt t
 .endc
 .end

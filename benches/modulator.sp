@@ -1,15 +1,15 @@
-mimcapdelta modulator, -6 dBFS sine
+mimcapdelta modulator, -6 dBFS sine, 256 cycles for power and swing
 
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/mimcapdelta.spice
 
-* record: 4096 cycles after 32 of start-up, sampled at three quarters of each cycle
+* record: 256 cycles after 32 of start-up, sampled at three quarters of each cycle
 .param period=1.953125u fin={5/(4096*period)} amp=0.15
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 
-* long record: trapezoidal steps, KLU and 0.1 fF on every node keep it fast and converging
-.options method=trap reltol=2e-3 gmin=1e-10 cshunt=1e-16 klu
+* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
+.options method=gear reltol=1e-3 gmin=1e-10
 .csparam vsupply={vdd} vreferencep={vrefp} vreferencen={vrefn}
 
 * supplies and references, ramped together
@@ -22,6 +22,10 @@ vcm vcms 0 pwl(0 0 10u {vcm})
 rrp vrps vrefp 100
 rrn vrns vrefn 100
 rcm vcms vcm 100
+* decoupling of the chip's reference buffer
+crp vrefp 0 20p
+crn vrefn 0 20p
+ccm vcm 0 20p
 iib ibias 0 pwl(0 0 10u 500n)
 
 * input, through the source impedance
@@ -46,47 +50,37 @@ xdut vdd vddd vss vinp vinn vrefp vrefn vcm ibias clk rst_n short tie_n tie_p in
 cout dout 0 50f
 
 .save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vdd) i(vddd) i(vrp) i(vrn) i(vcm)
-.tran 1.953125u 8.062988281250m 63.96484375u 40n
-
-* power over the record
-.meas tran ivdd avg i(vdd) from=63.96484375u to=8.062988281250m
-.meas tran ivddd avg i(vddd) from=63.96484375u to=8.062988281250m
-.meas tran irefp avg i(vrp) from=63.96484375u to=8.062988281250m
-.meas tran irefn avg i(vrn) from=63.96484375u to=8.062988281250m
-
-* integrator swings
-.meas tran y1p_high max v(xdut.y1p) from=63.96484375u to=8.062988281250m
-.meas tran y1n_high max v(xdut.y1n) from=63.96484375u to=8.062988281250m
+.tran 1.953125u 0.00056298828125 63.96484375u 40n
 
 .control
 run
-let y1diff = v(xdut.y1p) - v(xdut.y1n)
-let y2diff = v(xdut.y2p) - v(xdut.y2n)
-meas tran y1_max max y1diff from=63.96484375u to=8.062988281250m
-meas tran y1_min min y1diff from=63.96484375u to=8.062988281250m
-meas tran y2_max max y2diff from=63.96484375u to=8.062988281250m
-meas tran y2_min min y2diff from=63.96484375u to=8.062988281250m
+
+* power over the record
+meas tran ivdd avg i(vdd) from=63.96484375u to=0.00056298828125
+meas tran ivddd avg i(vddd) from=63.96484375u to=0.00056298828125
+meas tran irefp avg i(vrp) from=63.96484375u to=0.00056298828125
+meas tran irefn avg i(vrn) from=63.96484375u to=0.00056298828125
 let supply_uw = -(ivdd + ivddd) * vsupply * 1e6
 let analog_uw = -ivdd * vsupply * 1e6
 let clock_uw = -ivddd * vsupply * 1e6
 let clock_share_pct = 100 * ivddd / (ivdd + ivddd)
 let reference_uw = -(irefp * vreferencep + irefn * vreferencen) * 1e6
-let y1_peak = max(abs(y1_max), abs(y1_min))
-let y1_side_high = max(y1p_high, y1n_high)
-let y2_peak = max(abs(y2_max), abs(y2_min))
 echo "power_uw = $&supply_uw"
 echo "analog_power_uw = $&analog_uw"
 echo "clock_power_uw = $&clock_uw"
 echo "clock_share_pct = $&clock_share_pct"
 echo "reference_power_uw = $&reference_uw"
-echo "y1_peak = $&y1_peak"
-echo "y1_side_high = $&y1_side_high"
-echo "y2_peak = $&y2_peak"
 
-* bitstream, one sample a cycle
-linearize v(dout)
-set wr_vecnames
-set wr_singlescale
-wrdata bits.txt v(dout)
+* integrator outputs, one sample a cycle after settling in p2
+let y1 = v(xdut.y1p) - v(xdut.y1n)
+let y2 = v(xdut.y2p) - v(xdut.y2n)
+let y1high = (v(xdut.y1p) + v(xdut.y1n)) / 2 + abs(v(xdut.y1p) - v(xdut.y1n)) / 2
+linearize v(dout) y1 y2 y1high
+let y1_peak = max(abs(y1))
+let y2_peak = max(abs(y2))
+let y1_side_high = max(y1high)
+echo "y1_peak = $&y1_peak"
+echo "y2_peak = $&y2_peak"
+echo "y1_side_high = $&y1_side_high"
 .endc
 .end

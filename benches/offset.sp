@@ -3,7 +3,7 @@ mimcapdelta chopped first integrator residual offset
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 gmin=1e-10
 
 .param period=1.953125u
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
@@ -51,14 +51,14 @@ xint2 y1p y1n vrefp vrefn vcm y2p y2n vbp2 vbpc vbn2 vbnc vbcm2
 cy2p y2p 0 10f
 cy2n y2n 0 10f
 
-* drift over 64 cycles, read at the end of p1 of cycles 9 and 73
+* drift over 64 cycles, read 40 ns before the end of p1 in cycles 9 and 73
 .save v(y1p) v(y1n)
 .tran 20n {74*period} 0 20n
-.meas tran y1_start find par('v(y1p)-v(y1n)') at={9.5*period-40n}
-.meas tran y1_end find par('v(y1p)-v(y1n)') at={73.5*period-40n}
-
 .control
 run
+let y1 = v(y1p) - v(y1n)
+meas tran y1_start find y1 at=18.5146875u
+meas tran y1_end find y1 at=143.5146875u
 let drift_uv = (y1_end - y1_start) * 1e6
 let vos_mv = abs(y1_end - y1_start) / (64 * 0.2) * 1e3
 echo "drift_uv = $&drift_uv"

@@ -54,15 +54,17 @@ cy2p y2p 0 10f
 cy2n y2n 0 10f
 
 .save v(y1p) v(y1n) v(p2d) @r.xint1.xcip1.r1[i] @r.xint1.xcin1.r1[i]
-.tran 5n {9*period} {7.9*period} 5n
-
-* Cint1 current, 20 units a side, as the OTA output current during the step
-.meas tran icint_p max par('abs(@r.xint1.xcip1.r1[i])') from={8.5*period} to={9*period}
-.meas tran icint_n max par('abs(@r.xint1.xcin1.r1[i])') from={8.5*period} to={9*period}
+.tran 5n {9.2*period} {7.9*period} 5n
 
 .control
 run
-let peak_output_ua = 20 * max(icint_p, icint_n) * 1e6
+
+* Cint1 current, 20 units a side, as the OTA output current during the step
+let icint_p = abs(@r.xint1.xcip1.r1[i])
+let icint_n = abs(@r.xint1.xcin1.r1[i])
+meas tran icint_p_max max icint_p from=16.6015625u to=17.578125u
+meas tran icint_n_max max icint_n from=16.6015625u to=17.578125u
+let peak_output_ua = 20 * max(icint_p_max, icint_n_max) * 1e6
 echo "peak_output_ua = $&peak_output_ua"
 let y1 = v(y1p) - v(y1n)
 set wr_vecnames

@@ -4,8 +4,8 @@ mimcapdelta start-up from a supply ramp
 .include ../spice/integrator2.spice
 .include ../spice/mimcapdelta.spice
 
-* trapezoidal steps, KLU and 0.1 fF on every node keep the whole modulator converging
-.options method=trap reltol=2e-3 gmin=1e-10 cshunt=1e-16 klu
+* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
+.options method=gear reltol=1e-3 gmin=1e-10
 
 .param period=1.953125u
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
@@ -20,6 +20,10 @@ vcm vcms 0 pwl(0 0 10u {vcm})
 rrp vrps vrefp 100
 rrn vrns vrefn 100
 rcm vcms vcm 100
+* decoupling of the chip's reference buffer
+crp vrefp 0 20p
+crn vrefn 0 20p
+ccm vcm 0 20p
 iib ibias 0 pwl(0 0 10u 500n)
 
 * input at mid-scale
@@ -43,7 +47,7 @@ rir int_rst 0 1k
 xdut vdd vddd vss vinp vinn vrefp vrefn vcm ibias clk rst_n short tie_n tie_p int_rst dac_en dout mimcapdelta
 cout dout 0 50f
 
-.save v(rst_n) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(rst_n) v(clk) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .tran 20n 60u 0 20n
 
 .control
@@ -52,6 +56,6 @@ let cm1 = (v(xdut.y1p) + v(xdut.y1n)) / 2
 let cm2 = (v(xdut.y2p) + v(xdut.y2n)) / 2
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt cm1 cm2 v(rst_n)
+wrdata startup.txt cm1 cm2 v(rst_n) v(clk)
 .endc
 .end

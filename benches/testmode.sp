@@ -14,6 +14,10 @@ Vrefn vrefn_source 0 PWL(0 0 10u {vrefn})
 Rrefn vrefn_source vrefn 100
 Vvcm vcm_source 0 PWL(0 0 10u {vcm})
 Rvcm vcm_source vcm 100
+* Decoupling of the chip's reference buffer
+Crefp vrefp 0 20p
+Crefn vrefn 0 20p
+Cvcm vcm 0 20p
 
 * Bias current sink
 Ibias ibias 0 PWL(0 0 10u 500n)
@@ -74,8 +78,8 @@ aresults [done_d pass_d
 
 .csparam half={vdd/2}
 .csparam margin={vdd/4}
-* trapezoidal steps, KLU and 0.1 fF on every node keep the whole modulator converging
-.options method=trap reltol=2e-3 gmin=1e-10 cshunt=1e-16 klu
+* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
+.options method=gear reltol=1e-3 gmin=1e-10
 
 .control
 set num_threads=1

@@ -34,9 +34,10 @@ xbias ibias vbn1 vbcm1 vbp2 vbn2 vbcm2 vbpc vbnc vdd vss bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* differential test source at the broken loop, sink gates held
+* balanced test source at the broken loop, sink gates held
 vt t1p t1n dc 0 ac 1
-vtn t1n 0 0
+rtp t1p 0 1
+rtn t1n 0 1
 vcg1 cmg1 0 dc 0.3
 
 * sampling capacitor, four units, to read its value at this corner

@@ -22,6 +22,7 @@ DC_SETTLE = 8
 DC_LEVELS = {"low": -0.5, "high": 0.5}
 PHASE_END_MARGIN_S = 5e-9
 STARTUP_BAND_V = 0.02
+STARTUP_PHASE_END_S = 30e-9
 LOOPS = {"ota1": "ota1_dm", "ota1_cm": "ota1_cm", "ota2": "ota2_dm", "ota2_cm": "ota2_cm"}
 
 
@@ -108,17 +109,40 @@ def settling(folder, vdd):
 
 
 def startup(folder, vdd):
+    """Output common modes at the end of every phase, judged from the release of rst_n.
+
+    Each common mode is read STARTUP_PHASE_END_S before every clock edge, where the
+    switch transients of the phase have died away.
+    """
     path, table = load(folder, "startup.txt")
     time = next(iter(table.values()))
     release = edge_time(time, vector(table, "rst_n", path), vdd / 2, rising=True)
+    clock = vector(table, "clk", path)
     progress(f"rst_n rises at {release * 1e6:.4f} us")
+
+    # find the phase ends after the release
+    ends = []
+    for rising in (True, False):
+        after = release
+        while True:
+            try:
+                edge = edge_time(time, clock, vdd / 2, rising=rising, after=after)
+            except ValueError:
+                break
+            ends.append(edge - STARTUP_PHASE_END_S)
+            after = edge + STARTUP_PHASE_END_S
+    ends = np.array(sorted(end for end in ends if end > release))
+    if ends.size < 4:
+        raise ValueError(f"{path}: only {ends.size} phase ends after rst_n rises")
 
     # judge both output common modes against vcm
     target = parameter("VCM")
     settle = 0.0
     for name in ("cm1", "cm2"):
-        delay = time_to_band(time, vector(table, name, path), target, STARTUP_BAND_V, release)
-        progress(f"{name} within {STARTUP_BAND_V * 1e3:g} mV of {target:g} V after {delay * 1e6:.4f} us")
+        samples = np.interp(ends, time, vector(table, name, path))
+        delay = time_to_band(np.r_[release, ends], np.r_[samples[0], samples], target, STARTUP_BAND_V, release)
+        worst = np.max(np.abs(samples[-4:] - target))
+        progress(f"{name} within {STARTUP_BAND_V * 1e3:g} mV of {target:g} V at phase ends after {delay * 1e6:.4f} us, last four within {worst * 1e3:.1f} mV")
         settle = max(settle, delay)
     return {"time_us": settle * 1e6}
 

@@ -125,16 +125,22 @@ def test_settling_bench(tmp_path, monkeypatch, capsys):
 
 
 def test_startup_bench(tmp_path, monkeypatch, capsys):
-    # rst_n rises at 20 us; cm1 enters 20 mV at 23 us, cm2 leaves it again until 26 us
-    time = np.linspace(0, 40e-6, 4001)
+    # rst_n rises at 20 us and phases end 30 ns before every edge of a 2 us clock
+    time = np.linspace(0, 40e-6, 40001)
     reset = np.where(time < 20e-6, 0.0, VDD)
+    clock = np.where((time // 1e-6) % 2 == 0, VDD, 0.0)
+
+    # cm1 ramps into 20 mV by 22.4 us; cm2 leaves it from 25 to 26 us, with a switching spike at 30 us
     cm1 = 0.6 + 0.1 * np.clip((23e-6 - time) / 3e-6, 0, None) + 0.02 * (time < 20e-6)
     cm2 = 0.6 - np.where((time > 25e-6) & (time < 26e-6), 0.05, 0.0)
-    write_wrdata(tmp_path / "startup.txt", ("time", time), {"cm1": cm1, "cm2": cm2, "v(rst_n)": reset})
+    cm2 += np.where(np.abs(time - 30.3e-6) < 0.1e-6, 0.2, 0.0)
+    write_wrdata(tmp_path / "startup.txt", ("time", time), {"cm1": cm1, "cm2": cm2, "v(rst_n)": reset, "v(clk)": clock})
     monkeypatch.setenv("SIGNOFF_VCM", "0.6")
     code, figures, _ = run_post(tmp_path, "startup", monkeypatch, capsys)
     assert code == 0
-    assert figures["time_us"] == pytest.approx(6.0, abs=0.011)
+
+    # the cm2 sample at 25.97 us is the last outside, and the band is crossed 60% of the way to 26.97 us
+    assert figures["time_us"] == pytest.approx(6.57, abs=0.01)
 
     # the same bench without vcm cannot run
     monkeypatch.delenv("SIGNOFF_VCM")

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work, and a second reading of it found one more case. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At the -6 dBFS negative peak (vinp 0.45 V, d selecting vrefp) each side of Cs1 steps 0.45 V, and a 2 uA tail slews too long to settle within 0.8 us.
+     - serious
+     - OTA 1 has a 4 uA tail and 2 uA cascode branches. The settling bench uses that step and the real second integrator as load.
+     - settling bench at every corner (R1_SETTLING); the planted fault that runs OTA 1 at a quarter of its tail makes the row fail.
+   * - R2
+     - The whole-modulator transient does not fit CI's time at 4096 cycles.
+     - serious
+     - Not fixed. The measured cost is 1 to 3.5 s of one core per cycle against the budget of 0.35 s, so the 4096-cycle record is a make target and the CI bench runs 256 cycles for power and swing.
+     - timed runs in doc/notes/transient-run-time.md and the README; sndr_transistor stays in signoff/pending.
+   * - R3
+     - Top-plate switch injection lies outside the chopper and gives a residual offset near 1 mV in the worst of 20 samples.
+     - serious
+     - The top-plate gates are the smallest that meet 20 kOhm at slow_cold (0.9/0.28 um NMOS, 1.5/0.15 um PMOS, 0.48 um2 of gate).
+     - offset bench over 20 mismatch samples (R3_OFFSET). The run with mismatch on the top-plate switches alone was not made.
+   * - R4
+     - A long-channel input pair and output chopper load the virtual ground and the output, dropping beta and slowing settling.
+     - serious
+     - The input pair is 8/1 um, and the chopper gates put about 20 fF on each OTA output.
+     - loops bench prints beta and the effective load (R4_LOOPS), then the settling bench.
+   * - R5
+     - The switched-capacitor CMFB cannot start within 8 cycles from empty capacitors.
+     - serious
+     - While rst_n is low the clocks run, the outputs are tied to vcm and the CMFB node to its bias.
+     - startup bench at every corner (R5_STARTUP). The run at fast_hot with rst_n held low for 1 ms was not made.
+   * - R6
+     - OTA 1's output swing is tightest at 1.08 V and 70 C, which no corner covered.
+     - serious
+     - a1 is 0.2 (Cint1 of 20 units), and slow_hot is a locked corner.
+     - modulator and dc benches print the peak of y1 and the highest output of either side (R6_SWING). The DC sweep of OTA 1's output at slow_hot was not made.
+   * - R7
+     - If short is released after the first step, the tie steps count vin too.
+     - moderate
+     - short stays high through all three steps, and tie_n or tie_p overrides it for unit 0 only.
+     - testmode bench with +0.1 V on the input pins. The check in the controller's own bench is not built yet.
+   * - R8
+     - An input common-mode shift moves OTA 1's input common mode the other way, down to 0.3 V at an input common mode of 0.9 V.
+     - moderate
+     - The input common-mode range is vcm plus or minus 0.1 V.
+     - project row dc_input_cm: dc bench at slow_cold with the input common mode at 0.5 V and 0.7 V.
+   * - R9
+     - The common-mode loop has no DC operating point in .op and .ac, because only capacitors hold the CMFB node.
+     - moderate
+     - The OTA brings the node out as two ports. The loops bench finds by a DC sweep the sink gate voltage that puts the output common mode at vcm, holds it there, and breaks the loop between the ports.
+     - loops bench at every corner. The comparison with a transient step's overshoot was not made.
+   * - R10
+     - Switch drive power was underestimated.
+     - moderate
+     - Switch drive is budgeted from gate area, and the clock generator with its drivers sits on its own supply pin.
+     - modulator bench prints clock_power_uw and clock_share_pct.
+   * - R11
+     - An input common mode of 0.7 V at slow_cold and 1.08 V walks OTA 1's virtual-ground common mode from 0.6 V to 0.5 V, leaving the tail little headroom.
+     - moderate
+     - No change of range. At 2 uA the 8/1 um input devices need about 0.25 V of gate-source voltage at slow_cold, so at 0.5 V the tail keeps about 0.25 V against a saturation voltage near 0.1 V.
+     - project row dc_input_cm (dc bench at slow_cold, input common mode 0.5 V and 0.7 V, 264 cycles at each level).

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Spectrum plot of a modulator record"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+BAND_HZ = 2e3
+
+
+def main(source, target):
+    source, target = Path(source), Path(target)
+    if not source.is_file():
+        sys.exit(f"plot_spectrum: no spectrum at {source}")
+    data = np.loadtxt(source, delimiter=",", skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 16:
+        sys.exit(f"plot_spectrum: {source} does not hold frequency and level columns")
+    print(f"plot_spectrum: {len(data)} bins from {source}", file=sys.stderr)
+
+    # plot above DC on a log axis, with the signal band marked
+    frequency, level = data[1:, 0], data[1:, 1]
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.semilogx(frequency, level, linewidth=0.7)
+    axes.axvline(BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("level (dBFS, Hann window)")
+    axes.set_ylim(-160, 5)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    print(f"plot_spectrum: wrote {target}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_spectrum.py SPECTRUM_CSV PNG")
+    main(sys.argv[1], sys.argv[2])

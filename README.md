@@ -1,0 +1,94 @@
+# mimcapdelta
+
+mimcapdelta is a micropower second-order switched-capacitor delta-sigma modulator for IHP SG13G2. It is the front-end converter of a wearable ECG and EEG chip: it digitises a 2 kHz band from a 512 kHz clock (OSR 128), runs from 1.08 V to 1.32 V at 0 C to 70 C, and is specified for 78 dB SNDR at -6 dBFS within 25 uW. The first integrator's OTA is chopped at fs/2, which removes its offset and flicker noise from the band. A production tester starts a self-test from one pin and reads back a pass flag and three counts.
+
+Every analog block is built from sg13_lv transistors and cap_cmim capacitors. Leaf cells are xschem schematics in `cells/`, the integrators and the top are SPICE in `spice/`, and the self-test controller is SystemVerilog in `rtl/`.
+
+## Block diagram
+
+```
+            p1,p2,p1d,p2d, chop, mux and DAC lines             (vddd)
+        +----------------------------------------------- clkgen <-- clk, rst_n,
+        |                  |                                ^        short, tie_n, tie_p,
+ vinp --+-> integrator1 ---+--> integrator2 ---> comparator-+-> dout  int_rst, dac_en
+ vinn      Cs1 4x250f        Cs2 500f, Cdac2 200f  StrongARM
+           Cint1 20x250f     Cint2 1p              + SR latch
+           chopped OTA 1     OTA 2
+           (4 uA tail)       (1 uA tail)
+                ^                  ^
+ vrefp, vrefn, vcm (DAC and mux)   |
+ ibias ----> bias -----------------+
+```
+
+The loop is a cascade of two delaying integrators with distributed feedback (a1 = 0.2, c2 = 0.5, b2 = 0.2), which gives NTF = (1 - z^-1)^2. Integrator 1 shares its sampling capacitor between the input and the DAC, so differential full scale is plus and minus 0.6 V with the 0.9 V and 0.3 V references.
+
+## Results
+
+Every figure below is from the schematic (estimated wire loads, kit junction areas), simulated in ngspice by `signoff sim` or `signoff run` at the corner named. No layout is drawn yet, so no figure is extracted. Noise is an estimate, as the specification asks, because ngspice devices are silent in transient.
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | analog supply, 1.08 V to 1.32 V |
+| vddd | supply | clock generator, switch drivers and comparator, at the vdd voltage |
+| vinp, vinn | analog input | differential input, full scale plus and minus 0.6 V, common mode vcm plus or minus 0.1 V |
+| vrefp, vrefn, vcm | analog input | 0.9 V, 0.3 V and 0.6 V from the chip's reference buffer |
+| ibias | analog input | 500 nA sunk from the pin by the chip's bias block |
+| clk | digital input | 512 kHz, 50% duty cycle |
+| rst_n | digital input | low resets the integrators, the comparator latch and the chopper divider, and presets the CMFB |
+| short, tie_n, tie_p, int_rst | digital input | self-test controls from testctl |
+| dac_en | digital input | high in use, low only for the offset testbench |
+| dout | digital output | bitstream, valid from p1 plus the comparator delay until the next p1 |
+
+The clock generator sits on its own pin, vddd, so that its share of the supply can be measured and its edges kept off the analog supply (doc/notes/clock-supply-pin.md).
+
+## Self-test
+
+A rising edge on test_start runs three steps, with short high in all of them. Each step holds int_rst for 8 cycles and then counts the ones of dout over 64 cycles: the input alone (32 expected), unit 0 of Cs1 tied for -FS/4 (24 expected) and tied for +FS/4 (40 expected). pass is set when every count lies within plus or minus 3 of its nominal value. The controller is `rtl/testctl.sv`. The testmode bench runs it in Icarus through ngspice's d_cosim, with +0.1 V differential held on the input pins.
+
+## Running it
+
+The project needs these tools, all present on a machine of this kind: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Python 3 with numpy, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+
+You run the main job, the modulator at tt over its 4096-cycle record with the SNDR, the power and the spectrum plot, with:
+
+```
+make modulator
+```
+
+It netlists the cells, compiles the controller and installs the Python packages it imports if they are missing. Note that this record takes several hours of one core (see Run time below).
+
+You run the unit tests and the whole sign-off with:
+
+```
+make test
+```
+
+`.ci/run` installs the packages that the project uses and then calls `make test`. A single bench at one corner runs with `signoff sim signoff/mimcapdelta.toml BENCH --corner tt`.
+
+## Benches
+
+| bench | circuit | figures |
+|---|---|---|
+| modulator | whole modulator from a supply ramp, -6 dBFS sine, 256 cycles after 32 of start-up | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak |
+| modulator_record | the same over 4096 cycles, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
+| dc | whole modulator, -0.5 FS then +0.5 FS, 8 + 256 cycles each, sinc2-weighted density | error_pct, y1_peak |
+| testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins | count_short, count_low, count_high, pass |
+| startup | 10 us supply ramp with the references, rst_n released at 20 us | time_us until both output common modes stay within 20 mV of vcm at every phase end |
+| settling | integrator 1 with integrator 2 as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1) |
+| loops | both OTAs with their p2 loads, loops broken in the testbench | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
+| offset | integrator 1 with integrator 2, input shorted, DAC off, 64 cycles, 20 mismatch samples | vos_mv |
+| noise | .noise and .ac of OTA 1 with its p2 load at 70 C (command) | vn_uvrms, switch_uvrms, ota_uvrms (estimate) |
+
+The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `measure/README.md`. Benches feed every input through 1 kOhm and the references through 100 Ohm with 20 pF of decoupling, with 2 ns clock edges.
+
+## Run time
+
+RUN_TIME
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification that is not built yet: the real-number model, the controller's own bench, reset test and flow, the drawn first integrator and three of the four planted faults. The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/notes/`.
