@@ -21,7 +21,7 @@ vlo lo 0 0
 .include ota1_p2.inc
 vt1p t1p 0 dc 0 ac 0.5
 vt1n t1n 0 dc 0 ac -0.5
-vcg1 cmg1 0 dc 0.3 ac 0
+vcg1 cmg1 vbcm1 dc 0 ac 0
 
 * second integrator network: Cs2 and Cdac2 on vcm and the references, Cint2
 xcsc1 tp2 bp2 cap_cmim w=12.86u l=12.86u
@@ -60,7 +60,7 @@ vt2n t2n 0 dc 0 ac -0.5
 xota2 i2p i2n y2n y2p cms2 cmg2 vcm vbp2 vbpc vbn2 vbnc vbcm2 lo hi hi lo lo hi vdd vss ota
 lfb2p y2p vg2p 1e12
 lfb2n y2n vg2n 1e12
-vcg2 cmg2 0 dc 0.3 ac 0
+vcg2 cmg2 vbcm2 dc 0 ac 0
 rcs2 cms2 cmg2 1e12
 xrg2a rd2 cms2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 xrg2b rd2 cms2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
@@ -81,29 +81,29 @@ x4 a b cap_cmim w=12.86u l=12.86u
 .ends
 
 .control
-* hold each sink gate where its output common mode sits at vcm
-dc vcg1 0.15 0.5 0.001
+* hold each sink gate where its output common mode sits at vcm, searching from its bias replica
+dc vcg1 -0.05 0.05 0.0005
 let ocm1 = (v(y1p) + v(y1n)) / 2
 meas dc vstar1 when ocm1=$&vcmc
-let low1 = vstar1 - 0.004
-let high1 = vstar1 + 0.004
+let low1 = vstar1 - 0.001
+let high1 = vstar1 + 0.001
 dc vcg1 $&low1 $&high1 0.00001
 let ocm1 = (v(y1p) + v(y1n)) / 2
 meas dc vfine1 when ocm1=$&vcmc
 set held1 = "$&vfine1"
 alter vcg1 dc=$&vfine1
-dc vcg2 0.15 0.5 0.001
+dc vcg2 -0.05 0.05 0.0005
 let ocm2 = (v(y2p) + v(y2n)) / 2
 meas dc vstar2 when ocm2=$&vcmc
-let low2 = vstar2 - 0.004
-let high2 = vstar2 + 0.004
+let low2 = vstar2 - 0.001
+let high2 = vstar2 + 0.001
 dc vcg2 $&low2 $&high2 0.00001
 let ocm2 = (v(y2p) + v(y2n)) / 2
 meas dc vfine2 when ocm2=$&vcmc
 set held2 = "$&vfine2"
 alter vcg2 dc=$&vfine2
-echo "ota1_cmfb_v = $held1"
-echo "ota2_cmfb_v = $held2"
+echo "ota1_cmfb_offset_v = $held1"
+echo "ota2_cmfb_offset_v = $held2"
 
 op
 let ota1_out_cm = (v(y1p) + v(y1n)) / 2
@@ -112,7 +112,8 @@ echo "ota1_out_cm = $&ota1_out_cm"
 echo "ota2_out_cm = $&ota2_out_cm"
 
 * differential loops, common-mode drive off
-ac dec 20 10 1g
+* The sweeps start at 1 kHz because switch leakage at 70 C puts a pole of the integrating network near 1 Hz.
+ac dec 20 1k 1g
 set wr_vecnames
 set wr_singlescale
 let t = -(v(vg1p) - v(vg1n)) / (v(c1p) - v(c1n))
@@ -139,7 +140,7 @@ alter @vt2n[acmag]=0
 alter @vg1s[acmag]=0
 alter @vcg1[acmag]=1
 alter @vcg2[acmag]=1
-ac dec 20 10 1g
+ac dec 20 1k 1g
 let t = -v(cms1) / v(cmg1)
 wrdata ota1_cm.txt t
 let t = -v(cms2) / v(cmg2)

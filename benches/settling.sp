@@ -53,7 +53,7 @@ xint2 y1p y1n vrefp vrefn vcm y2p y2n vbp2 vbpc vbn2 vbnc vbcm2
 cy2p y2p 0 10f
 cy2n y2n 0 10f
 
-.save v(y1p) v(y1n) v(p2d) @r.xint1.xcip1.r1[i] @r.xint1.xcin1.r1[i]
+.save v(y1p) v(y1n) v(p2) v(p2d) @r.xint1.xcip1.r1[i] @r.xint1.xcin1.r1[i]
 .tran 5n {9.2*period} {7.9*period} 5n
 
 .control
@@ -69,6 +69,6 @@ echo "peak_output_ua = $&peak_output_ua"
 let y1 = v(y1p) - v(y1n)
 set wr_vecnames
 set wr_singlescale
-wrdata settle.txt y1 v(p2d)
+wrdata settle.txt y1 v(p2) v(p2d)
 .endc
 .end

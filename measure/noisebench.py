@@ -38,18 +38,18 @@ vlo lo 0 0
 vt t1p t1n dc 0 ac 1
 rtp t1p 0 1
 rtn t1n 0 1
-vcg1 cmg1 0 dc 0.3
+vcg1 cmg1 vbcm1 dc 0
 
 * sampling capacitor, four units, to read its value at this corner
 {sampling}
 vcs cst 0 dc 0 ac 1
 
 .control
-dc vcg1 0.15 0.5 0.001
+dc vcg1 -0.05 0.05 0.0005
 let ocm = (v(y1p) + v(y1n)) / 2
 meas dc vstar when ocm={vcm}
-let low = vstar - 0.004
-let high = vstar + 0.004
+let low = vstar - 0.001
+let high = vstar + 0.001
 dc vcg1 $&low $&high 0.00001
 let ocm = (v(y1p) + v(y1n)) / 2
 meas dc vfine when ocm={vcm}
@@ -60,7 +60,7 @@ echo "ota1_out_cm = $&cm"
 
 set wr_vecnames
 set wr_singlescale
-ac dec 20 10 1g
+ac dec 20 1k 1g
 let t = -(v(vg1p) - v(vg1n)) / (v(t1p) - v(t1n))
 wrdata loop.txt t
 let cs = mag(i(vcs)) / (2 * pi * frequency)

@@ -93,16 +93,16 @@ def worst(errors):
 
 
 def settling(folder, vdd):
+    """The step starts as p2d rises and is judged until just before p2 falls, when the top plates let go."""
     path, table = load(folder, "settle.txt")
     time = next(iter(table.values()))
     output = vector(table, "y1", path)
-    clock = vector(table, "p2d", path)
 
     # find the p2 phase
-    start = edge_time(time, clock, vdd / 2, rising=True)
-    end = edge_time(time, clock, vdd / 2, rising=False, after=start)
+    start = edge_time(time, vector(table, "p2d", path), vdd / 2, rising=True)
+    end = edge_time(time, vector(table, "p2", path), vdd / 2, rising=False, after=start)
     stop = end - PHASE_END_MARGIN_S
-    progress(f"p2d high from {start * 1e6:.4f} to {end * 1e6:.4f} us")
+    progress(f"p2d rises at {start * 1e6:.4f} us, p2 falls at {end * 1e6:.4f} us")
 
     settle = settling_time(time, output, start, stop)
     return {"time_us": settle * 1e6}

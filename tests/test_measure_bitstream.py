@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 import pytest
+from ideal_modulator import modulate
 
 from measure import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
 from measure.bitstream import noise_bins
@@ -11,18 +12,6 @@ from measure.bitstream import noise_bins
 LENGTH = 4096
 OSR = 128
 SIGNAL_BIN = 5
-
-
-def modulate(inputs):
-    """Ideal second-order modulator with integrator gains of one half."""
-    first = second = 0.0
-    bits = np.empty(len(inputs))
-    for index, value in enumerate(inputs):
-        bit = 1.0 if second >= 0 else -1.0
-        bits[index] = bit
-        second += 0.5 * (first - bit)
-        first += 0.5 * (value - bit)
-    return bits
 
 
 def tone(amplitude, cycles, length, phase=0.0):

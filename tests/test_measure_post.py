@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from ideal_modulator import modulate
 
 from measure import post, sndr_db
 
@@ -31,17 +32,6 @@ def write_wrdata(path, scale, columns):
     for row in np.column_stack(data):
         lines.append("".join(f"{value: .8e} " for value in row))
     path.write_text("\n".join(lines) + "\n")
-
-
-def modulate(inputs):
-    first = second = 0.0
-    bits = np.empty(len(inputs))
-    for index, value in enumerate(inputs):
-        bit = 1.0 if second >= 0 else -1.0
-        bits[index] = bit
-        second += 0.5 * (first - bit)
-        first += 0.5 * (value - bit)
-    return bits
 
 
 def write_bits(path, inputs, start=256):
@@ -110,12 +100,16 @@ def test_dc_bench_reports_the_worse(tmp_path, monkeypatch, capsys, low, high):
 
 
 def test_settling_bench(tmp_path, monkeypatch, capsys):
-    # p2d high from 100 ns to 900 ns, first-order step of 50 ns from its rise
+    # p2d high from 100 ns to 905 ns and p2 falling at 900 ns, first-order step of 50 ns from the p2d rise
     tau, rise, fall = 50e-9, 100e-9, 900e-9
     time = np.linspace(0, 1e-6, 20001)
-    clock = np.where((time > rise - 0.5e-9) & (time < fall + 0.5e-9), VDD, 0.0)
+    phase = np.where((time > rise - 5.5e-9) & (time < fall + 0.5e-9), VDD, 0.0)
+    delayed = np.where((time > rise - 0.5e-9) & (time < fall + 5.5e-9), VDD, 0.0)
     output = -0.2 + 0.3 * (1 - np.exp(-np.clip(time - rise, 0, None) / tau))
-    write_wrdata(tmp_path / "settle.txt", ("time", time), {"y1": output, "v(p2d)": clock})
+
+    # the top plates let go when p2 falls, which the window must leave out
+    output += np.where(time > fall, 0.01, 0.0)
+    write_wrdata(tmp_path / "settle.txt", ("time", time), {"y1": output, "v(p2)": phase, "v(p2d)": delayed})
     code, figures, _ = run_post(tmp_path, "settling", monkeypatch, capsys)
     assert code == 0
 

@@ -13,7 +13,7 @@ SIGNOFF_DIR=/path/to/run SIGNOFF_VDD=1.2 python3 -m measure.post modulator
 | variable | meaning |
 | --- | --- |
 | `SIGNOFF_DIR` | folder that holds the files the deck wrote |
-| `SIGNOFF_VDD` | corner supply in volts, used as the logic threshold (vdd/2) of `dout` and `p2d` |
+| `SIGNOFF_VDD` | corner supply in volts, used as the logic threshold (vdd/2) of `dout`, `p2` and `p2d` |
 
 ## Writing the files from a deck
 
@@ -30,12 +30,12 @@ The file then starts with a header line that names the scale and each vector, an
 | --- | --- | --- | --- |
 | modulator | `bits.txt` | `wrdata bits.txt v(dout)` | 4096 samples of the comparator output, one per clock period |
 | dc | `bits.txt` | `wrdata bits.txt v(dout)` | 520 samples: 256 at an input of -0.5 FS, 8 while the +0.5 FS input settles, 256 at +0.5 FS |
-| settling | `settle.txt` | `wrdata settle.txt y1 v(p2d)` | differential first integrator output (`let y1 = ...`) and the p2d control line |
+| settling | `settle.txt` | `wrdata settle.txt y1 v(p2) v(p2d)` | differential first integrator output (`let y1 = ...`) and the p2 and p2d control lines |
 | loops | `ota1_dm.txt`, `ota1_cm.txt`, `ota2_dm.txt`, `ota2_cm.txt` | `wrdata ota1_dm.txt t` and so on | complex return ratio (`let t = ...`) from an `ac` analysis |
 
 A bitstream file must hold exactly one vector. Its samples must be spaced by one clock period (1/512 kHz within 1%), and every sample must lie more than 0.1 vdd away from vdd/2. One way to get such a record is to run `tran 1.953125u tstop tstart tmax`, then `linearize v(dout)`, and to place tstart where `dout` has settled after the comparator decision. Note that `linearize` writes (tstop - tstart)/tstep + 1 points, so tstop must be tstart plus 4095 periods for the modulator (519 periods for the DC bench).
 
-The settling file must begin before the p2d rise of the phase you want to judge, because the first rising edge in the file is used. It must also contain the falling edge that ends that phase. The names `y1` and `p2d` can also be given as `v(y1)` and `v(p2d)`.
+The settling file must begin before the p2d rise of the phase you want to judge, because the first rising edge in the file is used. It must also contain the falling edge of p2 that ends that phase. The names `y1`, `p2` and `p2d` can also be given as `v(y1)`, `v(p2)` and `v(p2d)`.
 
 Each loop file must hold one complex vector, the return ratio T of the broken loop, signed so that T is large, positive and real at the lowest frequency. The sweep must start where |T| is above 1 and extend past unity gain. At least 20 points per decade are recommended.
 
@@ -46,7 +46,7 @@ Each loop file must hold one complex vector, the return ratio T of the broken lo
 | modulator | `sndr_db` | dB | SNDR over 2 kHz of the tone in bin 5 (fin = 5 fs / 4096), OSR 128 |
 | dc | `error_low_pct`, `error_high_pct` | %FS | 100 times the difference between the sinc2 density and -0.5 or +0.5 |
 | dc | `error_pct` | %FS | the larger of the two errors |
-| settling | `time_us` | us | time from the p2d rise until y1 stays within 0.05% of its step, judged 5 ns before the p2d fall |
+| settling | `time_us` | us | time from the p2d rise until y1 stays within 0.05% of its step, judged 5 ns before p2 falls, when the top plates let go |
 | loops | `ota1_pm_deg`, `ota1_cm_pm_deg`, `ota2_pm_deg`, `ota2_cm_pm_deg` | deg | 180 plus the unwrapped phase of T at the first crossing of \|T\| = 1 |
 | loops | `ota1_ugf_mhz`, `ota1_cm_ugf_mhz`, `ota2_ugf_mhz`, `ota2_cm_ugf_mhz` | MHz | frequency of that crossing, interpolated in log frequency |
 
