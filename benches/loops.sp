@@ -82,7 +82,7 @@ x4 a b cap_cmim w=12.86u l=12.86u
 
 .control
 * hold each sink gate where its output common mode sits at vcm, searching from its bias replica
-dc vcg1 -0.05 0.05 0.0005
+dc vcg1 -0.15 0.15 0.001
 let ocm1 = (v(y1p) + v(y1n)) / 2
 meas dc vstar1 when ocm1=$&vcmc
 let low1 = vstar1 - 0.001
@@ -92,7 +92,7 @@ let ocm1 = (v(y1p) + v(y1n)) / 2
 meas dc vfine1 when ocm1=$&vcmc
 set held1 = "$&vfine1"
 alter vcg1 dc=$&vfine1
-dc vcg2 -0.05 0.05 0.0005
+dc vcg2 -0.15 0.15 0.001
 let ocm2 = (v(y2p) + v(y2n)) / 2
 meas dc vstar2 when ocm2=$&vcmc
 let low2 = vstar2 - 0.001

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - At the -6 dBFS negative peak (vinp 0.45 V, d selecting vrefp) each side of Cs1 steps 0.45 V, and a 2 uA tail slews too long to settle within 0.8 us.
      - serious
      - OTA 1 has a 4 uA tail and 2 uA cascode branches. The settling bench uses that step and the real second integrator as load.
-     - settling bench at every corner (R1_SETTLING); the planted fault that runs OTA 1 at a quarter of its tail makes the row fail.
+     - settling bench at every corner: 0.49 us at tt, 0.67 us at slow_cold. The planted fault that runs OTA 1 at a quarter of its tail makes the row fail (0.96 us at tt).
    * - R2
      - The whole-modulator transient does not fit CI's time at 4096 cycles.
      - serious
@@ -26,22 +26,22 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - Top-plate switch injection lies outside the chopper and gives a residual offset near 1 mV in the worst of 20 samples.
      - serious
      - The top-plate gates are the smallest that meet 20 kOhm at slow_cold (0.9/0.28 um NMOS, 1.5/0.15 um PMOS, 0.48 um2 of gate).
-     - offset bench over 20 mismatch samples (R3_OFFSET). The run with mismatch on the top-plate switches alone was not made.
+     - offset bench over 20 mismatch samples: missed, 5.15 mV worst (doc/notes/offset-miss.md). The run with mismatch on the top-plate switches alone was not made.
    * - R4
      - A long-channel input pair and output chopper load the virtual ground and the output, dropping beta and slowing settling.
      - serious
      - The input pair is 8/1 um, and the chopper gates put about 20 fF on each OTA output.
-     - loops bench prints beta and the effective load (R4_LOOPS), then the settling bench.
+     - loops bench prints beta (0.83) and the effective load (0.89 pF) at tt, then the settling bench.
    * - R5
      - The switched-capacitor CMFB cannot start within 8 cycles from empty capacitors.
      - serious
      - While rst_n is low the clocks run, the outputs are tied to vcm and the CMFB node to its bias.
-     - startup bench at every corner (R5_STARTUP). The run at fast_hot with rst_n held low for 1 ms was not made.
+     - startup bench at every corner, which stops before it can judge (doc/notes/transient-convergence.md); 3.2 us at tt in an earlier run. The run at fast_hot with rst_n held low for 1 ms was not made.
    * - R6
      - OTA 1's output swing is tightest at 1.08 V and 70 C, which no corner covered.
      - serious
      - a1 is 0.2 (Cint1 of 20 units), and slow_hot is a locked corner.
-     - modulator and dc benches print the peak of y1 and the highest output of either side (R6_SWING). The DC sweep of OTA 1's output at slow_hot was not made.
+     - modulator and dc benches print the peak of y1 and the highest output of either side, once they run to the end. The DC sweep of OTA 1's output at slow_hot was not made.
    * - R7
      - If short is released after the first step, the tie steps count vin too.
      - moderate
@@ -51,19 +51,19 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - An input common-mode shift moves OTA 1's input common mode the other way, down to 0.3 V at an input common mode of 0.9 V.
      - moderate
      - The input common-mode range is vcm plus or minus 0.1 V.
-     - project row dc_input_cm: dc bench at slow_cold with the input common mode at 0.5 V and 0.7 V.
+     - project row dc_input_cm: dc bench at slow_cold with the input common mode at 0.5 V and 0.7 V, which stops before its first record (listed).
    * - R9
      - The common-mode loop has no DC operating point in .op and .ac, because only capacitors hold the CMFB node.
      - moderate
-     - The OTA brings the node out as two ports. The loops bench finds by a DC sweep the sink gate voltage that puts the output common mode at vcm, holds it there, and breaks the loop between the ports.
-     - loops bench at every corner. The comparison with a transient step's overshoot was not made.
+     - The OTA brings the node out as two ports. The loops bench sweeps the sink gate voltage around its bias replica to find where the output common mode sits at vcm, holds it there, and breaks the loop between the ports. The AC sweeps start at 1 kHz, above the pole that switch leakage gives the integrating network at 70 C.
+     - loops bench: met at tt, slow_hot and fast_hot; at slow_cold the sweep finds no operating point (listed). The comparison with a transient step's overshoot was not made.
    * - R10
      - Switch drive power was underestimated.
      - moderate
      - Switch drive is budgeted from gate area, and the clock generator with its drivers sits on its own supply pin.
-     - modulator bench prints clock_power_uw and clock_share_pct.
+     - modulator bench prints clock_power_uw and clock_share_pct: 3.4% of the supply current at tt, over the cycles before the run stopped.
    * - R11
      - An input common mode of 0.7 V at slow_cold and 1.08 V walks OTA 1's virtual-ground common mode from 0.6 V to 0.5 V, leaving the tail little headroom.
      - moderate
      - No change of range. At 2 uA the 8/1 um input devices need about 0.25 V of gate-source voltage at slow_cold, so at 0.5 V the tail keeps about 0.25 V against a saturation voltage near 0.1 V.
-     - project row dc_input_cm (dc bench at slow_cold, input common mode 0.5 V and 0.7 V, 264 cycles at each level).
+     - project row dc_input_cm (dc bench at slow_cold, input common mode 0.5 V and 0.7 V), which stops before its first record and is listed in signoff/pending.

@@ -45,7 +45,7 @@ vcg1 cmg1 vbcm1 dc 0
 vcs cst 0 dc 0 ac 1
 
 .control
-dc vcg1 -0.05 0.05 0.0005
+dc vcg1 -0.15 0.15 0.001
 let ocm = (v(y1p) + v(y1n)) / 2
 meas dc vstar when ocm={vcm}
 let low = vstar - 0.001

@@ -26,7 +26,23 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 Every figure below is from the schematic (estimated wire loads, kit junction areas), simulated in ngspice by `signoff sim` or `signoff run` at the corner named. No layout is drawn yet, so no figure is extracted. Noise is an estimate, as the specification asks, because ngspice devices are silent in transient.
 
-RESULTS_TABLE
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| power | at most 25 uW at tt | 13.95 uW (analog 13.5 uW, clock generator and drivers 3.4%) | modulator bench at tt, over the 68 cycles that ran before the run stopped | open |
+| sndr_transistor | at least 78 dB at tt | not run | the 4096-cycle record (make modulator) was not run | open |
+| dc_accuracy | at most 1 %FS | no value | dc bench stops before its first record at every corner | open |
+| testmode counts and pass | 32, 24, 40 within 3, pass | no value | testmode bench stops before done rises at every corner | open |
+| settling | at most 0.8 us | 0.489, 0.668, 0.643, 0.457 us at tt, slow_cold, slow_hot, fast_hot | settling bench, `signoff run` | met |
+| ota1_phase_margin | at least 60 deg | 110.9, 127.6, 100.8 deg at tt, slow_hot, fast_hot | loops bench, `signoff run` | open (no operating point at slow_cold) |
+| ota1_cm_phase_margin | at least 60 deg | 103.3, 110.6, 96.6 deg | loops bench | open (slow_cold) |
+| ota2_phase_margin | at least 60 deg | 93.0, 98.2, 90.8 deg | loops bench | open (slow_cold) |
+| ota2_cm_phase_margin | at least 60 deg | 92.1, 94.7, 90.6 deg | loops bench | open (slow_cold) |
+| offset | at most 0.5 mV, worst of 20 samples | 5.15 mV worst of 17 samples, 0.22 mV least | offset bench at tt with mismatch | missed |
+| noise (estimate) | at most 20 uVrms at 70 C | 17.39, 19.40, 19.40, 18.33 uVrms at tt, slow_cold, slow_hot, fast_hot (kT/C 12.2 to 12.8, OTA 12.4 to 13.1) | noise command bench | met |
+| startup | at most 15.6 us | no value | startup bench stops at every corner | open |
+| sndr (model) | at least 78 dB | not built | | open |
+
+Other figures from the same runs: beta of the first integrator in p2 is 0.83 and OTA 1's effective load 0.89 pF (loops bench, tt), OTA 1's loop crosses unity at 7.2 MHz (tt), the peak current through Cint1 in the largest step is 27 uA at tt, and the comparator decides a 1 mV input in 2.1 ns at tt (comparator cell bench).
 
 ## Ports
 
@@ -87,7 +103,9 @@ The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `mea
 
 ## Run time
 
-RUN_TIME
+The whole-modulator transient costs about 3 s of one core per clock cycle at tt with gear steps and reltol 1e-3 (a run of 100 cycles took 298 s), and about 1.5 s with trapezoidal steps, against a budget of 0.35 s. About 400 PSP devices load through OSDI at every Newton iteration, which is 90% of the time. The 4096-cycle record therefore takes 3 to 4 hours and is the make target `modulator` rather than a CI bench. What was tried is in doc/notes/transient-run-time.md.
+
+A whole `.ci/run` on a clean clone took 17 minutes on this machine's 8 cores, most of it in the 20 offset samples and the whole-modulator benches, which run until they stop (doc/notes/transient-convergence.md). On a machine with 2 cores expect about four times as long.
 
 ## Open items
 
