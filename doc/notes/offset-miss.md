@@ -2,7 +2,7 @@
 
 ## Failure
 
-The offset bench, integrator 1 with integrator 2 as its load, input shorted and DAC off, gives a worst residual offset of 5.15 mV over the 17 of 20 mismatch samples that ran, against 0.5 mV. The samples spread from 0.22 mV to 5.15 mV, and nine lie above 0.5 mV. Three samples stopped with "timestep too small".
+The offset bench, integrator 1 with integrator 2 as its load, input shorted and DAC off, gives a worst residual offset of 5.15 mV over the 17 of 20 mismatch samples that ran, against 0.5 mV. The samples spread from 0.22 mV to 5.15 mV, and twelve lie above 0.5 mV. Three samples stopped with "timestep too small".
 
 ## Cause
 
