@@ -5,49 +5,7 @@ mimcapdelta modulator, -6 dBFS sine, 256 cycles for power and swing
 .include ../spice/mimcapdelta.spice
 
 * record: 256 cycles after 32 of start-up, sampled at three quarters of each cycle
-.param period=1.953125u fin={5/(4096*period)} amp=0.15
-.param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
-
-* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
-.options method=gear reltol=1e-3 gmin=1e-10
-.csparam vsupply={vdd} vreferencep={vrefp} vreferencen={vrefn}
-
-* supplies and references, ramped together
-vdd vdd 0 pwl(0 0 10u {vdd})
-vddd vddd 0 pwl(0 0 10u {vdd})
-vss vss 0 0
-vrp vrps 0 pwl(0 0 10u {vrefp})
-vrn vrns 0 pwl(0 0 10u {vrefn})
-vcm vcms 0 pwl(0 0 10u {vcm})
-rrp vrps vrefp 100
-rrn vrns vrefn 100
-rcm vcms vcm 100
-* decoupling of the chip's reference buffer
-crp vrefp 0 20p
-crn vrefn 0 20p
-ccm vcm 0 20p
-iib ibias 0 pwl(0 0 10u 500n)
-
-* input, through the source impedance
-binp inps 0 v = min(1, time/10u) * ({vcm} + {amp}*sin(2*pi*{fin}*time))
-binn inns 0 v = min(1, time/10u) * ({vcm} - {amp}*sin(2*pi*{fin}*time))
-rinp inps vinp 1k
-rinn inns vinn 1k
-
-* clock from cycle 6, reset released at 20 us
-vclk clks 0 pulse(0 {vdd} {6*period} 2n 2n {period/2-2n} {period})
-rclk clks clk 1k
-vrst rsts 0 pwl(0 0 20u 0 20.002u {vdd})
-rrst rsts rst_n 1k
-vden dens 0 pwl(0 0 10u {vdd})
-rden dens dac_en 1k
-rsh short 0 1k
-rtn tie_n 0 1k
-rtp tie_p 0 1k
-rir int_rst 0 1k
-
-xdut vdd vddd vss vinp vinn vrefp vrefn vcm ibias clk rst_n short tie_n tie_p int_rst dac_en dout mimcapdelta
-cout dout 0 50f
+.include modulator_sine.inc
 
 .save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vdd) i(vddd) i(vrp) i(vrn) i(vcm)
 .tran 1.953125u 0.00056298828125 63.96484375u 40n

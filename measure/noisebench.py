@@ -1,6 +1,5 @@
 """First integrator noise estimate bench"""
 
-import math
 import os
 import re
 import subprocess
