@@ -9,9 +9,6 @@ mimcapdelta DC accuracy at -0.5 FS and +0.5 FS
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .param vincm={vcm}
 
-* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
-.options method=gear reltol=1e-3 gmin=1e-10
-
 * supplies and references, ramped together
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vdd})

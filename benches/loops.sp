@@ -1,6 +1,6 @@
 mimcapdelta OTA loops with their integrating loads in p2
 
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .csparam vcmc={vcm}

@@ -3,8 +3,6 @@
 .param period=1.953125u fin={5/(4096*period)} amp=0.15
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 
-* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
-.options method=gear reltol=1e-3 gmin=1e-10
 .csparam vsupply={vdd} vreferencep={vrefp} vreferencen={vrefn}
 
 * supplies and references, ramped together

@@ -3,8 +3,6 @@ mimcapdelta chopped first integrator residual offset
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 
-.options method=gear reltol=1e-3 gmin=1e-10
-
 .param period=1.953125u
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 

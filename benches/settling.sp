@@ -3,7 +3,8 @@ mimcapdelta first integrator settling, largest step at -6 dBFS
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 
-.options method=gear reltol=1e-4
+* tighter than the project settings for the 0.05% band
+.options reltol=1e-4
 
 .param period=1.953125u
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6

@@ -4,9 +4,6 @@ mimcapdelta start-up from a supply ramp
 .include ../spice/integrator2.spice
 .include ../spice/mimcapdelta.spice
 
-* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
-.options method=gear reltol=1e-3 gmin=1e-10
-
 .param period=1.953125u
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 

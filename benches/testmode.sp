@@ -78,8 +78,6 @@ aresults [done_d pass_d
 
 .csparam half={vdd/2}
 .csparam margin={vdd/4}
-* gear steps, which do not ring at the switch edges; gmin of 0.1 nS eases the junction steps
-.options method=gear reltol=1e-3 gmin=1e-10
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ import numpy as np
 
 from .bitstream import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
 from .loop import phase_margin
-from .transient import edge_time, settling_time, time_to_band
+from .transient import edge_time, settling_time, time_to_band, toggles_per_period
 from .wrdata import only_vector, read_wrdata, vector
 
 CLOCK_HZ = 512e3
@@ -23,6 +23,8 @@ DC_LEVELS = {"low": -0.5, "high": 0.5}
 PHASE_END_MARGIN_S = 5e-9
 STARTUP_BAND_V = 0.02
 STARTUP_PHASE_END_S = 30e-9
+CHOP_FROM_S = 8 / CLOCK_HZ
+CHOP_PERIODS_LEAST = 12
 LOOPS = {"ota1": "ota1_dm", "ota1_cm": "ota1_cm", "ota2": "ota2_dm", "ota2_cm": "ota2_cm"}
 
 
@@ -147,6 +149,18 @@ def startup(folder, vdd):
     return {"time_us": settle * 1e6}
 
 
+def accuracy(folder, vdd):
+    """The chopper divider must toggle chop exactly once in every period of p1 once rst_n is high."""
+    path, table = load(folder, "chop.txt")
+    time = next(iter(table.values()))
+    counts = toggles_per_period(time, vector(table, "xdut.p1", path), vector(table, "xdut.chop", path), vdd / 2, CHOP_FROM_S)
+    if counts.size < CHOP_PERIODS_LEAST:
+        raise ValueError(f"{path}: {counts.size} periods of p1 after {CHOP_FROM_S * 1e6:.4g} us, fewer than {CHOP_PERIODS_LEAST}")
+    faults = int(np.count_nonzero(counts != 1))
+    progress(f"chop toggles per period of p1: {' '.join(str(count) for count in counts)}")
+    return {"chop_periods": counts.size, "chop_faults": faults}
+
+
 def loops(folder, vdd):
     figures = {}
     for loop, name in LOOPS.items():
@@ -158,8 +172,8 @@ def loops(folder, vdd):
     return figures
 
 
-BENCHES = {"modulator": modulator, "dc": dc, "settling": settling, "startup": startup, "loops": loops}
-NEEDS_SUPPLY = {"modulator", "dc", "settling", "startup"}
+BENCHES = {"accuracy": accuracy, "modulator": modulator, "dc": dc, "settling": settling, "startup": startup, "loops": loops}
+NEEDS_SUPPLY = {"accuracy", "modulator", "dc", "settling", "startup"}
 
 
 def parameter(name):

@@ -5,27 +5,41 @@ import math
 import numpy as np
 
 
-def edge_time(t, v, level, rising=True, after=None):
-    """Time of the first crossing of ``level``, interpolated between samples.
+def crossing_times(t, v, level, rising=True):
+    """Times of every crossing of ``level``, interpolated between samples.
 
     A rising crossing goes from below the level to at or above it, a falling
-    one the other way. With ``after`` set, crossings before that time are
-    skipped.
+    one the other way. With ``rising`` None, both are returned in order.
     """
     t, v = _waveform(t, v)
-    if after is None:
-        after = t[0]
-
-    if rising:
-        index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    up = (v[:-1] < level) & (v[1:] >= level)
+    down = (v[:-1] > level) & (v[1:] <= level)
+    if rising is None:
+        index = np.flatnonzero(up | down)
     else:
-        index = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
-    times = t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
-    times = times[times >= after]
+        index = np.flatnonzero(up if rising else down)
+    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+
+def edge_time(t, v, level, rising=True, after=None):
+    """Time of the first crossing of ``level`` at or after ``after``."""
+    times = crossing_times(t, v, level, rising)
+    if after is not None:
+        times = times[times >= after]
     if times.size == 0:
         direction = "rising" if rising else "falling"
-        raise ValueError(f"no {direction} crossing of {level:.4g} after {after:.6g} s")
+        raise ValueError(f"no {direction} crossing of {level:.4g} after {after if after is not None else t[0]:.6g} s")
     return float(times[0])
+
+
+def toggles_per_period(t, clock, signal, level, after):
+    """Crossings of ``signal`` between each pair of rising ``clock`` edges after ``after``."""
+    edges = crossing_times(t, clock, level, rising=True)
+    edges = edges[edges >= after]
+    if edges.size < 2:
+        raise ValueError(f"fewer than two rising clock edges after {after:.6g} s")
+    toggles = crossing_times(t, signal, level, rising=None)
+    return np.histogram(toggles, bins=edges)[0]
 
 
 def settling_time(t, v, t_start, t_stop, tolerance=5e-4):
