@@ -25,9 +25,10 @@ crn vrefn 0 20p
 ccm vcm 0 20p
 iib ibias 0 pwl(0 0 10u 500n)
 
-* input steps at the start of cycle 280, through the source impedance
-binp inps 0 v = min(1, time/10u) * ({vincm} + {amp}*(time > 0.000546875 ? 1 : -1))
-binn inns 0 v = min(1, time/10u) * ({vincm} - {amp}*(time > 0.000546875 ? 1 : -1))
+* input steps at the start of cycle 280 with a 5 ns edge, through the source impedance
+.param step_time={280*period} rise=5n
+vinp inps 0 pwl(0 0 10u {vincm-amp} {step_time} {vincm-amp} {step_time+rise} {vincm+amp})
+vinn inns 0 pwl(0 0 10u {vincm+amp} {step_time} {vincm+amp} {step_time+rise} {vincm-amp})
 rinp inps vinp 1k
 rinn inns vinn 1k
 
@@ -56,8 +57,8 @@ run
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y1high = (v(xdut.y1p) + v(xdut.y1n)) / 2 + abs(v(xdut.y1p) - v(xdut.y1n)) / 2
 linearize v(dout) y1 y1high
-let y1_peak = max(abs(y1))
-let y1_side_high = max(y1high)
+let y1_peak = vecmax(abs(y1))
+let y1_side_high = vecmax(y1high)
 echo "y1_peak = $&y1_peak"
 echo "y1_side_high = $&y1_side_high"
 set wr_vecnames

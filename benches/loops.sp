@@ -46,9 +46,8 @@ xwvg2p vg2p vss cparasitic c=10f
 xwvg2n vg2n vss cparasitic c=10f
 xwy2p y2p vss cparasitic c=20f
 xwy2n y2n vss cparasitic c=20f
-* comparator input
-cq2p y2p 0 10f
-cq2n y2n 0 10f
+* comparator precharged as in p2, clk low
+xcmp y2p y2n lo hi dout doutb vdd vss comparator
 
 * OTA 2, loop broken at its inputs
 ldm2p vg2p i2p 1e12
@@ -61,7 +60,7 @@ xota2 i2p i2n y2n y2p cms2 cmg2 vcm vbp2 vbpc vbn2 vbnc vbcm2 lo hi hi lo lo hi 
 lfb2p y2p vg2p 1e12
 lfb2n y2n vg2n 1e12
 vcg2 cmg2 vbcm2 dc 0 ac 0
-rcs2 cms2 cmg2 1e12
+lcs2 cms2 cmg2 1e12
 xrg2a rd2 cms2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 xrg2b rd2 cms2 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 vrd2 rd2 0 0.2

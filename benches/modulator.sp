@@ -34,9 +34,9 @@ let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)
 let y1high = (v(xdut.y1p) + v(xdut.y1n)) / 2 + abs(v(xdut.y1p) - v(xdut.y1n)) / 2
 linearize v(dout) y1 y2 y1high
-let y1_peak = max(abs(y1))
-let y2_peak = max(abs(y2))
-let y1_side_high = max(y1high)
+let y1_peak = vecmax(abs(y1))
+let y2_peak = vecmax(abs(y2))
+let y1_side_high = vecmax(y1high)
 echo "y1_peak = $&y1_peak"
 echo "y2_peak = $&y2_peak"
 echo "y1_side_high = $&y1_side_high"

@@ -50,7 +50,9 @@ lfbp y1p vg1p 1e12
 lfbn y1n vg1n 1e12
 
 * common-mode loop broken between sense node and sink gates, sink gates driven at cmg1
-rcs1 cms1 cmg1 1e12
+* Join the two halves at DC through the inductor, because only femtoamp leakage would
+* otherwise set the sense node, and no operating point converges at slow_cold.
+lcs1 cms1 cmg1 1e12
 xrg1a rd1 cms1 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 xrg1b rd1 cms1 vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 vrd1 rd1 0 0.2

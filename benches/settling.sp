@@ -50,9 +50,8 @@ xint1 vinp vinn vrefp vrefn vcm y1p y1n ibias vbpc vbn1 vbnc vbcm1
 + tien tienb tiep tiepb dpu_b dpd dnu_b dnd dz dzb vdd vss integrator1
 xint2 y1p y1n vrefp vrefn vcm y2p y2n vbp2 vbpc vbn2 vbnc vbcm2
 + p1 p1b p2 p2b p1d p1db p2d p2db irst irstb prst prstb dpu_b dpd dnu_b dnd dz dzb vdd vss integrator2
-* comparator input load
-cy2p y2p 0 10f
-cy2n y2n 0 10f
+* comparator, clocked by p1
+xcmp y2p y2n p1 rst_n dout doutb vdd vss comparator
 
 .save v(y1p) v(y1n) v(p2) v(p2d) @r.xint1.xcip1.r1[i] @r.xint1.xcin1.r1[i]
 .tran 5n {9.2*period} {7.9*period} 5n

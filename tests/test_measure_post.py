@@ -202,3 +202,37 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith("sndr_db = ") and len(result.stdout.splitlines()) == 1
     assert "bits.txt" in result.stderr
+
+
+def write_chop(path, extra_toggle_at=None, periods=24):
+    # p1 high in the first half of each period from 2 periods on, 30 ns late, and chop 30 ns after p1
+    time = np.arange(0, periods * PERIOD, 1e-9)
+    phase = (time - 30e-9) / PERIOD
+    p1 = np.where((phase >= 2) & (phase % 1 < 0.5), VDD, 0.0)
+    chop = np.where(np.floor((time - 60e-9) / PERIOD) % 2 == 1, VDD, 0.0)
+    if extra_toggle_at is not None:
+        pulse = (time > extra_toggle_at) & (time < extra_toggle_at + 20e-9)
+        chop[pulse] = VDD - chop[pulse]
+    write_wrdata(path, ("time", time), {"v(xdut.p1)": p1, "v(xdut.chop)": chop})
+
+
+def test_accuracy_bench(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path / "chop.txt")
+    code, figures, _ = run_post(tmp_path, "accuracy", monkeypatch, capsys)
+    assert code == 0
+    assert figures == {"chop_periods": 15, "chop_faults": 0}
+
+
+def test_accuracy_bench_counts_a_second_toggle(tmp_path, monkeypatch, capsys):
+    # chop toggling again in p2 of period 12, as a divider clocked on both phases does
+    write_chop(tmp_path / "chop.txt", extra_toggle_at=12.6 * PERIOD)
+    code, figures, _ = run_post(tmp_path, "accuracy", monkeypatch, capsys)
+    assert code == 0
+    assert figures["chop_faults"] == 1
+
+
+def test_accuracy_bench_needs_a_long_record(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path / "chop.txt", periods=16)
+    code, _, error = run_post(tmp_path, "accuracy", monkeypatch, capsys)
+    assert code == 1
+    assert "fewer than 12" in error

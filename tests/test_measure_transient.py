@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import edge_time, settling_time
-from measure.transient import time_to_band
+from measure.transient import crossing_times, time_to_band, toggles_per_period
 
 
 def test_edge_times_of_a_pulse():
@@ -91,3 +91,43 @@ def test_time_to_band_rejects_no_settling():
         time_to_band(t, np.full(11, 0.1), 0.0, 0.02, 1e-6)
     with pytest.raises(ValueError, match="not inside"):
         time_to_band(t, np.zeros(11), 0.0, 0.02, 20e-6)
+
+
+def test_crossing_times_both_ways():
+    t = np.arange(0, 40) * 1e-9
+    v = np.where((t // 10e-9) % 2 == 1, 1.0, 0.0)
+    assert crossing_times(t, v, 0.5) == pytest.approx([9.5e-9, 29.5e-9])
+    assert crossing_times(t, v, 0.5, rising=False) == pytest.approx([19.5e-9])
+    assert crossing_times(t, v, 0.5, rising=None) == pytest.approx([9.5e-9, 19.5e-9, 29.5e-9])
+
+
+def square(t, period, delay):
+    return np.where(((t - delay) // (period / 2)) % 2 == 1, 1.2, 0.0)
+
+
+def test_toggles_once_per_period():
+    # clock of 100 ns and a divider output that changes 10 ns after each rising clock edge
+    t = np.arange(0, 1000) * 1e-9
+    clock = square(t, 100e-9, 0)
+    divided = square(t, 200e-9, 60e-9)
+    counts = toggles_per_period(t, clock, divided, 0.6, after=0)
+    assert list(counts) == [1] * 9
+
+
+def test_toggles_counts_a_double_and_a_missing_edge():
+    t = np.arange(0, 1000) * 1e-9
+    clock = square(t, 100e-9, 0)
+    divided = square(t, 200e-9, 60e-9)
+
+    # add a pulse in the third period and drop the edge of the sixth
+    pulse = (t > 280e-9) & (t < 290e-9)
+    divided[pulse] = 1.2 - divided[pulse]
+    divided[t >= 560e-9] = 1.2 - divided[t >= 560e-9]
+    counts = toggles_per_period(t, clock, divided, 0.6, after=0)
+    assert list(counts) == [1, 1, 3, 1, 1, 0, 1, 1, 1]
+
+
+def test_toggles_needs_two_clock_edges():
+    t = np.arange(0, 100) * 1e-9
+    with pytest.raises(ValueError, match="fewer than two"):
+        toggles_per_period(t, square(t, 100e-9, 0), square(t, 200e-9, 60e-9), 0.6, after=0)
