@@ -9,7 +9,7 @@ CONFIG := signoff/mimcapdelta.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps cells rtl test modulator clean
+.PHONY: all deps cells rtl test modulator modulator-resume clean
 
 all: deps cells rtl
 
@@ -34,10 +34,18 @@ build/testctl.vvp: rtl/testctl.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s testctl -o $@ $<
 
-# modulator at tt over the 4096-cycle record: SNDR, power and the spectrum plot (hours of one core)
+# modulator at tt over the 4096-cycle record: SNDR and the spectrum plot (hours of one core)
+RECORD := build/signoff/mimcapdelta.sim.modulator_record/spec/modulator_record/tt
+
 modulator: all
 	signoff sim $(CONFIG) modulator_record --corner tt | tee build/modulator_record_tt.log
-	$(PYTHON) scripts/plot_spectrum.py build/signoff/mimcapdelta.sim.modulator_record/spec/modulator_record/tt/spectrum.csv doc/spectrum_tt.png
+	$(PYTHON) scripts/plot_spectrum.py $(RECORD)/spectrum.csv doc/spectrum_tt.png
+
+# continue a record that was stopped, from its last snapshot
+modulator-resume: all
+	PYTHONPATH=. $(PYTHON) scripts/record.py $(RECORD)
+	SIGNOFF_DIR=$(RECORD) SIGNOFF_VDD=1.2 $(PYTHON) -m measure.post modulator | tee build/modulator_record_tt_resumed.log
+	$(PYTHON) scripts/plot_spectrum.py $(RECORD)/spectrum.csv doc/spectrum_tt.png
 
 # unit tests, then the whole sign-off
 test: all
@@ -48,3 +56,20 @@ test: all
 
 clean:
 	rm -rf build spec
+
+# chopper check: offset bench without mismatch on a copy with 5 mV planted at OTA 1's input
+PLANTED := build/planted
+
+.PHONY: planted
+
+planted: all
+	@echo "copying the project to $(PLANTED)"
+	rm -rf $(PLANTED)
+	mkdir -p $(PLANTED)/build
+	rsync -a --exclude /build --exclude /.git --exclude /spec ./ $(PLANTED)/
+	cp -r build/cells build/testctl.vvp $(PLANTED)/build/
+	cd $(PLANTED) && patch -p1 < ../../tests/planted/ota1_offset_5mv.patch
+	@echo "running the offset bench at tt without mismatch"
+	cd $(PLANTED) && signoff sim $(CONFIG) offset --corner tt --samples 0 | tee ../planted_offset.log
+	@# the chopper must take the planted 5 mV down to under 1% of itself
+	@awk '/vos_mv/ { n++; if ($$NF + 0 >= 0.05) bad++ } END { if (n == 0 || bad) { print "planted offset: chopper check FAILED"; exit 1 } print "planted offset: chopper check passed" }' build/planted_offset.log

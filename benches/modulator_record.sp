@@ -7,41 +7,51 @@ mimcapdelta modulator, -6 dBFS sine, 4096-cycle record
 * record: 4096 cycles after 32 of start-up, sampled at three quarters of each cycle
 .include modulator_sine.inc
 
-.save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vdd) i(vddd) i(vrp) i(vrn) i(vcm)
-.tran 1.953125u 8.062988281250m 63.96484375u 40n
+.save v(dout)
 
 .control
-run
-
-* power over the record
-meas tran ivdd avg i(vdd) from=63.96484375u to=8.062988281250m
-meas tran ivddd avg i(vddd) from=63.96484375u to=8.062988281250m
-meas tran irefp avg i(vrp) from=63.96484375u to=8.062988281250m
-meas tran irefn avg i(vrn) from=63.96484375u to=8.062988281250m
-let supply_uw = -(ivdd + ivddd) * vsupply * 1e6
-let analog_uw = -ivdd * vsupply * 1e6
-let clock_uw = -ivddd * vsupply * 1e6
-let clock_share_pct = 100 * ivddd / (ivdd + ivddd)
-let reference_uw = -(irefp * vreferencep + irefn * vreferencen) * 1e6
-echo "power_uw = $&supply_uw"
-echo "analog_power_uw = $&analog_uw"
-echo "clock_power_uw = $&clock_uw"
-echo "clock_share_pct = $&clock_share_pct"
-echo "reference_power_uw = $&reference_uw"
-
-* bitstream and integrator outputs, one sample a cycle after settling in p2
-let y1 = v(xdut.y1p) - v(xdut.y1n)
-let y2 = v(xdut.y2p) - v(xdut.y2n)
-let y1high = (v(xdut.y1p) + v(xdut.y1n)) / 2 + abs(v(xdut.y1p) - v(xdut.y1n)) / 2
-linearize v(dout) y1 y2 y1high
-let y1_peak = vecmax(abs(y1))
-let y2_peak = vecmax(abs(y2))
-let y1_side_high = vecmax(y1high)
-echo "y1_peak = $&y1_peak"
-echo "y2_peak = $&y2_peak"
-echo "y1_side_high = $&y1_side_high"
 set wr_vecnames
 set wr_singlescale
+
+* Run the record in eight parts of 512 cycles. After each part the bits so far,
+* the part's number and a snapshot are written, so that an interrupted record can
+* be resumed from its last part with scripts/record.py.
+let start = 63.96484375u
+let part = 1
+let until = start + 512 * 1.953125u
+stop when time > $&until
+tran 1.953125u 8.062988281250m 63.96484375u 40n
+while part < 8
+
+  * A run that stopped early also returns here, so check the time reached first.
+  let reached = time[length(time) - 1]
+  if reached < until
+    echo "record: error, the run stopped at $&reached s before part $&part ended"
+    quit 1
+  end
+  set record_plot = $curplot
+  linearize v(dout)
+  wrdata bits_from_0.txt v(dout)
+  setplot $record_plot
+  snsave record.snap
+  print part > part.txt
+  echo "record: part $&part of 8 written"
+  delete all
+  let part = part + 1
+  if part < 8
+    let until = start + part * 512 * 1.953125u
+    stop when time > $&until
+  end
+  resume
+end
+
+* whole bitstream, one sample a cycle after the comparator has decided
+let reached = time[length(time) - 1]
+if reached < 8.062988281250m
+  echo "record: error, the run stopped at $&reached s in the last part"
+  quit 1
+end
+linearize v(dout)
 wrdata bits.txt v(dout)
 .endc
 .end

@@ -1,0 +1,41 @@
+# Transient settings
+
+Every bench runs with one set of transient settings, given once in signoff/mimcapdelta.toml:
+
+```
+method=trap reltol=1e-3 chgtol=1e-16 trtol=2
+```
+
+The settling and loops benches add reltol=1e-4 for their 0.05% band and their operating point search. No bench sets gmin, abstol or the integration method of its own.
+
+## Why the default is not used
+
+ngspice's default charge tolerance (chgtol 1e-14 C, trtol 7) is far larger than the charge that a logic node of this modulator moves, a few femtocoulombs. The step control then never acts on the logic nodes, and steps of tens of nanoseconds are taken across latch transitions. At the default settings the accuracy bench reads 2.3 ps for six minimum inverters that take 176 ps, and the modulator beside them stopped with "timestep too small" at 35 us.
+
+## Accuracy bench
+
+The accuracy bench (benches/accuracy.sp) runs the whole modulator from its supply ramp over 24 cycles with the project settings, beside a chain of six minimum inverters on a supply of its own. It prints two figures, each held by a project row at every corner:
+
+| row | figure | limit | what it catches |
+|---|---|---|---|
+| accuracy_delay | delay_error_pct | at most 2% | the chain's delay in p2 of cycle 16 against the same chain's first edges simulated with 2 ps steps |
+| accuracy_chop | chop_faults | 0 | periods of p1 after 8 cycles in which chop does not toggle exactly once |
+
+The planted case tests/faults/loose_charge_tolerance.patch drops chgtol and trtol from the settings, and the accuracy_delay row must fail.
+
+## Candidates
+
+Each candidate was run once in the accuracy bench at tt, out of CI, from the deck that signoff wrote with the option line replaced. Time is the whole bench on one core.
+
+| settings | rise error | fall error | chop | time |
+|---|---|---|---|---|
+| gear, default chgtol and trtol | 98.7% (2.3 ps for 176 ps) | 99.8% | stopped at 35.2 us | 95 s |
+| gear, chgtol 1e-17 | 2.0% | 3.7% | toggled twice in one period | 190 s |
+| gear, chgtol 1e-16 trtol 4 | 3.3% | 1.9% | once a period | 189 s |
+| gear, chgtol 1e-15 trtol 1 | 0.8% | 1.5% | once a period | 185 s |
+| gear, chgtol 1e-16 trtol 2 | 0.4% | 0.3% | once a period | 218 s |
+| gear, chgtol 1e-16 trtol 1 | 0.2% | 0.1% | once a period | 251 s |
+| trap, chgtol 1e-16 trtol 2 | 0.9% | 0.6% | once a period | 169 s |
+| trap, chgtol 1e-15 trtol 1 | 1.3% | 0.3% | once a period | 157 s |
+
+Trapezoidal steps with chgtol 1e-16 and trtol 2 were chosen. Both errors stay below 1%, the chop divider toggles once a period, and the whole-modulator transient costs about 30% less than on gear steps (doc/notes/transient-run-time.md). The deciding run was the modulator bench at tt over its 282 clock cycles: on gear steps with chgtol 1e-16 and trtol 2 it stopped with "timestep too small" at 395.508 us, and the 4096-cycle record stopped at the same instant, while on trapezoidal steps with the same tolerances it ran to its end (13.95 uW). Note that trapezoidal steps with chgtol 1e-15 and trtol 1 stopped at 50.8 us, so the tolerances must not be loosened.
