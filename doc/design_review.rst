@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 and R13 were found later, in the runs on transistors. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R2
      - The whole-modulator transient does not fit CI's time at 4096 cycles.
      - serious
-     - Not fixed. The measured cost is 1 to 3.5 s of one core per cycle against the budget of 0.35 s, so the 4096-cycle record is a make target and the CI bench runs 256 cycles for power and swing.
-     - timed runs in doc/notes/transient-run-time.md and the README; sndr_transistor stays in signoff/pending.
+     - Not fixed. With the accurate transient settings a cycle costs 5.65 s of one core (5.0 s over the first 60 us), against 0.35 s in the plan and 3 s allowed later, and no circuit change that keeps the figures lowered it. The 4096-cycle record is the make target modulator, in eight parts with snapshots so that it can be resumed, and the CI bench runs 256 cycles for power and swing.
+     - timed runs in doc/notes/transient-run-time.md; sndr_transistor stays in signoff/pending.
    * - R3
      - Top-plate switch injection lies outside the chopper and gives a residual offset near 1 mV in the worst of 20 samples.
      - serious
      - The top-plate gates are the smallest that meet 20 kOhm at slow_cold (0.9/0.28 um NMOS, 1.5/0.15 um PMOS, 0.48 um2 of gate).
-     - offset bench over 20 mismatch samples: missed, 5.15 mV worst (doc/notes/offset-miss.md). The run with mismatch on the top-plate switches alone was not made.
+     - offset bench over 20 mismatch samples at tt: met, 0.067 mV worst on gear steps. With mismatch on the four top-plate switches alone, 0.047 mV worst and 0.024 mV rms against 0.033 mV rms with mismatch on every device (doc/notes/offset.md). make planted checks that the chopper cancels 5 mV at OTA 1's input (0.0014 mV).
    * - R4
      - A long-channel input pair and output chopper load the virtual ground and the output, dropping beta and slowing settling.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - The switched-capacitor CMFB cannot start within 8 cycles from empty capacitors.
      - serious
      - While rst_n is low the clocks run, the outputs are tied to vcm and the CMFB node to its bias.
-     - startup bench at every corner, which stops before it can judge (doc/notes/transient-convergence.md); 3.2 us at tt in an earlier run. The run at fast_hot with rst_n held low for 1 ms was not made.
+     - startup bench at every corner, which runs to its end with the project settings: met at tt (2.77 us). At the other corners the common mode settles outside the 20 mV window (R12). The run at fast_hot with rst_n held low for 1 ms was not made.
    * - R6
      - OTA 1's output swing is tightest at 1.08 V and 70 C, which no corner covered.
      - serious
@@ -55,15 +55,25 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R9
      - The common-mode loop has no DC operating point in .op and .ac, because only capacitors hold the CMFB node.
      - moderate
-     - The OTA brings the node out as two ports. The loops bench sweeps the sink gate voltage around its bias replica to find where the output common mode sits at vcm, holds it there, and breaks the loop between the ports. The AC sweeps start at 1 kHz, above the pole that switch leakage gives the integrating network at 70 C.
-     - loops bench: met at tt, slow_hot and fast_hot; at slow_cold the sweep finds no operating point (listed). The comparison with a transient step's overshoot was not made.
+     - The OTA brings the node out as two ports. The loops bench joins them at DC through a 1e12 H inductor, sweeps the sink gate voltage around its bias replica to find where the output common mode sits at vcm, holds it there, and breaks the loop between the ports. The AC sweeps start at 1 kHz, above the pole that switch leakage gives the integrating network at 70 C.
+     - loops bench: met at every corner (doc/notes/loops-operating-point.md). The comparison with a transient step's overshoot was not made.
    * - R10
      - Switch drive power was underestimated.
      - moderate
      - Switch drive is budgeted from gate area, and the clock generator with its drivers sits on its own supply pin.
-     - modulator bench prints clock_power_uw and clock_share_pct: 3.4% of the supply current at tt, over the cycles before the run stopped.
+     - modulator bench prints clock_power_uw and clock_share_pct: 3.4% of the supply current at tt over its 256 cycles, 13.95 uW in all.
    * - R11
      - An input common mode of 0.7 V at slow_cold and 1.08 V walks OTA 1's virtual-ground common mode from 0.6 V to 0.5 V, leaving the tail little headroom.
      - moderate
-     - No change of range. At 2 uA the 8/1 um input devices need about 0.25 V of gate-source voltage at slow_cold, so at 0.5 V the tail keeps about 0.25 V against a saturation voltage near 0.1 V.
+     - No change of range. At slow_cold the 8/1 um input devices carry 2.7 uA each at 0.33 V of gate-source voltage, so at an input common mode of 0.5 V the tail sits at 0.19 V against a saturation voltage of 0.13 V and its current falls by 5% (operating point of OTA 1's copy in the loops bench).
      - project row dc_input_cm (dc bench at slow_cold, input common mode 0.5 V and 0.7 V), which stops before its first record and is listed in signoff/pending.
+   * - R12
+     - The switched-capacitor common-mode feedback has no gain, so each OTA's output common mode is off vcm by the error of its sink-gate replica: 64 mV below at slow_cold, 53 mV below at slow_hot and 22 mV above at fast_hot for OTA 1, against the 20 mV window of the startup row.
+     - serious
+     - Not fixed. Three attempts that matched the OTA's finger widths to the bias replicas moved the error between corners but left a spread of 40 mV to 100 mV (doc/notes/cmfb-common-mode-error.md). A common-mode loop with gain of its own needs its own review.
+     - startup bench at every corner and the loops bench's cmfb offsets; startup stays in signoff/pending.
+   * - R13
+     - At ngspice's default charge tolerance the steps run across latch edges: the chop divider toggled in both phases, latches settled in the wrong state and the whole-modulator runs stopped.
+     - serious
+     - Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 2, chosen by the accuracy bench (doc/notes/transient-settings.md).
+     - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/loose_charge_tolerance.patch, which the accuracy_delay row must catch.

@@ -2,12 +2,12 @@
 
 ## Failure
 
-Whole-modulator transients stopped with "timestep too small" a few cycles after reset, always at a p1 edge, while the clock generator bench alone passed. A record of every node over the last few timepoints showed the chop divider's master and slave latches flipping within one step, and chop toggling at some p2 edges as well as at p1.
+At ngspice's default charge tolerance the whole-modulator transients showed chop toggling at some p2 edges as well as at p1, and they stopped a few cycles after reset. The divider's master and slave were then clocked by p1 and its complement.
 
 ## Cause
 
-The master and slave pass gates of the divider were clocked by p1 and its complement. During each p1 edge both conduct for a moment, and the loop through master, slave and the output inverter has three inversions, so it rang like a ring oscillator. The master also read the slave's own node qb, so the charge it held from the last cycle dragged qb when it opened, and with the chopper's gates on chop this was enough to flip the slave.
+The loose steps, not the divider. With the project settings (doc/notes/transient-settings.md) the clock generator of that time, taken from the first revision of cells/clkgen.sch, passes its cell bench at tt with no check failure: chop toggles once a cycle, the smallest non-overlap gap is 9.2 ns and the delayed phases lag by 2.5 ns. The same bench at default settings had shown the race.
 
 ## Fix
 
-The master now opens in p2 and the slave in p1. The two phases never overlap, so no path runs round the divider at any edge. The master reads the buffered chopb instead of qb, which its charge cannot move. The clock generator bench and the whole-modulator benches were rerun after the change.
+The divider was rebuilt with its master open in p2 and its slave in p1, reading the buffered chopb, and it is kept so. The two phases never overlap, so no path runs round the divider even with skew between a phase and its complement, which a single phase and its inverted copy cannot promise. The accuracy bench checks that chop toggles exactly once a period in the running modulator at every corner.

@@ -1,14 +1,27 @@
 # Run time of the whole-modulator transient
 
-The plan budgets 0.35 s of one core for each clock cycle of the whole-modulator transient, so that the 4096-cycle SNDR record takes about 25 minutes. The transistor modulator holds about 400 sg13_lv devices (176 in the clock generator and drivers, 41 in the comparator, 37 in each OTA), and each one is a PSP model loaded through OSDI.
+The transistor modulator holds 379 PSP devices (166 in the clock generator and drivers, 39 in the comparator, 31 in each OTA), and each is loaded through OSDI at every Newton iteration. Loading takes close to 90% of a run, about 1.4 ms an iteration on one core, so the cost of a clock cycle is set by the number of time points and iterations.
 
-Measured on this machine, one core, over the first 100 us of a modulator run at tt:
+## Measurements
 
-| integration and tolerance | accepted points per cycle | time per cycle | result |
-|---|---|---|---|
-| gear, reltol 1e-4 | 330 | 3.6 s | stopped ("timestep too small") before the divider fix |
-| gear, reltol 1e-3 | 175 | 2.4 s | stopped before the divider fix |
-| trap, reltol 1e-3 | 120 | 1.5 s | stopped before the divider fix |
-| trap with xmu 0.3, reltol 2e-3, gmin 1e-10 | 100 | 1 to 3 s | runs after the divider and delay-node fixes |
+Every row below is the modulator bench's deck at tt, cut to its first 60 us (24.7 clock cycles after the clock starts at 11.7 us), run once on one core with ngspice's rusage. Only the option line or the named part of the netlist was changed.
 
-Lumping the twenty Cint1 units into one capacitor saved nothing, and KLU or a 0.1 fF shunt on every node made no lasting difference, because the time goes into device evaluation (90% of the run). The budget of 0.35 s per cycle is therefore missed by a factor of three to eight. The figures that the benches record are in the README.
+| settings or change | accepted points per cycle | iterations per attempted point | rejected points | time per cycle |
+|---|---|---|---|---|
+| gear, reltol 1e-3, gmin 1e-10, default chgtol (the earlier benches) | 210 | 6.3 | 23% | 2.7 s |
+| gear, chgtol 1e-16 trtol 2 | 1035 | 3.2 | 30% | 7.3 s |
+| gear, chgtol 1e-15 trtol 1 | 790 | 3.4 | 29% | 6.2 s |
+| gear, chgtol 1e-16 trtol 2, abstol 1e-10 | 1011 | 3.1 | 30% | 7.7 s |
+| gear, chgtol 1e-16 trtol 2, delay nodes without their MIM loads | 990 | 3.2 | 30% | 7.2 s |
+| gear, chgtol 1e-16 trtol 2, each delay pair replaced by an inverter, a high-resistance poly resistor and a MIM capacitor (same delays) | 1024 | 3.3 | 29% | 7.6 s |
+| trap, chgtol 1e-16 trtol 2 (project settings) | 702 | 3.3 | 28% | 5.0 s |
+
+The whole modulator bench (282 cycles) on the project settings took 1594 s, 5.65 s a cycle, because later cycles carry more comparator activity than the start.
+
+## What sets the cost
+
+With the accurate settings about two thirds of the time points fall while a delay node of the clock generator is in transition. Slower or faster delay edges did not change the count: removing the delay loads shortened every delay by about 40% and left the cost as it was, and an RC delay with the same timing cost 4% more. Between the clock edges the steps stay between 5 ps and 20 ps while no node moves more than 1 mV a step, so the step is bound by the truncation error of device charges, not by a node's swing. No change to the circuit that leaves its function and figures as they are was found to lower the cost, so the budget of 3 s a cycle is missed by a factor of 1.9.
+
+## What follows
+
+The 4096-cycle record (4384 cycles with its start-up) takes about 6.9 hours of one core on the project settings. It cannot run in CI, whose whole run must end within 2 hours, so sndr_transistor stays in signoff/pending. The record runs as `make modulator` in eight parts of 512 cycles. After each part the deck writes the bits so far and an ngspice snapshot (snsave), and `make modulator-resume` loads the last snapshot (snload) and runs the remaining parts, so that the record can be finished over more than one working session. A snapshot resumed in a five-inverter ring oscillator ended within 0.06 mV of the continuous run.
