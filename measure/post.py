@@ -150,10 +150,16 @@ def startup(folder, vdd):
 
 
 def accuracy(folder, vdd):
-    """The chopper divider must toggle chop exactly once in every period of p1 once rst_n is high."""
+    """The chopper divider must toggle chop exactly once in every period of p1 once rst_n is high.
+
+    chop changes within about a nanosecond of p1's rise, which at the fast corner put
+    toggles on either side of p1's rising edges, so the periods are counted between
+    falling edges of p1, far from the toggles.
+    """
     path, table = load(folder, "chop.txt")
     time = next(iter(table.values()))
-    counts = toggles_per_period(time, vector(table, "xdut.p1", path), vector(table, "xdut.chop", path), vdd / 2, CHOP_FROM_S)
+    p1, chop = vector(table, "xdut.p1", path), vector(table, "xdut.chop", path)
+    counts = toggles_per_period(time, p1, chop, vdd / 2, CHOP_FROM_S, rising=False)
     if counts.size < CHOP_PERIODS_LEAST:
         raise ValueError(f"{path}: {counts.size} periods of p1 after {CHOP_FROM_S * 1e6:.4g} us, fewer than {CHOP_PERIODS_LEAST}")
     faults = int(np.count_nonzero(counts != 1))

@@ -32,12 +32,13 @@ def edge_time(t, v, level, rising=True, after=None):
     return float(times[0])
 
 
-def toggles_per_period(t, clock, signal, level, after):
-    """Crossings of ``signal`` between each pair of rising ``clock`` edges after ``after``."""
-    edges = crossing_times(t, clock, level, rising=True)
+def toggles_per_period(t, clock, signal, level, after, rising=True):
+    """Crossings of ``signal`` between each pair of ``clock`` edges of one direction after ``after``."""
+    edges = crossing_times(t, clock, level, rising=rising)
     edges = edges[edges >= after]
     if edges.size < 2:
-        raise ValueError(f"fewer than two rising clock edges after {after:.6g} s")
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"fewer than two {direction} clock edges after {after:.6g} s")
     toggles = crossing_times(t, signal, level, rising=None)
     return np.histogram(toggles, bins=edges)[0]
 

@@ -204,12 +204,12 @@ def test_command_line(tmp_path):
     assert "bits.txt" in result.stderr
 
 
-def write_chop(path, extra_toggle_at=None, periods=24):
-    # p1 high in the first half of each period from 2 periods on, 30 ns late, and chop 30 ns after p1
+def write_chop(path, extra_toggle_at=None, periods=24, lag=30e-9):
+    # p1 high in the first half of each period from 2 periods on, 30 ns late, and chop lagging p1
     time = np.arange(0, periods * PERIOD, 1e-9)
     phase = (time - 30e-9) / PERIOD
     p1 = np.where((phase >= 2) & (phase % 1 < 0.5), VDD, 0.0)
-    chop = np.where(np.floor((time - 60e-9) / PERIOD) % 2 == 1, VDD, 0.0)
+    chop = np.where(np.floor((time - 30e-9 - lag) / PERIOD) % 2 == 1, VDD, 0.0)
     if extra_toggle_at is not None:
         pulse = (time > extra_toggle_at) & (time < extra_toggle_at + 20e-9)
         chop[pulse] = VDD - chop[pulse]
@@ -221,6 +221,13 @@ def test_accuracy_bench(tmp_path, monkeypatch, capsys):
     code, figures, _ = run_post(tmp_path, "accuracy", monkeypatch, capsys)
     assert code == 0
     assert figures == {"chop_periods": 15, "chop_faults": 0}
+
+
+def test_accuracy_bench_takes_a_toggle_just_ahead_of_p1(tmp_path, monkeypatch, capsys):
+    write_chop(tmp_path / "chop.txt", lag=-1e-9)
+    code, figures, _ = run_post(tmp_path, "accuracy", monkeypatch, capsys)
+    assert code == 0
+    assert figures["chop_faults"] == 0
 
 
 def test_accuracy_bench_counts_a_second_toggle(tmp_path, monkeypatch, capsys):

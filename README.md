@@ -75,7 +75,7 @@ You run the main job, the modulator at tt over its 4096-cycle record with the SN
 make modulator
 ```
 
-It netlists the cells, compiles the controller and installs the Python packages it imports if they are missing. Note that this record takes several hours of one core (see Run time below).
+It netlists the cells, compiles the controller and installs the Python packages it imports if they are missing. Note that this record takes about seven hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-resume`.
 
 You run the unit tests and the whole sign-off with:
 
@@ -83,29 +83,32 @@ You run the unit tests and the whole sign-off with:
 make test
 ```
 
-`.ci/run` installs the packages that the project uses and then calls `make test`. A single bench at one corner runs with `signoff sim signoff/mimcapdelta.toml BENCH --corner tt`.
+`.ci/run` installs the packages that the project uses and then calls `make test`. A single bench at one corner runs with `signoff sim signoff/mimcapdelta.toml BENCH --corner tt`. `make planted` checks that the chopper cancels 5 mV placed at OTA 1's input (doc/notes/offset.md).
+
+Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapezoidal steps, reltol 1e-3, chgtol 1e-16, trtol 2). ngspice's default charge tolerance lets the steps run across latch edges and gives wrong states, so never run a bench of this project without them. The accuracy bench guards them (doc/notes/transient-settings.md).
 
 ## Benches
 
 | bench | circuit | figures |
 |---|---|---|
 | modulator | whole modulator from a supply ramp, -6 dBFS sine, 256 cycles after 32 of start-up | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak |
-| modulator_record | the same over 4096 cycles, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
-| dc | whole modulator, -0.5 FS then +0.5 FS, 8 + 256 cycles each, sinc2-weighted density | error_pct, y1_peak |
+| modulator_record | the same over 4096 cycles in eight parts with snapshots, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
+| dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 256 cycles each, sinc2-weighted density | error_pct, y1_peak |
 | testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins | count_short, count_low, count_high, pass |
 | startup | 10 us supply ramp with the references, rst_n released at 20 us | time_us until both output common modes stay within 20 mV of vcm at every phase end |
-| settling | integrator 1 with integrator 2 as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1) |
-| loops | both OTAs with their p2 loads, loops broken in the testbench | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
+| settling | integrator 1 with integrator 2 and the clocked comparator as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1) |
+| loops | both OTAs with their p2 loads and the comparator precharged, loops broken in the testbench | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
 | offset | integrator 1 with integrator 2, input shorted, DAC off, 64 cycles, 20 mismatch samples | vos_mv |
 | noise | .noise and .ac of OTA 1 with its p2 load at 70 C (command) | vn_uvrms, switch_uvrms, ota_uvrms (estimate) |
+| accuracy | whole modulator over 24 cycles beside six minimum inverters on their own supply | delay_error_pct against 2 ps steps, chop_faults (periods without exactly one chop toggle) |
 
 The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `measure/README.md`. Benches feed every input through 1 kOhm and the references through 100 Ohm with 20 pF of decoupling, with 2 ns clock edges.
 
 ## Run time
 
-The whole-modulator transient costs about 3 s of one core per clock cycle at tt with gear steps and reltol 1e-3 (a run of 100 cycles took 298 s), and about 1.5 s with trapezoidal steps, against a budget of 0.35 s. About 400 PSP devices load through OSDI at every Newton iteration, which is 90% of the time. The 4096-cycle record therefore takes 3 to 4 hours and is the make target `modulator` rather than a CI bench. What was tried is in doc/notes/transient-run-time.md.
+With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The 379 PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record therefore takes about seven hours and is the make target `modulator`, not a CI bench.
 
-A whole `.ci/run` on a clean clone took 17 minutes on this machine's 8 cores, most of it in the 20 offset samples and the whole-modulator benches, which run until they stop (doc/notes/transient-convergence.md). On a machine with 2 cores expect about four times as long.
+RUNTIME_CI
 
 ## Open items
 

@@ -18,4 +18,6 @@ The gear stop falls at the same instant in both decks, so it is deterministic. n
 
 ## Fix
 
+The stops are not all gone on trapezoidal steps. The dc bench at fast_hot stops at 126.973 us, at the same instant when it is rerun with every node saved. The stop comes 19.6 ns after a clock edge, while fb2, the end of the clock generator's feedback delay chain, falls through 0.82 V into the NOR gate of p1, after steps of about 1 ns. Only fb2, its MIM load and the gate nodes of the NOR's two devices move in the last steps, and then the step collapses to 5e-20 s with ngspice naming vcm. Sample 7 of the offset bench stops at 17.578125 us, exactly on the breakpoint of a clock edge. The steps before it are the bench's largest (20 ns), no node moves by more than 0.3 mV a step, and the step collapses at the breakpoint before the clock input has moved, with ngspice naming vrefp. The cause was not found in either case. Both stops are repeatable from the run's deck, and the other 19 offset samples run through.
+
 Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 2. The startup bench ran to its end at all four corners and the modulator bench at tt with these settings. The dc and testmode benches are judged by the sign-off run at every corner. Where one of them still stops, its row stays in signoff/pending with the stop time.

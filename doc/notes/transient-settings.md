@@ -19,7 +19,9 @@ The accuracy bench (benches/accuracy.sp) runs the whole modulator from its suppl
 | row | figure | limit | what it catches |
 |---|---|---|---|
 | accuracy_delay | delay_error_pct | at most 2% | the chain's delay in p2 of cycle 16 against the same chain's first edges simulated with 2 ps steps |
-| accuracy_chop | chop_faults | 0 | periods of p1 after 8 cycles in which chop does not toggle exactly once |
+| accuracy_chop | chop_faults | 0 | periods of p1 after 8 cycles, counted between falling edges of p1, in which chop does not toggle exactly once |
+
+In the first sign-off run the periods were counted between rising edges of p1, and the row read faults at fast_hot, where chop changes within about a nanosecond of p1's rise and so landed on either side of the window's edge. Counted between falling edges, the same run's data reads no fault at any corner.
 
 The planted case tests/faults/loose_charge_tolerance.patch drops chgtol and trtol from the settings, and the accuracy_delay row must fail.
 
