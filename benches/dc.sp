@@ -4,7 +4,7 @@ mimcapdelta DC accuracy at -0.5 FS and +0.5 FS
 .include ../spice/integrator2.spice
 .include ../spice/mimcapdelta.spice
 
-* records: cycles 24 to 279 at -0.5 FS, then 288 to 543 at +0.5 FS after 8 cycles of settling
+* records: cycles 24 to 151 at -0.5 FS, then 160 to 287 at +0.5 FS after 8 cycles of settling
 .param period=1.953125u amp=0.15
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .param vincm={vcm}
@@ -25,8 +25,8 @@ crn vrefn 0 20p
 ccm vcm 0 20p
 iib ibias 0 pwl(0 0 10u 500n)
 
-* input steps at the start of cycle 280 with a 5 ns edge, through the source impedance
-.param step_time={280*period} rise=5n
+* input steps at the start of cycle 152 with a 5 ns edge, through the source impedance
+.param step_time={152*period} rise=5n
 vinp inps 0 pwl(0 0 10u {vincm-amp} {step_time} {vincm-amp} {step_time+rise} {vincm+amp})
 vinn inns 0 pwl(0 0 10u {vincm+amp} {step_time} {vincm+amp} {step_time+rise} {vincm-amp})
 rinp inps vinp 1k
@@ -48,7 +48,7 @@ xdut vdd vddd vss vinp vinn vrefp vrefn vcm ibias clk rst_n short tie_n tie_p in
 cout dout 0 50f
 
 .save v(dout) v(xdut.y1p) v(xdut.y1n)
-.tran 1.953125u 0.00106298828125 4.833984375e-05 40n
+.tran 1.953125u 0.00056201171875 4.833984375e-05 40n
 
 .control
 run

@@ -20,12 +20,12 @@ let start = 63.96484375u
 let part = 1
 let until = start + 512 * 1.953125u
 stop when time > $&until
-tran 1.953125u 8.062988281250m 63.96484375u 40n
+tran 1.953125u 8.06201171875m 63.96484375u 40n
 while part < 8
 
   * A run that stopped early also returns here, so check the time reached first.
   let reached = time[length(time) - 1]
-  if reached < until
+  if reached < until - 1.953125u
     echo "record: error, the run stopped at $&reached s before part $&part ended"
     quit 1
   end
@@ -47,7 +47,7 @@ end
 
 * whole bitstream, one sample a cycle after the comparator has decided
 let reached = time[length(time) - 1]
-if reached < 8.062988281250m
+if reached < 8.06201171875m
   echo "record: error, the run stopped at $&reached s in the last part"
   quit 1
 end

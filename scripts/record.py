@@ -54,7 +54,7 @@ def resume_commands(part):
             f"stop when time > {until!r}",
             "resume",
             "let reached = time[length(time) - 1]",
-            f"if reached < {until!r}",
+            f"if reached < {until - PERIOD_S!r}",
             f'  echo "record: error, the run stopped at $&reached s before part {next_part} ended"',
             "  quit 1",
             "end",

@@ -85,18 +85,19 @@ def test_modulator_bench_checks_the_record(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("low, high", [(-0.497, 0.5), (-0.5, 0.492)])
 def test_dc_bench_reports_the_worse(tmp_path, monkeypatch, capsys, low, high):
-    # 256 samples at the low level, 8 settling and 256 at the high level
-    inputs = np.r_[np.full(512, low), np.full(8, high), np.full(256, high)]
+    # 128 samples at the low level, 8 settling and 128 at the high level; the
+    # sinc2 density of 128 samples resolves about 0.15 %FS of an ideal modulator
+    inputs = np.r_[np.full(384, low), np.full(8, high), np.full(128, high)]
     write_bits(tmp_path / "bits.txt", inputs)
     code, figures, _ = run_post(tmp_path, "dc", monkeypatch, capsys)
     assert code == 0
 
     expected_low = 100 * abs(low + 0.5)
     expected_high = 100 * abs(high - 0.5)
-    assert figures["error_low_pct"] == pytest.approx(expected_low, abs=0.03)
-    assert figures["error_high_pct"] == pytest.approx(expected_high, abs=0.03)
+    assert figures["error_low_pct"] == pytest.approx(expected_low, abs=0.2)
+    assert figures["error_high_pct"] == pytest.approx(expected_high, abs=0.2)
     assert figures["error_pct"] == max(figures["error_low_pct"], figures["error_high_pct"])
-    assert figures["error_pct"] == pytest.approx(max(expected_low, expected_high), abs=0.03)
+    assert figures["error_pct"] == pytest.approx(max(expected_low, expected_high), abs=0.2)
 
 
 def test_settling_bench(tmp_path, monkeypatch, capsys):

@@ -29,11 +29,11 @@ The file then starts with a header line that names the scale and each vector, an
 | bench | file | `wrdata` line | content |
 | --- | --- | --- | --- |
 | modulator | `bits.txt` | `wrdata bits.txt v(dout)` | 4096 samples of the comparator output, one per clock period |
-| dc | `bits.txt` | `wrdata bits.txt v(dout)` | 520 samples: 256 at an input of -0.5 FS, 8 while the +0.5 FS input settles, 256 at +0.5 FS |
+| dc | `bits.txt` | `wrdata bits.txt v(dout)` | 264 samples: 128 at an input of -0.5 FS, 8 while the +0.5 FS input settles, 128 at +0.5 FS |
 | settling | `settle.txt` | `wrdata settle.txt y1 v(p2) v(p2d)` | differential first integrator output (`let y1 = ...`) and the p2 and p2d control lines |
 | loops | `ota1_dm.txt`, `ota1_cm.txt`, `ota2_dm.txt`, `ota2_cm.txt` | `wrdata ota1_dm.txt t` and so on | complex return ratio (`let t = ...`) from an `ac` analysis |
 
-A bitstream file must hold exactly one vector. Its samples must be spaced by one clock period (1/512 kHz within 1%), and every sample must lie more than 0.1 vdd away from vdd/2. One way to get such a record is to run `tran 1.953125u tstop tstart tmax`, then `linearize v(dout)`, and to place tstart where `dout` has settled after the comparator decision. Note that `linearize` writes (tstop - tstart)/tstep + 1 points, so tstop must be tstart plus 4095 periods for the modulator (519 periods for the DC bench).
+A bitstream file must hold exactly one vector. Its samples must be spaced by one clock period (1/512 kHz within 1%), and every sample must lie more than 0.1 vdd away from vdd/2. One way to get such a record is to run `tran 1.953125u tstop tstart tmax`, then `linearize v(dout)`, and to place tstart where `dout` has settled after the comparator decision. Note that `linearize` writes (tstop - tstart)/tstep + 1 points, so tstop must be tstart plus exactly 4095 periods for the modulator record (263 periods for the DC bench), because a half period more adds a sample.
 
 The settling file must begin before the p2d rise of the phase you want to judge, because the first rising edge in the file is used. It must also contain the falling edge of p2 that ends that phase. The names `y1`, `p2` and `p2d` can also be given as `v(y1)`, `v(p2)` and `v(p2d)`.
 

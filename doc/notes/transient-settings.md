@@ -23,7 +23,7 @@ The accuracy bench (benches/accuracy.sp) runs the whole modulator from its suppl
 
 In the first sign-off run the periods were counted between rising edges of p1, and the row read faults at fast_hot, where chop changes within about a nanosecond of p1's rise and so landed on either side of the window's edge. Counted between falling edges, the same run's data reads no fault at any corner.
 
-The planted case tests/faults/loose_charge_tolerance.patch drops chgtol and trtol from the settings, and the accuracy_delay row must fail.
+The planted case tests/faults/loose_charge_tolerance.patch raises trtol from 2 to 4, and the accuracy_delay row must fail. With it the bench read 101%, 25%, 60% and 166% at tt, slow_cold, slow_hot and fast_hot, and chop missed or doubled its toggle in 5 to 9 periods. A patch that dropped chgtol and trtol altogether made some runs stop with "timestep too small", which is no catch, so it is not used.
 
 ## Candidates
 
