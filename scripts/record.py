@@ -94,11 +94,13 @@ def resume(folder):
         raise ValueError(f"{folder}/run.sp: no control block found")
     (folder / "resume.sp").write_text(netlist)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent.parent.parent / "spice"))
-    result = subprocess.run(
-        ["ngspice", "-p"], cwd=folder, input=resume_commands(part), text=True, env=environment,
-        stdout=open(folder / f"resume_{part}.log", "w"), stderr=subprocess.STDOUT,
-    )
-    log = (folder / f"resume_{part}.log").read_text()
+    log_path = folder / f"resume_{part}.log"
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(
+            ["ngspice", "-p"], cwd=folder, input=resume_commands(part), text=True, env=environment,
+            stdout=log_file, stderr=subprocess.STDOUT,
+        )
+    log = log_path.read_text()
     if result.returncode != 0 or re.search(r"too small|aborted|^Error", log, re.M):
         raise ValueError(f"{folder}/resume_{part}.log: the resumed run failed")
 
