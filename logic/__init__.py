@@ -1,0 +1,1 @@
+"""mimcapdelta test controller benches"""
