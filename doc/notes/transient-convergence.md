@@ -18,6 +18,30 @@ The gear stop falls at the same instant in both decks, so it is deterministic. n
 
 ## Fix
 
-The stops are not all gone on trapezoidal steps. The dc bench at fast_hot stops at 126.973 us, at the same instant when it is rerun with every node saved. The stop comes 19.6 ns after a clock edge, while fb2, the end of the clock generator's feedback delay chain, falls through 0.82 V into the NOR gate of p1, after steps of about 1 ns. Only fb2, its MIM load and the gate nodes of the NOR's two devices move in the last steps, and then the step collapses to 5e-20 s with ngspice naming vcm. Sample 7 of the offset bench stops at 17.578125 us, exactly on the breakpoint of a clock edge. The steps before it are the bench's largest (20 ns), no node moves by more than 0.3 mV a step, and the step collapses at the breakpoint before the clock input has moved, with ngspice naming vrefp. The cause was not found in either case. Both stops are repeatable from the run's deck, and the other 19 offset samples run through.
+Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 2. The startup bench ran to its end at all four corners and the modulator bench at tt with these settings, and the dc and testmode benches at most corners. Two stops remain, and each is repeatable from the deck that signoff wrote.
 
-Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 2. The startup bench ran to its end at all four corners and the modulator bench at tt with these settings. The dc and testmode benches are judged by the sign-off run at every corner. Where one of them still stops, its row stays in signoff/pending with the stop time.
+The dc bench at fast_hot stops at 126.973 us. The stop comes 19.6 ns after a clock edge, while fb2, the end of the clock generator's feedback delay chain, falls through 0.82 V into the NOR gate of p1, after steps of about 1 ns. Only fb2, its MIM load and the gate nodes of the NOR's two devices move in the last steps, and then the step collapses to 5e-20 s with ngspice naming vcm. The same deck with the input common mode at 0.5 V stops at 34.199 us.
+
+Sample 7 of the offset bench stops at 17.578125 us, exactly on the breakpoint of a clock edge. The steps before it are the bench's largest (20 ns), no node moves by more than 0.3 mV a step, and the step collapses at the breakpoint before the clock input has moved, with ngspice naming vrefp.
+
+## Attempts on the remaining stops
+
+Each run below is the deck that `signoff sim` wrote, with only its option line changed, run on one core.
+
+| deck | settings | result |
+|---|---|---|
+| dc, fast_hot | trap, chgtol 1e-16, trtol 2 (project) | stops at 126.973 us, vcm |
+| dc, fast_hot | trap with xmu 0.45, chgtol 1e-16, trtol 2 | stops at 63.477 us, vrefp |
+| dc, fast_hot | gear, chgtol 1e-16, trtol 2 | stops at 159.18 us, vrefp |
+| dc, fast_hot | trap, chgtol 1e-16, trtol 1 | runs to its end in about 40 minutes, error 0.195 %FS |
+| dc, fast_hot, input common mode 0.5 V | trap, chgtol 1e-16, trtol 2 (project) | stops at 34.199 us, vrefp |
+| dc, fast_hot, input common mode 0.5 V | trap with xmu 0.45, chgtol 1e-16, trtol 2 | stops at 38.087 us, vrefp |
+| offset, sample 7 | trap, chgtol 1e-16, trtol 2 (project) | stops at 17.578125 us, vrefp |
+| offset, sample 7 | trap with xmu 0.45, chgtol 1e-16, trtol 2 | runs to its end, vos_mv 0.0077 mV |
+| offset, sample 7 | gear, chgtol 1e-16, trtol 2 (the row's earlier run) | runs to its end, vos_mv 0.0077 mV |
+
+The stop moves with the integration method and its damping and falls at no circuit event: in each case the nodes that move are a logic edge or nothing at all, the node that ngspice names sits on 20 pF and does not move, and the same sample gives the same offset on gear steps and on damped trapezoidal steps. This is the simulator's step control failing with the kit's PSP devices, not a fault of the circuit. Trapezoidal steps with xmu 0.45 cannot replace the project settings, because the accuracy bench reads a delay error of 4.85% at tt and 2.97% at slow_cold with them, against the 2% row. Trapezoidal steps with trtol 1 ran the dc bench at fast_hot through, but they were tried on that one deck only, they cost more time points in every bench, and the 4096-cycle record was already running on trtol 2, so the project settings were kept.
+
+## Status
+
+dc_accuracy and offset stay in signoff/pending with reasons that start with 'tool:', and with the figures of the runs above as their smallest own check. Both stops are repeatable from the run's deck, and the other 19 offset samples run through.
