@@ -79,3 +79,11 @@ planted: all
 
 logic:
 	$(PYTHON) -m logic.bench build/logic
+
+# test controller through the OpenROAD flow, timed at slow and fast
+FLOW_WORK ?= build/flow
+
+.PHONY: flow
+
+flow:
+	tclsh flow/run.tcl $(FLOW_WORK)
