@@ -12,7 +12,7 @@ vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
 iib ibias 0 500n
-xbias ibias vbn1 vbcm1 vbp2 vbn2 vbcm2 vbpc vbnc vdd vss bias
+xbias ibias vbn1 vbcm1 vbp2 vbn2 vbcm2 vbpc vbnc vcm vdd vss bias
 
 * phase p2, chopper straight, d = 1
 vhi hi 0 {vdd}

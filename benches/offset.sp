@@ -37,7 +37,7 @@ rrst rsts rst_n 1k
 vir irs 0 pwl(0 {vdd} {8*period} {vdd} {8*period+2n} 0)
 rir irs int_rst 1k
 
-xbias ibias vbn1 vbcm1 vbp2 vbn2 vbcm2 vbpc vbnc vdd vss bias
+xbias ibias vbn1 vbcm1 vbp2 vbn2 vbcm2 vbpc vbnc vcm vdd vss bias
 xclk clk rst_n int_rst d short tie_n tie_p dac_en p1 p1b p2 p2b p1d p1db p2d p2db chop chopb
 + irst irstb prst prstb smp smpb zro zrob smp0 smp0b zro0 zro0b tien tienb tiep tiepb
 + dpu_b dpd dnu_b dnd dz dzb vdd vss clkgen

@@ -22,18 +22,18 @@ C {lab_pin.sym} 820 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 860 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
 T {0.125 uA} 900 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MP3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 30 0 1 {name=l13 lab=vbcm1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MP3 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 30 0 1 {name=l13 lab=rep1f}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1280 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vdd}
-T {0.25 uA} 1320 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP4 l=2u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 1 {name=l17 lab=vbcm2}
-C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=ibias}
+T {OTA 1 half circuit at half scale, source 2 uA} 1320 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP4 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 30 0 1 {name=l17 lab=rep2f}
+C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vbp2}
 C {lab_pin.sym} 1700 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vdd}
-T {0.125 uA} 1740 40 0 0 0.2 0.2 {}
+T {OTA 2 half circuit at half scale, source 0.5 uA} 1740 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MP5 l=2u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l21 lab=vbnc}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=ibias}
@@ -52,18 +52,18 @@ C {lab_pin.sym} 400 200 0 0 {name=l30 lab=vbn2}
 C {lab_pin.sym} 440 230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 440 200 0 1 {name=l32 lab=vss}
 T {OTA 2 tail is 8 x, a quarter of OTA 1} 480 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MN3 l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MN3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 170 0 1 {name=l33 lab=vbcm1}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=vbcm1}
 C {lab_pin.sym} 860 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 860 200 0 1 {name=l36 lab=vss}
-T {sink replica, same density as OTA 1 sinks} 900 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MN4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink replica, takes what the source leaves, 1 uA} 900 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MN4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 1 {name=l37 lab=vbcm2}
 C {lab_pin.sym} 1240 200 0 0 {name=l38 lab=vbcm2}
 C {lab_pin.sym} 1280 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1280 200 0 1 {name=l40 lab=vss}
-T {sink replica, same density as OTA 2 sinks} 1320 240 0 0 0.2 0.2 {}
+T {sink replica, takes what the source leaves, 0.25 uA} 1320 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=MN5 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 1 {name=l41 lab=vbnc}
 C {lab_pin.sym} 1660 200 0 0 {name=l42 lab=vbnc}
@@ -108,6 +108,42 @@ C {sg13g2_pr/cap_cmim.sym} 2100 400 0 0 {name=CD2 model=cap_cmim w=8u l=8u m=1 s
 C {lab_pin.sym} 2100 370 0 1 {name=l67 lab=vbpc}
 C {lab_pin.sym} 2100 430 0 1 {name=l68 lab=vdd}
 T {decouples switching kicks} 2160 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MT1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l80 lab=rept1}
+C {lab_pin.sym} -20 600 0 0 {name=l81 lab=vbn1}
+C {lab_pin.sym} 20 630 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l83 lab=vss}
+T {one tail finger, a quarter of OTA 1's tail} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=MC1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 630 0 1 {name=l84 lab=vbcm1}
+C {lab_pin.sym} 400 600 0 0 {name=l85 lab=vbpc}
+C {lab_pin.sym} 440 570 0 1 {name=l86 lab=rep1f}
+C {lab_pin.sym} 440 600 0 1 {name=l87 lab=vdd}
+T {cascode finger as in OTA 1, so the source sees its drain voltage} 480 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=MT2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 570 0 1 {name=l88 lab=rept2}
+C {lab_pin.sym} 820 600 0 0 {name=l89 lab=vbn2}
+C {lab_pin.sym} 860 630 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 860 600 0 1 {name=l91 lab=vss}
+T {one tail finger, a quarter of OTA 2's tail} 900 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=MC2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 630 0 1 {name=l92 lab=vbcm2}
+C {lab_pin.sym} 1240 600 0 0 {name=l93 lab=vbpc}
+C {lab_pin.sym} 1280 570 0 1 {name=l94 lab=rep2f}
+C {lab_pin.sym} 1280 600 0 1 {name=l95 lab=vdd}
+T {cascode finger as in OTA 2} 1320 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MI1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l96 lab=rep1f}
+C {lab_pin.sym} -20 800 0 0 {name=l97 lab=vcm}
+C {lab_pin.sym} 20 830 0 1 {name=l98 lab=rept1}
+C {lab_pin.sym} 20 800 0 1 {name=l99 lab=vss}
+T {input finger at vcm, so the tail finger sees the tail's drain voltage} 60 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=MI2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 770 0 1 {name=l100 lab=rep2f}
+C {lab_pin.sym} 820 800 0 0 {name=l101 lab=vcm}
+C {lab_pin.sym} 860 830 0 1 {name=l102 lab=rept2}
+C {lab_pin.sym} 860 800 0 1 {name=l103 lab=vss}
+T {input finger at vcm} 900 840 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=ibias}
 C {opin.sym} -300 40 0 0 {name=p2 lab=vbn1}
 C {opin.sym} -300 80 0 0 {name=p3 lab=vbcm1}
@@ -116,5 +152,6 @@ C {opin.sym} -300 160 0 0 {name=p5 lab=vbn2}
 C {opin.sym} -300 200 0 0 {name=p6 lab=vbcm2}
 C {opin.sym} -300 240 0 0 {name=p7 lab=vbpc}
 C {opin.sym} -300 280 0 0 {name=p8 lab=vbnc}
+C {ipin.sym} -300 300 0 0 {name=p11 lab=vcm}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vss}

@@ -68,10 +68,10 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - No change of range. At slow_cold the 8/1 um input devices carry 2.7 uA each at 0.33 V of gate-source voltage, so at an input common mode of 0.5 V the tail sits at 0.19 V against a saturation voltage of 0.13 V and its current falls by 5% (operating point of OTA 1's copy in the loops bench).
      - project row dc_input_cm (dc bench at slow_cold, input common mode 0.5 V and 0.7 V), which stops before its first record and is listed in signoff/pending.
    * - R12
-     - The switched-capacitor common-mode feedback has no gain, so each OTA's output common mode is off vcm by the error of its sink-gate replica: 64 mV below at slow_cold, 53 mV below at slow_hot and 22 mV above at fast_hot for OTA 1, against the 20 mV window of the startup row.
+     - The switched-capacitor common-mode feedback holds each OTA's output common mode off vcm by the error of its sink-gate reference, which was a plain mirror: 64 mV below at slow_cold, 53 mV below at slow_hot and 22 mV above at fast_hot for OTA 1, against the 20 mV window of the startup row.
      - serious
-     - Not fixed. Three attempts that matched the OTA's finger widths to the bias replicas moved the error between corners but left a spread of 40 mV to 100 mV (doc/notes/cmfb-common-mode-error.md). A common-mode loop with gain of its own needs its own review.
-     - startup bench at every corner and the loops bench's cmfb offsets; startup stays in signoff/pending.
+     - Three attempts that matched finger widths failed. The bias cell now takes each reference from a half-scale copy of its OTA's half circuit (source, cascode, input finger at vcm, tail finger and sink diode), so the copy's sink carries what the OTA's sink must carry (doc/notes/cmfb-common-mode-error.md). The bias cell gains a vcm input and 2.1 uA.
+     - loops bench offsets within 10.2 mV at every corner, and the startup bench at every corner with both common modes inside the window. Mismatch and the input common mode's range have not been run against the window.
    * - R13
      - At ngspice's default charge tolerance the steps run across latch edges: the chop divider toggled in both phases, latches settled in the wrong state and the whole-modulator runs stopped.
      - serious

@@ -2,7 +2,7 @@
 .subckt mimcapdelta vdd vddd vss vinp vinn vrefp vrefn vcm ibias clk rst_n short tie_n tie_p int_rst dac_en dout
 
 * bias
-xbias ibias vbn1 vbcm1 vbp2 vbn2 vbcm2 vbpc vbnc vdd vss bias
+xbias ibias vbn1 vbcm1 vbp2 vbn2 vbcm2 vbpc vbnc vcm vdd vss bias
 
 * clocks and switch drivers, on their own supply pin to keep their edges off vdd
 xclk clk rst_n int_rst dout short tie_n tie_p dac_en p1 p1b p2 p2b p1d p1db p2d p2db chop chopb

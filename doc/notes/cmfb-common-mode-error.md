@@ -27,6 +27,31 @@ Each attempt changed only the finger widths in cells/ota.sch so that the OTA's m
 
 Matching the geometry moves the error from one corner to another but leaves a spread of 40 mV to 100 mV across the corners, so no attempt meets 20 mV everywhere and none was kept. The error follows how each mirror's current changes with its drain voltage and the corner, not the widths alone. A common-mode loop with gain of its own (a continuous-time common-mode amplifier, or a switched-capacitor loop that integrates the error) would remove the dependence on the replica and needs its own review.
 
+## Fix
+
+A probe of the loops bench's operating point showed where the current goes. At slow_cold OTA 1's tail carries 5.39 uA instead of 4 uA, and its sinks 0.90 uA instead of 2 uA, while the old replica (a PMOS mirror of ibias into a diode) knew nothing of either. A plain copy of the half circuit was tried first: a PMOS source at half scale, a PMOS cascode finger on vbpc and one tail finger on vbn1, leaving the rest of the source's current to the sink diode. Its tail finger had 1 V across it instead of the tail's 0.3 V, drew 30% more than a quarter of the tail, and left the error at +30, +60, +35 and +32 mV for OTA 1.
+
+The bias cell now builds each sink gate reference (vbcm1, vbcm2) from a half-scale copy of its OTA's half circuit, input finger included:
+
+| device | copy of | gate | current, OTA 1 and OTA 2 copies |
+|---|---|---|---|
+| MP3, MP4 | two source fingers | ibias, vbp2 | 2 uA, 0.5 uA |
+| MC1, MC2 | one cascode finger | vbpc | 1 uA, 0.25 uA |
+| MI1, MI2 | one input finger | vcm | 1 uA, 0.25 uA |
+| MT1, MT2 | one tail finger | vbn1, vbn2 | 1 uA, 0.25 uA |
+| MN3, MN4 | sink diode, half a finger | its drain | what the source leaves |
+
+Each device of the copy sees the voltages of its OTA's devices, so the copy's sink takes the current that the OTA's sink must take, and its gate sits where the OTA's common-mode loop needs it. The bias cell gains a vcm input for the input fingers. The copies add 2.1 uA to the supply current, about 2.6 uW at 1.2 V.
+
+| corner | OTA 1 | OTA 2 |
+|---|---|---|
+| tt | 0.0 mV | -2.9 mV |
+| slow_cold | -5.7 mV | -7.3 mV |
+| slow_hot | -3.3 mV | -6.7 mV |
+| fast_hot | +10.2 mV | +1.8 mV |
+
+These are the loops bench's offsets (`signoff sim signoff/mimcapdelta.toml loops --corner tt,slow_cold,slow_hot,fast_hot`, schematic), and every phase margin stayed as it was. The startup bench at the same four corners then read common modes within 0.4, 6.1, 3.7 and 12.3 mV of vcm for OTA 1 and 3.4, 8.1, 7.2 and 4.8 mV for OTA 2 over the last four phases. Both stayed inside the 20 mV window at every phase end after rst_n rose, because the reset presets the outputs to vcm, so the row reads 0 us at every corner.
+
 ## Status
 
-The startup row stays in signoff/pending with these figures and attempts. The loop is differential, and the dc and testmode benches judge the modulator's function at every corner with these common-mode errors in place.
+The startup row is met at every corner on the schematic. The copies follow the OTA's input common mode only as far as it stays at vcm, so an input common mode of 0.5 V or 0.7 V leaves a larger error, and mismatch between a copy and its OTA adds to it; neither has been run against the 20 mV window.
