@@ -2,48 +2,49 @@
 
 `timescale 1ns / 1ps
 
+// Defaults are the typical corner, extracted from the schematic by the model bench.
 module modulator_model #(
     // references, volts
     parameter real VREFP = 0.9,
     parameter real VREFN = 0.3,
 
     // first integrator, femtofarads
-    parameter real CS1_UNIT0_FF = 250.6,
-    parameter real CS1_OTHERS_FF = 751.7,
-    parameter real CINT1_FF = 5011.2,
+    parameter real CS1_UNIT0_FF = 250.1,
+    parameter real CS1_OTHERS_FF = 750.4,
+    parameter real CINT1_FF = 5002.5,
     parameter real CVG1_FF = 10.0,
 
     // second integrator, femtofarads
-    parameter real CS2_FF = 501.1,
-    parameter real CDAC2_FF = 200.3,
-    parameter real CINT2_FF = 1002.2,
+    parameter real CS2_FF = 500.3,
+    parameter real CDAC2_FF = 200.2,
+    parameter real CINT2_FF = 1000.5,
     parameter real CVG2_FF = 10.0,
 
     // OTA 1 with its p2 load
-    parameter real GAIN1 = 3000.0,
-    parameter real TAU1_NS = 27.0,
-    parameter real SLEW1_V_PER_US = 4.0,
-    parameter real SWING1 = 0.9,
+    parameter real GAIN1 = 783.4,
+    parameter real TAU1_NS = 22.25,
+    parameter real SLEW1_V_PER_US = 2.847,
+    parameter real SWING1 = 0.6326,
     parameter real OFFSET1 = 0.0,
 
     // OTA 2 with its p2 load
-    parameter real GAIN2 = 3000.0,
-    parameter real TAU2_NS = 40.0,
-    parameter real SLEW2_V_PER_US = 2.0,
-    parameter real SWING2 = 0.9,
+    parameter real GAIN2 = 1007.3,
+    parameter real TAU2_NS = 49.05,
+    parameter real SLEW2_V_PER_US = 1.882,
+    parameter real SWING2 = 0.5529,
     parameter real OFFSET2 = 0.0,
 
     // comparator, volts at its input and nanoseconds from the clock edge
     parameter real COMPARATOR_OFFSET = 0.0,
     parameter real COMPARATOR_HYSTERESIS = 0.0,
     parameter real STROBE_DELAY_NS = 3.0,
-    parameter real DECISION_DELAY_NS = 2.1,
+    parameter real DECISION_DELAY_NS = 1.66,
 
     // p2 time left for settling
     parameter real INTEGRATION_NS = 900.0,
 
     // input-referred noise per sample, volts rms
-    parameter real NOISE_RMS = 197e-6,
+    parameter real NOISE_RMS = 184.1e-6,
     parameter integer SEED = 1
 ) (
     input  logic clk,

@@ -1,0 +1,1 @@
+"""mimcapdelta real-number model and its benches"""

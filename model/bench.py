@@ -1,0 +1,235 @@
+"""Model bench: block parameters at the corner, then the model's SNDR and self-test"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure.bitstream import sndr_db
+from measure.noise import noise_estimate
+from measure.noisebench import DECK as NOISE_DECK
+from measure.noisebench import PROBE_HZ, run_deck, sampling_units, white_floor
+from measure.post import parameter, supply
+from measure.wrdata import only_vector, read_wrdata, vector
+
+from . import extract
+from .simulate import COUNTS, progress, selftest, sine_record
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+CLOCK_HZ = 512e3
+OSR = 128
+RECORD = 65536
+WARMUP = 1024
+TONE_BIN = 79
+LEVEL_DBFS = -6.0
+SELFTEST_VIN = 0.1
+STEP_STARTS = (0.2e-6, 3.0e-6, 6.0e-6)
+FAILURES = re.compile(r"(?m)^\s*(Error|ERROR)\b|failed!|[Tt]imestep too small|simulation\(s\) aborted")
+
+
+def render(deck, header, netlist):
+    """A bench deck with the corner header and cells after its title, and its includes made absolute."""
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        found = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if found and not Path(found[1]).is_absolute():
+            line = f".include {(Path(deck).parent / found[1]).resolve()}"
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def ngspice(folder, name, text):
+    """Run one deck in folder and return its output, failing on any ngspice error."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    progress(f"running {path}")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    if done.returncode != 0 or FAILURES.search(output):
+        raise ValueError(f"ngspice failed on {name}.sp, see {Path(folder) / f'{name}.log'}")
+    return output
+
+
+def echoed(output, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
+    if not found:
+        raise ValueError(f"{name} was not printed")
+    return extract.spice_number(found[-1])
+
+
+def capacitances(folder, header, sizes):
+    """Capacitance of every distinct cap_cmim size at this corner, from an AC run."""
+    distinct = sorted({size for sides in sizes.values() for side in sides for size in side})
+    lines = ["mimcapdelta model parameters: capacitor units", f".include {header}"]
+    for index, (width, length) in enumerate(distinct):
+        lines += [f"v{index} n{index} 0 dc 0 ac 1", f"x{index} n{index} 0 cap_cmim w={width:.6g} l={length:.6g}"]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    for index in range(len(distinct)):
+        lines += [f"let c{index} = mag(i(v{index})) / (2 * pi * 1e6)", f'echo "c{index} = $&c{index}"']
+    lines += [".endc", ".end"]
+    output = ngspice(folder, "capacitors", "\n".join(lines) + "\n")
+    return {size: echoed(output, f"c{index}") for index, size in enumerate(distinct)}
+
+
+def block_parameters(folder):
+    """Every model parameter at the corner that signoff sets, from block runs in folder."""
+    folder = Path(folder)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ValueError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    vdd, temp = supply(), parameter("TEMP")
+    vrefp, vrefn, vcm = parameter("VREFP"), parameter("VREFN"), parameter("VCM")
+
+    # capacitors of this tree at this corner
+    first = (ROOT / "spice" / "integrator1.spice").read_text()
+    second = (ROOT / "spice" / "integrator2.spice").read_text()
+    sizes = extract.capacitor_sizes(first, second)
+    units = capacitances(folder, header, sizes)
+    capacitors = extract.role_capacitance(sizes, units)
+    for role, value in capacitors.items():
+        progress(f"{role}: {value * 1e15:.1f} fF")
+
+    # loop time constants and gains with the p2 loads
+    ngspice(folder, "ota", render(DECKS / "ota.sp", header, netlist))
+    table = read_wrdata(folder / "ota_ac.txt")
+    frequency = next(iter(table.values()))
+    tau1, unity1, margin1 = extract.loop_time_constant(frequency, vector(table, "t1", "ota_ac.txt", complex_data=True))
+    tau2, unity2, margin2 = extract.loop_time_constant(frequency, vector(table, "t2", "ota_ac.txt", complex_data=True))
+    progress(f"OTA 1 loop: unity gain {unity1 / 1e6:.3f} MHz, margin {margin1:.1f} deg")
+    progress(f"OTA 2 loop: unity gain {unity2 / 1e6:.3f} MHz, margin {margin2:.1f} deg")
+
+    # DC gain, swing and slew into the p2 loads
+    ngspice(folder, "slew", render(DECKS / "slew.sp", header, netlist))
+    table = read_wrdata(folder / "ota1_dc.txt")
+    gain1, swing1 = extract.gain_and_swing(next(iter(table.values())), only_vector(table, "ota1_dc.txt"))
+    table = read_wrdata(folder / "ota2_dc.txt")
+    gain2, swing2 = extract.gain_and_swing(next(iter(table.values())), only_vector(table, "ota2_dc.txt"))
+    table = read_wrdata(folder / "ota_step.txt")
+    time = next(iter(table.values()))
+    slew1 = extract.slew_rate(time, vector(table, "y1", "ota_step.txt"), STEP_STARTS)
+    slew2 = extract.slew_rate(time, vector(table, "y2", "ota_step.txt"), STEP_STARTS)
+
+    # comparator
+    ngspice(folder, "comparator", render(DECKS / "comparator.sp", header, netlist))
+    table = read_wrdata(folder / "comparator.txt")
+    offset, hysteresis, delay = extract.comparator_trips(
+        next(iter(table.values())), vector(table, "vin", "comparator.txt"), vector(table, "clk", "comparator.txt"),
+        vector(table, "d", "comparator.txt"), vdd)
+
+    # noise estimate at the corner temperature
+    noise_folder = folder / "noise"
+    noise_folder.mkdir(exist_ok=True)
+    deck = NOISE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, vrefp=vrefp, vrefn=vrefn, vcm=vcm,
+                             sampling=sampling_units(ROOT), probe=PROBE_HZ)
+    cs = run_deck(noise_folder, deck)
+    table = read_wrdata(noise_folder / "loop.txt")
+    unity, _ = extract.phase_margin(next(iter(table.values())), only_vector(table, "loop.txt", complex_data=True))
+    table = read_wrdata(noise_folder / "noise.txt")
+    density, _ = white_floor(next(iter(table.values())), only_vector(table, "noise.txt"))
+    estimate = noise_estimate(temp, cs, OSR, density, unity)
+    progress(f"noise estimate at {temp:g} C: {estimate.total_uvrms:.2f} uVrms in band "
+             f"(switches {estimate.switch_uvrms:.2f}, OTA {estimate.ota_uvrms:.2f})")
+
+    return {
+        "vrefp": vrefp,
+        "vrefn": vrefn,
+        "cs1_unit0_ff": capacitors["cs1_unit0"] * 1e15,
+        "cs1_others_ff": capacitors["cs1_others"] * 1e15,
+        "cint1_ff": capacitors["cint1"] * 1e15,
+        "cvg1_ff": extract.wire_load(first) * 1e15,
+        "cs2_ff": capacitors["cs2"] * 1e15,
+        "cdac2_ff": capacitors["cdac2"] * 1e15,
+        "cint2_ff": capacitors["cint2"] * 1e15,
+        "cvg2_ff": extract.wire_load(second) * 1e15,
+        "gain1": gain1,
+        "tau1_ns": tau1 * 1e9,
+        "slew1_v_per_us": slew1 * 1e-6,
+        "swing1": swing1,
+        "gain2": gain2,
+        "tau2_ns": tau2 * 1e9,
+        "slew2_v_per_us": slew2 * 1e-6,
+        "swing2": swing2,
+        "comparator_offset": offset,
+        "comparator_hysteresis": hysteresis,
+        "decision_delay_ns": delay * 1e9,
+        "noise_rms": extract.noise_per_sample(estimate.total_uvrms * 1e-6, OSR),
+    }, estimate
+
+
+def write_parameters(folder, parameters):
+    path = Path(folder) / "model_parameters.txt"
+    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
+    progress(f"wrote {path}")
+    return path
+
+
+def read_parameters(path):
+    """A parameter file that the bench wrote, as a dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not found:
+            raise ValueError(f"{path}:{number}: cannot read '{line}'")
+        value = float(found[2])
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {found[1]} is not finite")
+        parameters[found[1]] = value
+    if not parameters:
+        raise ValueError(f"{path}: no parameters")
+    return parameters
+
+
+def model_sndr(folder, parameters, level_dbfs=LEVEL_DBFS, osr=OSR, name="bits"):
+    """SNDR of the model over the band fs / (2 osr) for a coherent sine at level_dbfs."""
+    full_scale = parameters["vrefp"] - parameters["vrefn"]
+    amplitude = full_scale * 10 ** (level_dbfs / 20)
+
+    # keep the band at 2 kHz, so the clock and the p2 time scale with the OSR
+    scale = osr / OSR
+    run = dict(parameters)
+    run["integration_ns"] = 900.0 / scale
+    bits, peaks = sine_record(folder, run, RECORD, WARMUP, TONE_BIN, amplitude, 1e9 / (CLOCK_HZ * scale), name)
+    return sndr_db(bits, TONE_BIN, osr), peaks
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise ValueError("SIGNOFF_DIR is not a folder")
+    progress(f"model bench at corner {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}")
+
+    parameters, estimate = block_parameters(folder)
+    write_parameters(folder, parameters)
+
+    # SNDR over the long record
+    progress(f"running the model over {RECORD} cycles at {LEVEL_DBFS:g} dBFS, bin {TONE_BIN}")
+    sndr, peaks = model_sndr(folder, parameters)
+
+    # self-test counts
+    counts = selftest(folder, parameters, SELFTEST_VIN)
+
+    figures = {"sndr_db": sndr, **peaks, "noise_uvrms": estimate.total_uvrms}
+    figures.update({name: parameters[name] for name in ("gain1", "tau1_ns", "slew1_v_per_us", "swing1", "gain2",
+                                                         "tau2_ns", "slew2_v_per_us", "swing2")})
+    figures["comparator_offset_uv"] = parameters["comparator_offset"] * 1e6
+    figures["comparator_hysteresis_uv"] = parameters["comparator_hysteresis"] * 1e6
+    figures.update({f"model_{name}": counts[name] for name in (*COUNTS, "pass")})
+    progress("sndr_db comes from the model with block parameters from the schematic at this corner")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        progress(f"model: error: {error}")
+        sys.exit(1)

@@ -1,0 +1,214 @@
+"""Model parameters from block simulations"""
+
+import math
+import re
+
+import numpy as np
+
+from measure.loop import phase_margin
+from measure.transient import crossing_times
+
+# node pairs of each capacitor role, positive and negative side
+ROLES = {
+    "cs1_unit0": (("tp", "b0p"), ("tn", "b0n")),
+    "cs1_others": (("tp", "b1p"), ("tn", "b1n")),
+    "cint1": (("vgp", "y1p"), ("vgn", "y1n")),
+    "cs2": (("tp", "bsp"), ("tn", "bsn")),
+    "cdac2": (("tp", "bdp"), ("tn", "bdn")),
+    "cint2": (("vgp", "y2p"), ("vgn", "y2n")),
+}
+FIRST = ("cs1_unit0", "cs1_others", "cint1")
+SECOND = ("cs2", "cdac2", "cint2")
+VIRTUAL_GROUNDS = ("vgp", "vgn")
+
+SIZE = re.compile(r"^(-?\d+(?:\.\d+)?(?:e-?\d+)?)(f|p|n|u|m)?$", re.IGNORECASE)
+PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, None: 1.0}
+
+
+def spice_number(text):
+    found = SIZE.match(text.strip())
+    if not found:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(found[1]) * PREFIX[found[2].lower() if found[2] else None]
+
+
+def instances(text, device):
+    """(nodes, keys) of every instance of a two-terminal subcircuit in a SPICE text."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("x") or fields[3].lower() != device:
+            continue
+        keys = {}
+        for field in fields[4:]:
+            name, _, value = field.partition("=")
+            if not value:
+                raise ValueError(f"cannot read '{field}' in '{line.strip()}'")
+            keys[name.lower()] = spice_number(value)
+        found.append(((fields[1].lower(), fields[2].lower()), keys))
+    return found
+
+
+def capacitor_sizes(first_text, second_text):
+    """The cap_cmim sizes (w, l) in metres of each role, for each side.
+
+    Returns {role: [sizes of the positive side, sizes of the negative side]}.
+    """
+    sizes = {}
+    for role, sides in ROLES.items():
+        text = first_text if role in FIRST else second_text
+        units = instances(text, "cap_cmim")
+        sizes[role] = []
+        for pair in sides:
+            side = [(keys.get("w"), keys.get("l")) for nodes, keys in units if set(nodes) == set(pair)]
+            if not side:
+                raise ValueError(f"no cap_cmim between {pair[0]} and {pair[1]} for {role}")
+            if any(w is None or l is None for w, l in side):
+                raise ValueError(f"a cap_cmim of {role} has no w or l")
+            sizes[role].append(side)
+    return sizes
+
+
+def wire_load(text):
+    """Estimated wire load on the virtual grounds, farads, mean of both sides."""
+    loads = instances(text, "cparasitic")
+    total = []
+    for node in VIRTUAL_GROUNDS:
+        values = [keys["c"] for nodes, keys in loads if node in nodes and "c" in keys]
+        if not values:
+            raise ValueError(f"no cparasitic on {node}")
+        total.append(sum(values))
+    return sum(total) / len(total)
+
+
+def role_capacitance(sizes, unit):
+    """Mean capacitance of both sides of each role from the capacitance of each size."""
+    return {role: sum(sum(unit[size] for size in side) for side in sides) / len(sides)
+            for role, sides in sizes.items()}
+
+
+def loop_time_constant(frequency, loop):
+    """Closed-loop time constant in seconds, 1 / (2 pi f_u) of the return ratio."""
+    unity, margin = phase_margin(frequency, loop)
+    return 1 / (2 * math.pi * unity), unity, margin
+
+
+def gain_and_swing(drive, output):
+    """Gain at the middle of a DC transfer, and the output swing.
+
+    The swing is the smaller distance from zero at which the incremental gain
+    falls to half its peak, on either side. The sweep must reach past both.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.ndim != 1 or drive.shape != output.shape or drive.size < 20:
+        raise ValueError("the DC transfer needs two equal arrays of 20 points or more")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
+        raise ValueError("the DC transfer holds values that are not finite")
+    if np.any(np.diff(drive) <= 0):
+        raise ValueError("the DC drive must increase")
+
+    slope = np.abs(np.gradient(output, drive))
+    peak = int(np.argmax(slope))
+    gain = float(slope[peak])
+    if gain <= 1:
+        raise ValueError(f"peak gain {gain:.3g} is not above 1")
+
+    # walk out from the peak to the half-gain points
+    low = np.flatnonzero(slope[:peak] < gain / 2)
+    high = np.flatnonzero(slope[peak:] < gain / 2)
+    if low.size == 0 or high.size == 0:
+        raise ValueError("the gain does not fall to half within the sweep on both sides")
+    edges = output[low[-1] + 1], output[peak + high[0] - 1]
+    if not edges[0] * edges[1] < 0:
+        raise ValueError(f"the half-gain points {edges[0]:.4g} V and {edges[1]:.4g} V do not lie either side of zero")
+    return gain, float(min(abs(edges[0]), abs(edges[1])))
+
+
+def slew_rate(time, output, steps):
+    """Slowest 20% to 80% slew of the transitions that start at the given times, V/s.
+
+    Each transition runs from its start to the next start (or the end), and
+    its plateaus are the values just before the start and at the end.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.ndim != 1 or time.shape != output.shape or time.size < 10:
+        raise ValueError("the step response needs two equal arrays of 10 points or more")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    bounds = list(steps) + [time[-1]]
+    rates = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        if not time[0] < start < end <= time[-1]:
+            raise ValueError(f"transition {start:.4g} s to {end:.4g} s lies outside the data")
+        before = float(np.interp(start, time, output))
+        after = float(np.interp(end, time, output))
+        span = after - before
+        if abs(span) < 1e-3:
+            raise ValueError(f"the output moves {span * 1e3:.3g} mV after {start:.4g} s, no step")
+
+        # find the 20% and 80% crossings in the transition
+        inside = (time >= start) & (time <= end)
+        levels = before + np.array([0.2, 0.8]) * span
+        crossings = []
+        for level in levels:
+            found = crossing_times(time[inside], output[inside], level, rising=span > 0)
+            if found.size == 0:
+                raise ValueError(f"the step after {start:.4g} s never crosses {level:.4g} V")
+            crossings.append(found[0])
+        if crossings[1] <= crossings[0]:
+            raise ValueError(f"the step after {start:.4g} s crosses 80% before 20%")
+        rates.append(0.6 * abs(span) / (crossings[1] - crossings[0]))
+    return float(min(rates))
+
+
+def comparator_trips(time, difference, clock, decision, vdd, settle_fraction=0.75, ahead=10e-9):
+    """Offset, hysteresis and decision delay of a clocked comparator on a staircase.
+
+    The input is read just ahead of each strobe (rising clock edge), and the
+    decision a fraction of a period after it. The staircase must rise through
+    the trip point and fall back through it. Returns (offset, hysteresis,
+    delay) with the trip points taken halfway between neighbouring rungs.
+    """
+    time = np.asarray(time, dtype=float)
+    strobes = crossing_times(time, clock, vdd / 2, rising=True)
+    if strobes.size < 8:
+        raise ValueError(f"only {strobes.size} strobes in the record")
+    period = float(np.median(np.diff(strobes)))
+    strobes = strobes[strobes + settle_fraction * period <= time[-1]]
+    inputs = np.interp(strobes - ahead, time, difference)
+    states = np.interp(strobes + settle_fraction * period, time, decision)
+    if np.any(np.abs(states - vdd / 2) < 0.1 * vdd):
+        raise ValueError("a decision is not settled when it is read")
+    ones = states > vdd / 2
+
+    # split the staircase at its top
+    top = int(np.argmax(inputs))
+    trips = []
+    for part, rising in ((slice(0, top + 1), True), (slice(top, None), False)):
+        level, state = inputs[part], ones[part]
+        changes = np.flatnonzero(state[1:] != state[:-1])
+        if changes.size != 1 or state[0] == rising:
+            raise ValueError(f"the {'rising' if rising else 'falling'} staircase does not trip exactly once")
+        index = changes[0]
+        trips.append((level[index] + level[index + 1]) / 2)
+    rise, fall = trips
+
+    # time from each strobe to the decision edge that follows it
+    edges = crossing_times(time, decision, vdd / 2, rising=None)
+    delays = []
+    for edge in edges:
+        earlier = strobes[strobes < edge]
+        if earlier.size:
+            delays.append(edge - earlier[-1])
+    if not delays:
+        raise ValueError("the decision never changes")
+    return float((rise + fall) / 2), float(rise - fall), float(np.median(delays))
+
+
+def noise_per_sample(inband_vrms, osr):
+    """Rms of white input noise per sample that puts inband_vrms into the band fs / (2 osr)."""
+    if not (math.isfinite(inband_vrms) and inband_vrms >= 0 and osr >= 1):
+        raise ValueError(f"in-band noise {inband_vrms} and OSR {osr} are not usable")
+    return inband_vrms * math.sqrt(osr)
