@@ -73,3 +73,24 @@ planted: all
 	cd $(PLANTED) && signoff sim $(CONFIG) offset --corner tt --samples 0 | tee ../planted_offset.log
 	@# the chopper must take the planted 5 mV down to under 1% of itself
 	@awk 'match($$0, /vos_mv=[-+0-9.eE]+/) { n++; if (substr($$0, RSTART + 7, RLENGTH - 7) + 0 >= 0.05) bad++ } END { if (n == 0 || bad) { print "planted offset: chopper check FAILED"; exit 1 } print "planted offset: chopper check passed" }' build/planted_offset.log
+
+# real-number model at tt: block parameters from the model bench, then sweeps of the model alone
+MODEL_RUN := build/model_tt
+MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/model_parameters.txt
+
+.PHONY: model-parameters model-sweep model-osr256
+
+model-parameters: all
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) | tee build/model_tt.log
+	@test -s $(MODEL_PARAMETERS)
+
+# SNDR against input level at OSR 128, and its plot
+model-sweep: model-parameters
+	$(PYTHON) -m model.sweep $(MODEL_PARAMETERS) build/model_sweep/sndr_vs_level.csv > build/model_sweep.log
+	@cat build/model_sweep.log
+	$(PYTHON) -m model.plot_sweep build/model_sweep/sndr_vs_level.csv doc/sndr_vs_level.png "model at tt, OSR 128, 65536 cycles a level"
+
+# the model with the clock doubled to OSR 256 over the same 2 kHz band
+model-osr256: model-parameters
+	$(PYTHON) -m model.sweep --osr 256 --levels -20 -12 -6 -3 -- $(MODEL_PARAMETERS) build/model_osr256/sndr_osr256.csv > build/model_osr256.log
+	@cat build/model_osr256.log

@@ -2,6 +2,7 @@
 
 import math
 import re
+from decimal import Decimal
 
 import numpy as np
 
@@ -22,14 +23,15 @@ SECOND = ("cs2", "cdac2", "cint2")
 VIRTUAL_GROUNDS = ("vgp", "vgn")
 
 SIZE = re.compile(r"^(-?\d+(?:\.\d+)?(?:e-?\d+)?)(f|p|n|u|m)?$", re.IGNORECASE)
-PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, None: 1.0}
+PREFIX = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, None: 0}
 
 
 def spice_number(text):
     found = SIZE.match(text.strip())
     if not found:
         raise ValueError(f"'{text}' is not a SPICE number")
-    return float(found[1]) * PREFIX[found[2].lower() if found[2] else None]
+    # scale in decimal, so that 12.86u reads exactly as 12.86e-6 does
+    return float(Decimal(found[1]).scaleb(PREFIX[found[2].lower() if found[2] else None]))
 
 
 def instances(text, device):

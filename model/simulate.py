@@ -31,7 +31,7 @@ def run(command, folder, log):
 
 def compile_bench(folder, bench):
     """Compile one of the model's testbenches into folder and return the image."""
-    image = Path(folder) / f"{bench}.vvp"
+    image = Path(folder).resolve() / f"{bench}.vvp"
     run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, BENCHES[bench])], folder, f"{bench}_compile.log")
     return image
 
@@ -48,7 +48,7 @@ def figures(text):
 def sine_record(folder, parameters, cycles, warmup, tone_bin, amplitude, period_ns, name="bits"):
     """Bitstream of the model, +1/-1, for a coherent sine, with the integrator peaks."""
     image = compile_bench(folder, "sine")
-    bits_path = Path(folder) / f"{name}.txt"
+    bits_path = Path(folder).resolve() / f"{name}.txt"
     settings = [f"+cycles={cycles}", f"+warmup={warmup}", f"+tone_bin={tone_bin}",
                 f"+amplitude={amplitude:.9g}", f"+period_ns={period_ns:.9g}", f"+bits={bits_path}"]
     output = run(["vvp", "-n", str(image), *plusargs(parameters), *settings], folder, f"{name}.log")

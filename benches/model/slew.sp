@@ -161,10 +161,10 @@ echo "ota1_hold_v = $hold1"
 echo "ota2_hold_v = $hold2"
 
 * DC transfer of each OTA, for the swing at which its gain halves
-dc vs1p -0.004 0.004 0.00001
+dc vs1p -0.01 0.01 0.00001
 let y1 = v(y1p) - v(y1n)
 wrdata ota1_dc.txt y1
-dc vs2p -0.004 0.004 0.00001
+dc vs2p -0.01 0.01 0.00001
 let y2 = v(y2p) - v(y2n)
 wrdata ota2_dc.txt y2
 
