@@ -88,7 +88,7 @@ model-parameters: all
 model-sweep: model-parameters
 	$(PYTHON) -m model.sweep $(MODEL_PARAMETERS) build/model_sweep/sndr_vs_level.csv > build/model_sweep.log
 	@cat build/model_sweep.log
-	$(PYTHON) -m model.plot_sweep build/model_sweep/sndr_vs_level.csv doc/sndr_vs_level.png "model at tt, OSR 128, 65536 cycles a level"
+	$(PYTHON) -m model.plot_sweep build/model_sweep/sndr_vs_level.csv doc/sndr_vs_level.png "model at tt, OSR 128, eight records of 65536 cycles a level"
 
 # the model with the clock doubled to OSR 256 over the same 2 kHz band
 model-osr256: model-parameters

@@ -26,6 +26,7 @@ WARMUP = 1024
 TONE_BIN = 79
 LEVEL_DBFS = -6.0
 SELFTEST_VIN = 0.1
+SEEDS = tuple(range(1, 9))
 STEP_STARTS = (0.2e-6, 3.0e-6, 6.0e-6)
 FAILURES = re.compile(r"(?m)^\s*(Error|ERROR)\b|failed!|[Tt]imestep too small|simulation\(s\) aborted")
 
@@ -187,17 +188,26 @@ def read_parameters(path):
     return parameters
 
 
-def model_sndr(folder, parameters, level_dbfs=LEVEL_DBFS, osr=OSR, name="bits"):
-    """SNDR of the model over the band fs / (2 osr) for a coherent sine at level_dbfs."""
+def model_sndr(folder, parameters, level_dbfs=LEVEL_DBFS, osr=OSR, name="bits", seeds=SEEDS):
+    """SNDR of the model over the band fs / (2 osr) for a coherent sine at level_dbfs.
+
+    One record of 65536 cycles scatters by about 2 dB with the noise seed, so the
+    noise-to-signal ratios of the records with the given seeds are averaged.
+    Returns the SNDR, the spread of the single records and the largest peaks.
+    """
     full_scale = parameters["vrefp"] - parameters["vrefn"]
     amplitude = full_scale * 10 ** (level_dbfs / 20)
 
     # keep the band at 2 kHz, so the clock and the p2 time scale with the OSR
     scale = osr / OSR
-    run = dict(parameters)
-    run["integration_ns"] = 900.0 / scale
-    bits, peaks = sine_record(folder, run, RECORD, WARMUP, TONE_BIN, amplitude, 1e9 / (CLOCK_HZ * scale), name)
-    return sndr_db(bits, TONE_BIN, osr), peaks
+    results, peaks = [], {"y1_peak": 0.0, "y2_peak": 0.0}
+    for seed in seeds:
+        run = dict(parameters, integration_ns=900.0 / scale, seed=seed)
+        bits, record_peaks = sine_record(folder, run, RECORD, WARMUP, TONE_BIN, amplitude, 1e9 / (CLOCK_HZ * scale), name)
+        results.append(sndr_db(bits, TONE_BIN, osr))
+        peaks = {key: max(value, record_peaks[key]) for key, value in peaks.items()}
+    sndr = -10 * math.log10(sum(10 ** (-result / 10) for result in results) / len(results))
+    return sndr, (min(results), max(results)), peaks
 
 
 def main():
@@ -210,13 +220,15 @@ def main():
     write_parameters(folder, parameters)
 
     # SNDR over the long record
-    progress(f"running the model over {RECORD} cycles at {LEVEL_DBFS:g} dBFS, bin {TONE_BIN}")
-    sndr, peaks = model_sndr(folder, parameters)
+    progress(f"running the model over {len(SEEDS)} records of {RECORD} cycles at {LEVEL_DBFS:g} dBFS, bin {TONE_BIN}")
+    sndr, spread, peaks = model_sndr(folder, parameters)
+    progress(f"single records from {spread[0]:.2f} dB to {spread[1]:.2f} dB")
 
     # self-test counts
     counts = selftest(folder, parameters, SELFTEST_VIN)
 
-    figures = {"sndr_db": sndr, **peaks, "noise_uvrms": estimate.total_uvrms}
+    figures = {"sndr_db": sndr, "sndr_least_db": spread[0], "sndr_most_db": spread[1], **peaks,
+               "noise_uvrms": estimate.total_uvrms}
     figures.update({name: parameters[name] for name in ("gain1", "tau1_ns", "slew1_v_per_us", "swing1", "gain2",
                                                          "tau2_ns", "slew2_v_per_us", "swing2")})
     figures["comparator_offset_uv"] = parameters["comparator_offset"] * 1e6

@@ -6,17 +6,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import OSR, model_sndr, read_parameters
+from .bench import OSR, SEEDS, model_sndr, read_parameters
 from .simulate import progress
 
 LEVELS_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -16, -12, -10, -8, -6, -4, -3, -2, -1, 0)
 
 
-def sweep(folder, parameters, levels, osr):
+def sweep(folder, parameters, levels, osr, seeds):
     rows = []
     for level in levels:
-        sndr, peaks = model_sndr(folder, parameters, level_dbfs=level, osr=osr, name="sweep_bits")
-        progress(f"{level:6.1f} dBFS: SNDR {sndr:6.2f} dB, y1 peak {peaks['y1_peak']:.3f} V, y2 peak {peaks['y2_peak']:.3f} V")
+        sndr, spread, peaks = model_sndr(folder, parameters, level_dbfs=level, osr=osr, name="sweep_bits", seeds=seeds)
+        progress(f"{level:6.1f} dBFS: SNDR {sndr:6.2f} dB ({spread[0]:.2f} to {spread[1]:.2f}), "
+                 f"y1 peak {peaks['y1_peak']:.3f} V, y2 peak {peaks['y2_peak']:.3f} V")
         rows.append((level, sndr, peaks["y1_peak"], peaks["y2_peak"]))
     return np.array(rows)
 
@@ -27,13 +28,14 @@ def main(argv=None):
     parser.add_argument("output", help="CSV of level, SNDR and integrator peaks")
     parser.add_argument("--osr", type=int, default=OSR, help="oversampling ratio, the band staying at 2 kHz")
     parser.add_argument("--levels", type=float, nargs="+", default=LEVELS_DBFS, help="input levels in dBFS")
+    parser.add_argument("--records", type=int, default=len(SEEDS), help="records a level, seeded 1 to N")
     arguments = parser.parse_args(argv)
     try:
         parameters = read_parameters(arguments.parameters)
         output = Path(arguments.output)
         output.parent.mkdir(parents=True, exist_ok=True)
         progress(f"model at OSR {arguments.osr}, parameters from {arguments.parameters}")
-        rows = sweep(output.parent, parameters, arguments.levels, arguments.osr)
+        rows = sweep(output.parent, parameters, arguments.levels, arguments.osr, tuple(range(1, arguments.records + 1)))
     except ValueError as error:
         progress(f"sweep: error: {error}")
         return 1

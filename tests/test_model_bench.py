@@ -85,7 +85,8 @@ def test_model_sndr_of_white_input_noise(tmp_path):
     sigma = 2e-3
     amplitude = 0.6 * 10 ** (-6 / 20)
     expected = 10 * math.log10(amplitude ** 2 / 2 / (sigma ** 2 / 128))
-    sndr, peaks = model_sndr(tmp_path, {**NOMINAL, "noise_rms": sigma})
+    sndr, spread, peaks = model_sndr(tmp_path, {**NOMINAL, "noise_rms": sigma}, seeds=(1, 2))
     print(f"model SNDR {sndr:.2f} dB against {expected:.2f} dB")
     assert sndr == pytest.approx(expected, abs=1.0)
+    assert spread[0] <= sndr <= spread[1]
     assert 0.25 < peaks["y1_peak"] < 0.45
