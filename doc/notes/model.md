@@ -78,7 +78,7 @@ The testmode bench (`python3 -m model.testmode`) runs the model's parameter extr
 
 ## Planted fault
 
-`tests/faults/cdac2_half.patch` draws Cdac2 at 100 fF a side (b2 times Cs2 instead of b2 times Cint2). b2 then equals c2 a1, and the loop has no stable pole pair at any comparator gain. Its entry fails the sndr row. On a patched copy the model bench gave 51.33 dB at tt, 43.27 dB at slow_cold, 48.61 dB at slow_hot and 51.68 dB at fast_hot (one record each, before the bench averaged eight).
+`tests/faults/cdac2_half.patch` draws Cdac2 at 100 fF a side (b2 times Cs2 instead of b2 times Cint2). b2 then equals c2 a1, and the loop has no stable pole pair at any comparator gain. Its entry fails the sndr row. On a patched copy the model bench gave 51.21 dB at tt, 42.03 dB at slow_cold, 48.02 dB at slow_hot and 51.42 dB at fast_hot. At slow_cold the row already fails without the fault.
 
 Other slips were tried first as parameter overrides of the model at each corner (one record, seed 1):
 
