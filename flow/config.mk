@@ -27,6 +27,14 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
+# Widen the margin around the core to 60 um for the density rules
+# The kit asks for 35% of every metal and of Activ over the whole block. The
+# platform's Metal1 fill (2 um wide, 1 um from other metal) does not fit
+# between the rails of the rows, so only the margin can raise Metal1, and with
+# the stock 17.5 um margin it stayed below 35%. The die is larger than the
+# logic needs for this reason alone.
+export CORE_MARGIN = 60
+
 # Keep the clock tree within the library's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
@@ -37,3 +45,7 @@ export OR_SEED = 1
 
 # Leave the decap cells out of the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Metal fill over the die with the platform's rules
+export USE_FILL = 1
+export PRE_DENSITY_FILL_TCL = $(FLOW_DIR)/fill.tcl

@@ -75,19 +75,54 @@ foreach folder {logs objects reports results} {
 file mkdir $work
 set start [clock milliseconds]
 
-# Run the stock flow from synthesis to the final reports and the kit's DRC
-set make_log [file join $work flow.log]
-puts "flow: running OpenROAD-flow-scripts in $work (log $make_log)"
-if {[catch {exec make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $flow_dir config.mk] \
-        WORK_HOME=$work NUM_CORES=1 finish drc >& $make_log} message]} {
-    show_tail $make_log
-    fail "OpenROAD-flow-scripts failed: [lindex [split $message \n] 0]"
-}
-puts [format "flow: routed in %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
-
 set logs [file join $work logs $platform $design base]
 set reports [file join $work reports $platform $design base]
 set results [file join $work results $platform $design base]
+set make_command [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $flow_dir config.mk] \
+    WORK_HOME=$work NUM_CORES=1]
+
+proc run_make {command log targets} {
+    if {[catch {exec {*}$command {*}$targets >>& $log} message]} {
+        show_tail $log
+        fail "OpenROAD-flow-scripts failed: [lindex [split $message \n] 0]"
+    }
+}
+
+# Run the stock flow from synthesis to the final reports and GDS
+set make_log [file join $work flow.log]
+file delete $make_log
+puts "flow: running OpenROAD-flow-scripts in $work (log $make_log)"
+run_make $make_command $make_log finish
+puts [format "flow: routed in %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+# Fill Activ and GatPoly with the kit's generator
+# The flow's density fill step has already filled the metals. The kit's macro
+# works on the layout of the current view, which klayout -zz does not create,
+# so KLayout runs with a hidden view on Qt's offscreen platform instead.
+set final_gds [file join $results 6_final.gds]
+set filled_gds [file join $results 6_final_filled.gds]
+set fill_log [file join $work fill_active.log]
+set fill_macro [file join $env(PDK_ROOT) $platform libs.tech klayout tech macros sg13g2_filler_ActGatP.lym]
+if {![file readable $fill_macro]} {
+    fail "missing fill generator: $fill_macro"
+}
+puts "flow: filling Activ and GatPoly (log $fill_log)"
+if {[catch {exec env QT_QPA_PLATFORM=offscreen klayout -z -nc -rx \
+        -rd in_gds=$final_gds -rd out_gds=$filled_gds -rd macro=$fill_macro \
+        -r [file join $flow_dir fill_active.py] >& $fill_log} message]} {
+    show_tail $fill_log
+    fail "Activ and GatPoly fill failed"
+}
+if {![regexp {fill_active: wrote } [read_text $fill_log]]} {
+    show_tail $fill_log
+    fail "Activ and GatPoly fill wrote no GDS"
+}
+file rename -force $filled_gds $final_gds
+
+# Run the kit's DRC on the filled GDS
+# The merged and final GDS are marked old, because the merge target has a
+# phony prerequisite and would otherwise stream the GDS again without the fill.
+run_make [concat $make_command -o [file join $results 6_1_merged.gds] -o $final_gds] $make_log drc
 
 # Count the detailed router's violations after its last iteration
 set route_log [file join $logs 5_2_route.log]
@@ -114,34 +149,20 @@ foreach {key pattern} {
     dict set violations $key [last_count $finish_report $pattern]
 }
 
-# Count the kit's DRC markers
-# The global density and coverage rules (Activ, GatPoly and every metal) are
-# left to the chip, because they are judged over the chip after its fill. They
-# are listed but not counted.
+# Count the kit's DRC markers, rule by rule
 set drc_text [read_text [file join $reports 6_drc.lyrdb]]
 if {![regexp {<categories>} $drc_text]} {
     fail "the DRC report has no categories"
 }
-set density_rules {}
-foreach {whole name description} [regexp -all -inline -- \
-        {<category>\s*<name>([^<]*)</name>\s*<description>([^<]*)</description>} $drc_text] {
-    if {[regexp {density|coverage ratio} $description]} {
-        lappend density_rules $name
-    }
-}
 set drc 0
-set density_markers {}
+set drc_rules [dict create]
 foreach {whole category} [regexp -all -inline -- {<item>.*?<category>([^<]*)</category>} $drc_text] {
-    set category [string trim $category ']
-    if {$category in $density_rules} {
-        lappend density_markers $category
-    } else {
-        incr drc
-    }
+    dict incr drc_rules [string trim $category ']
+    incr drc
 }
 dict set violations drc $drc
-if {[llength $density_markers] > 0} {
-    puts "flow: density rules left to the chip: [join [lsort -unique $density_markers] {, }]"
+dict for {rule count} $drc_rules {
+    puts "flow: DRC rule $rule has $count markers"
 }
 
 # Time the routed design at each corner alone
