@@ -92,7 +92,7 @@ flow:
 MODEL_RUN := build/model_tt
 MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/model_parameters.txt
 
-.PHONY: model-parameters model-sweep model-osr256
+.PHONY: model-parameters model-sweep model-osr256 model-spectrum
 
 model-parameters: all
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) | tee build/model_tt.log
@@ -108,3 +108,8 @@ model-sweep: model-parameters
 model-osr256: model-parameters
 	$(PYTHON) -m model.sweep --osr 256 --levels -20 -12 -6 -3 -- $(MODEL_PARAMETERS) build/model_osr256/sndr_osr256.csv > build/model_osr256.log
 	@cat build/model_osr256.log
+
+# spectrum of the model's first record at tt, for the datasheet
+model-spectrum: model-parameters
+	$(PYTHON) -m scripts.spectrum_from_bits $(MODEL_RUN)/spec/model/tt/bits.txt build/model_spectrum_tt.csv
+	$(PYTHON) scripts/plot_spectrum.py build/model_spectrum_tt.csv doc/spectrum_model_tt.png

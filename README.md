@@ -24,29 +24,21 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, kit junction areas), simulated in ngspice with the project's transient settings by the sign-off run on a clean clone at commit 7d3431a (`.ci/run`), at the corners tt, slow_cold, slow_hot and fast_hot in that order. No layout is drawn yet, so no figure is extracted, and no model is built yet. Noise is an estimate, as the specification asks, because ngspice devices are silent in transient.
+The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. No layout is drawn yet, so no figure comes from an extraction.
+
+These figures come from single-bench runs of `signoff sim` on the current circuit, schematic unless named otherwise:
 
 | row | limit | result | status |
 |---|---|---|---|
-| power | at most 25 uW at tt | 13.95 uW (analog 13.48 uW, clock generator and drivers 0.48 uW, 3.4%) over 256 cycles | met |
-| sndr_transistor | at least 78 dB at tt | no figure yet: the 4096-cycle record takes about seven hours and was started but not finished | open |
-| dc_accuracy | at most 1 %FS | 0.049 %FS at tt on the 128-cycle records (`signoff sim`); fast_hot stops with "timestep too small" at 126.973 us; slow_cold and slow_hot not judged on the new records yet | open |
-| dc_input_cm (project) | at most 1 %FS at slow_cold, input common mode 0.5 V and 0.7 V | both runs reached their end; the post script refused their records for one sample too many, and the first 256 samples of each level give at most 0.024 %FS, and 0.049 %FS on 128 samples | judged again on the 128-cycle records |
-| testmode_short, _low, _high | 32, 24, 40, each within 3 | 32/24/40, 32/24/40, 32/24/40, 32/25/39 | met |
-| testmode_pass | pass | pass at every corner | met |
-| settling | at most 0.8 us | 0.491, 0.669, 0.644, 0.458 us | met |
-| ota1_phase_margin | at least 60 deg | 110.9, 99.6, 127.6, 100.8 deg | met |
-| ota1_cm_phase_margin | at least 60 deg | 101.6, 118.6, 108.8, 96.2 deg | met |
-| ota2_phase_margin | at least 60 deg | 92.9, 107.9, 98.1, 90.7 deg | met |
-| ota2_cm_phase_margin | at least 60 deg | 91.9, 99.2, 94.4, 90.6 deg | met |
-| offset | at most 0.5 mV, worst of 20 samples at tt | 0.067 mV worst of the 19 samples that ran, 0.003 mV least; sample 7 stopped with "timestep too small" | open |
-| noise (estimate) | at most 20 uVrms at 70 C | 17.39, 19.40, 19.40, 18.33 uVrms | met |
-| startup | at most 15.6 us | 2.78 us at tt; at the other corners OTA 1's common mode settles 64, 53 and 22 mV from vcm, outside the 20 mV window (doc/notes/cmfb-common-mode-error.md) | open |
-| accuracy_delay (project) | at most 2% | 0.94, 1.67, 1.00, 1.40% | met |
-| accuracy_chop (project) | 0 | 0 at every corner (from the same run's data, counted between falling edges of p1) | met |
-| sndr (model) | at least 78 dB | not built | open |
-
-Other figures from the same runs: y1 peaks at 0.284 V and y2 at 0.179 V differential over the modulator bench at tt, beta of the first integrator in p2 is 0.83 and OTA 1's effective load 0.89 pF (loops bench, tt), OTA 1's loop crosses unity at 7.2 MHz at tt and at 32 MHz at slow_cold, where the chopper's resistance hides the integrating capacitors (doc/notes/loops-operating-point.md), the peak current through Cint1 in the largest step is 27 uA at tt, and the comparator decides a 1 mV input in 2.1 ns at tt (comparator cell bench, run before the settings changed).
+| startup | at most 15.6 us | 0 us at every corner: both output common modes stay within 12.3 mV of vcm after rst_n rises (OTA 1 0.4, 6.1, 3.7, 12.3 mV at tt, slow_cold, slow_hot, fast_hot) | met |
+| ota1 to ota2 phase margins | at least 60 deg | lowest 90.6 deg, over every corner | met |
+| sndr (model) | at least 78 dB | 80.19 dB at tt; 77.64 dB at slow_cold, 79.16 at slow_hot, 79.77 at fast_hot (doc/notes/model.md) | missed at slow_cold |
+| model_agreement | at most 2 counts | 0 at tt (testmode bench, transistors and model) | met at tt, other corners in the sign-off run |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
+| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (slow and fast, 5% derate, filled) | met |
+| dc_accuracy | at most 1 %FS | 0.049 %FS at tt; fast_hot stops with "timestep too small", and reads 0.195 %FS with trtol 1 | open (simulator) |
+| offset | at most 0.5 mV | 0.067 mV worst of 19 samples; sample 7 stops, and reads 0.0077 mV on damped or gear steps | open (simulator) |
+| sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record stopped with "timestep too small" in its third part | open (simulator) |
 
 ## Ports
 
@@ -71,7 +63,7 @@ A rising edge on test_start runs three steps, with short high in all of them. Ea
 
 ## Running it
 
-The project needs these tools, all present on a machine of this kind: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Python 3 with numpy, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+The project needs these tools, all present on a machine of this kind: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Python 3 with numpy and matplotlib, OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout for the test controller's flow, tclsh, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 You run the main job, the modulator at tt over its 4096-cycle record with the SNDR, the power and the spectrum plot, with:
 
@@ -97,23 +89,26 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 |---|---|---|
 | modulator | whole modulator from a supply ramp, -6 dBFS sine, 256 cycles after 32 of start-up | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak |
 | modulator_record | the same over 4096 cycles in eight parts with snapshots, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
-| dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 256 cycles each, sinc2-weighted density | error_pct, y1_peak |
-| testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins | count_short, count_low, count_high, pass |
+| dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 128 cycles each, sinc2-weighted density | error_pct, y1_peak |
+| testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins, then the model's self-test with block parameters of the same corner (command) | count_short, count_low, count_high, pass, model_diff |
 | startup | 10 us supply ramp with the references, rst_n released at 20 us | time_us until both output common modes stay within 20 mV of vcm at every phase end |
 | settling | integrator 1 with integrator 2 and the clocked comparator as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1) |
 | loops | both OTAs with their p2 loads and the comparator precharged, loops broken in the testbench | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
 | offset | integrator 1 with integrator 2, input shorted, DAC off, 64 cycles, 20 mismatch samples | vos_mv |
 | noise | .noise and .ac of OTA 1 with its p2 load at 70 C (command) | vn_uvrms, switch_uvrms, ota_uvrms (estimate) |
 | accuracy | whole modulator over 24 cycles beside six minimum inverters on their own supply | delay_error_pct against 2 ps steps, chop_faults (periods without exactly one chop toggle) |
+| model | block benches of the OTAs, the comparator and the capacitors at the corner, then the real-number model over eight seeded records of 65536 cycles and its self-test (command, doc/notes/model.md) | sndr_db, the model's counts and parameters |
+| logic | testctl around the model in Icarus: self-checking cases, then the reset test (command, no corners, logic/README.md) | failures, unknown_outputs |
+| flow | testctl through the kit's stock OpenROAD flow with fill, timed at slow and fast with a 5% derate (command, no corners, doc/notes/testctl-flow.md) | setup_slack_ns, hold_slack_ns, violations |
 
 The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `measure/README.md`. Benches feed every input through 1 kOhm and the references through 100 Ohm with 20 pF of decoupling, with 2 ns clock edges.
 
 ## Run time
 
-With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The 379 PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record therefore takes about seven hours and is the make target `modulator`, not a CI bench.
+With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator`, not a CI bench. It runs on four threads, about 30 minutes of wall time for each of its eight parts, and its last start stopped with "timestep too small" in the third part.
 
-The last `.ci/run` on a clean clone (commit 7d3431a) took 115 minutes of sign-off on this machine's 8 cores while other runs shared them, and its dc runs on 256-cycle records passed their 60-minute limit. The dc bench now takes 128-cycle records and its limit is 90 minutes. A whole run has not been timed since. On a machine with 2 cores it will not fit within 2 hours.
+The `.ci/run` on a clean clone of commit 02fe1b0 passed in 81 minutes (4863 s) on this machine's 8 cores. The model bench adds about a minute a corner and the flow about two minutes. On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification that is not built yet: the real-number model, the controller's own bench, reset test and flow, the drawn first integrator and three of the four planted faults. The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/notes/`.
+`signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification that is not built yet: the drawn first integrator and its layout fault. The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/notes/`.

@@ -36,6 +36,8 @@ Each run below is the deck that `signoff sim` wrote, with only its option line c
 | dc, fast_hot | trap, chgtol 1e-16, trtol 1 | runs to its end in about 40 minutes, error 0.195 %FS |
 | dc, fast_hot, input common mode 0.5 V | trap, chgtol 1e-16, trtol 2 (project) | stops at 34.199 us, vrefp |
 | dc, fast_hot, input common mode 0.5 V | trap with xmu 0.45, chgtol 1e-16, trtol 2 | stops at 38.087 us, vrefp |
+| 4096-cycle record, tt | trap, chgtol 1e-16, trtol 2 (project), four threads | stops at 2.26758 ms in part 3 of 8, vrefp |
+| 4096-cycle record, tt, resumed from the snapshot after part 2 | the same (the snapshot keeps its own options) | stops at 2.125 ms, vrefp |
 | offset, sample 7 | trap, chgtol 1e-16, trtol 2 (project) | stops at 17.578125 us, vrefp |
 | offset, sample 7 | trap with xmu 0.45, chgtol 1e-16, trtol 2 | runs to its end, vos_mv 0.0077 mV |
 | offset, sample 7 | gear, chgtol 1e-16, trtol 2 (the row's earlier run) | runs to its end, vos_mv 0.0077 mV |
@@ -44,4 +46,4 @@ The stop moves with the integration method and its damping and falls at no circu
 
 ## Status
 
-dc_accuracy and offset stay in signoff/pending with reasons that start with 'tool:', and with the figures of the runs above as their smallest own check. Both stops are repeatable from the run's deck, and the other 19 offset samples run through.
+dc_accuracy, offset and sndr_transistor stay in signoff/pending with reasons that start with 'tool:', and with the figures of the runs above as their smallest own check. Both stops are repeatable from the run's deck, and the other 19 offset samples run through.

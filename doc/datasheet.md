@@ -1,0 +1,81 @@
+# mimcapdelta datasheet
+
+mimcapdelta is a second-order switched-capacitor delta-sigma modulator for IHP SG13G2, built as the front-end converter of a wearable ECG and EEG chip. It digitises a 2 kHz band into a single-bit stream at 512 kHz (OSR 128) and is specified for an SNDR of 78 dB at -6 dBFS within 25 uW. The first integrator's OTA is chopped at fs/2, so its offset and flicker noise are moved out of the band. A production tester can start a self-test from one pin and read back a pass flag and three counts.
+
+The loop is a cascade of two delaying integrators with distributed feedback (a1 = 0.2, c2 = 0.5, b2 = 0.2), which gives NTF = (1 - z^-1)^2. Integrator 1 shares its sampling capacitor (four 250 fF MIM units per side) between the input and the DAC, so the differential full scale is plus and minus 0.6 V with references of 0.9 V and 0.3 V. Every analog block is built from sg13_lv transistors and cap_cmim capacitors, and the self-test controller is synthesised with the kit's standard cells.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | analog supply, 1.08 V to 1.32 V |
+| vddd | supply | clock generator, switch drivers and comparator, at the vdd voltage |
+| vinp, vinn | analog input | differential input, full scale plus and minus 0.6 V, common mode vcm plus or minus 0.1 V |
+| vrefp, vrefn, vcm | analog input | 0.9 V, 0.3 V and 0.6 V from the chip's reference buffer |
+| ibias | analog input | 500 nA sunk from the pin by the chip's bias block |
+| clk | digital input | 512 kHz, 50% duty cycle |
+| rst_n | digital input | low resets the integrators, the comparator latch and the chopper divider, and presets the common-mode feedback |
+| short, tie_n, tie_p, int_rst | digital input | self-test controls, driven by the test controller |
+| dac_en | digital input | tie high in use |
+| dout | digital output | bitstream, valid from the comparator's decision after p1 until the next p1 |
+
+The test controller (`rtl/testctl.sv`) has the ports clk, rst_n, test_start, dout, the four self-test controls, done, pass and three 7-bit counts. It samples dout on the rising edge of clk.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply (vdd, vddd) | 1.08 V to 1.32 V |
+| temperature | 0 C to 70 C |
+| clock | 512 kHz, 50% duty cycle, edges of a few ns |
+| input common mode | 0.5 V to 0.7 V |
+| references | vrefp 0.9 V, vrefn 0.3 V, vcm 0.6 V, each decoupled (the benches use 20 pF behind 100 Ohm) |
+| bias | 500 nA into ibias |
+
+The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives worst case), slow_hot (ss, 1.08 V, 70 C, passives worst case) and fast_hot (ff, 1.32 V, 70 C, passives best case).
+
+## Results
+
+Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Model means the real-number model with block parameters taken from the schematic at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. No block is drawn yet, so no figure comes from an extracted layout. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
+
+<!-- results table, written by scripts/results_table.py -->
+No sign-off run has been tabulated yet.
+<!-- end of results table -->
+
+The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/spec/values.csv signoff/mimcapdelta.limits.toml doc/datasheet.md --run "..."` from the spec/values.csv that `signoff run` leaves.
+
+## Spectrum and SNDR against level
+
+![Spectrum of the model at tt](spectrum_model_tt.png)
+
+The spectrum above is the first of the model bench's eight 65536-cycle records at tt, at -6 dBFS with the model's seeded input noise (`make model-spectrum`). The transistor record of 4096 cycles has not been completed, so no transistor spectrum is shown.
+
+![SNDR against input level, model at tt](sndr_vs_level.png)
+
+SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.4 dB near -4 dBFS and falls steeply above -2 dBFS, where integrator 2 clips. With the clock doubled to OSR 256 over the same band the model gives 85.5 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock.
+
+## Self-test
+
+1. Hold dac_en high and leave the input connected. The self-test shorts the input itself.
+2. Release rst_n, then give test_start a rising edge. A pin that is already high when rst_n rises also starts a test.
+3. Wait for done, about 220 clock cycles (430 us) after the edge.
+4. Read count_short, count_low and count_high, and pass.
+
+| step | input of Cs1 | expected count of ones in 64 cycles | window |
+|---|---|---|---|
+| short | vcm on every unit | 32 | 29 to 35 |
+| low | unit 0 tied to give -FS/4 | 24 | 21 to 27 |
+| high | unit 0 tied to give +FS/4 | 40 | 37 to 43 |
+
+Each step first holds both integrators in reset for 8 cycles and then counts over exactly 64 cycles, so the counts do not depend on the state before the test. pass is high when all three counts lie in their windows. The counts and pass hold until the next rising edge of test_start, and a new edge restarts the test from the first step.
+
+## Layout
+
+The first integrator is not drawn yet, so no layout plot is given.
+
+## Limitations
+
+- The transistor SNDR at tt (4096-cycle record) has no figure. The record stopped with ngspice's "timestep too small" in its third part.
+- The dc bench at fast_hot and one of the 20 offset samples stop with "timestep too small" on the project's transient settings. The same decks run through on tighter or damped steps (doc/notes/transient-convergence.md).
+- The model's SNDR at slow_cold is below 78 dB, because the noise estimate at 0 C grows with OTA 1's loop bandwidth there (doc/notes/model.md).
+- signoff/pending lists every open item with its best figure.
