@@ -46,7 +46,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - If short is released after the first step, the tie steps count vin too.
      - moderate
      - short stays high through all three steps, and tie_n or tie_p overrides it for unit 0 only.
-     - testmode bench with +0.1 V on the input pins. The check in the controller's own bench is not built yet.
+     - testmode bench with +0.1 V on the input pins, and the controller's own bench around the model (logic bench), which checks the levels of short, tie_n and tie_p in every step.
    * - R8
      - An input common-mode shift moves OTA 1's input common mode the other way, down to 0.3 V at an input common mode of 0.9 V.
      - moderate
