@@ -113,3 +113,27 @@ model-osr256: model-parameters
 model-spectrum: model-parameters
 	$(PYTHON) -m scripts.spectrum_from_bits $(MODEL_RUN)/spec/model/tt/bits.txt build/model_spectrum_tt.csv
 	$(PYTHON) scripts/plot_spectrum.py build/model_spectrum_tt.csv doc/spectrum_model_tt.png
+
+# integrator 1 in Magic: draw, DRC, extraction and netgen LVS of OTA 1 and the top
+LAYOUT_OUT ?= build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LVS_ENV := LAYOUT_OUT=$(LAYOUT_OUT) CELL_NETLISTS=build/cells INTEGRATOR_NETLIST=spice/integrator1.spice
+
+.PHONY: layout layout-png
+
+layout: cells
+	@mkdir -p $(LAYOUT_OUT)
+	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/draw.tcl < /dev/null > $(LAYOUT_OUT)/draw.log 2>&1 || { tail -20 $(LAYOUT_OUT)/draw.log; exit 1; }
+	@grep '^layout:' $(LAYOUT_OUT)/draw.log
+	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/extract.tcl < /dev/null > $(LAYOUT_OUT)/extract.log 2>&1 || { tail -20 $(LAYOUT_OUT)/extract.log; exit 1; }
+	@grep '^layout:' $(LAYOUT_OUT)/extract.log
+	rm -f $(LAYOUT_OUT)/ota_lvs.out $(LAYOUT_OUT)/integrator1_lvs.out
+	$(LVS_ENV) LVS_CELL=ota netgen -batch source layout/lvs.tcl > $(LAYOUT_OUT)/lvs_ota.log 2>&1
+	$(LVS_ENV) LVS_CELL=integrator1 netgen -batch source layout/lvs.tcl > $(LAYOUT_OUT)/lvs_integrator1.log 2>&1
+	@cat $(LAYOUT_OUT)/area.txt
+	tclsh layout/check.tcl $(LAYOUT_OUT) > $(LAYOUT_OUT)/summary.txt; status=$$?; cat $(LAYOUT_OUT)/summary.txt; exit $$status
+
+# picture of the drawn top cell for the documentation
+layout-png: layout
+	$(PYTHON) -m scripts.layout_png $(LAYOUT_OUT)/integrator1.gds doc/integrator1_layout.png --size 800 \
+		--layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

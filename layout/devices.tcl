@@ -9,10 +9,6 @@ namespace eval lay {
 
     # set while sizing a device without drawing it
     variable dry 0
-
-    # riser and track pitch, and the m4 track width
-    variable pitch 0.5
-    variable track_half 0.13
 }
 
 # Snap a coordinate to the 5 nm grid
@@ -89,11 +85,8 @@ proc lay::via4 {x y} {
     abs m5 [- $x 0.145] [- $y 0.145] [+ $x 0.145] [+ $y 0.145]
 }
 
-# Draw one MOS row of fingers with a net on every diffusion column and
-# every gate, lower left of the diffusion at (x0, 0) in row coordinates.
-# Column nets are collected on m2 bars across the device, gate nets on
-# m1 bars above the diffusion (first gate net) and below it (second).
-# Returns the width and, for every net, its bars as {layer y xmin xmax}.
+# Draw a MOS finger row, one net per diffusion column and per gate,
+# returning its width, top, bottom and the bar of every net
 proc lay::mos {type x0 l wf columns gates} {
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set contact [expr {$type eq "n" ? "ndc" : "pdc"}]
@@ -200,12 +193,9 @@ proc lay::mos_size {l wf columns gates} {
     return [lrange $size 0 2]
 }
 
-# Draw a MIM capacitor with its lower left at (x, y), the TopVia1 of the
-# top plate via_offset right of the island's left edge (0.12 to 1.26). The top plate is
-# taken up to TopMetal2 and down again beside the capacitor, because
-# Magic flags any TopMetal1 strap next to the capacitor as unrelated
-# metal (MIM.e). Returns the bottom plate and the Metal5 island of the
-# top plate as {xmin ymin xmax ymax}.
+# Draw a MIM unit, lower left at (x, y), returning its bottom plate and
+# top plate island. The top plate goes over TopMetal2, because Magic
+# flags a TopMetal1 strap beside a MIM as unrelated metal (MIM.e).
 proc lay::mim {x y size {via_offset 0.69}} {
     set x1 [+ $x $size]
     set y1 [+ $y $size]
@@ -238,12 +228,9 @@ proc lay::drop5 {x area ytrack} {
     via4 $x $ytrack
 }
 
-# Draw a cell as an NMOS row, a channel of m4 tracks, a PMOS row in its
-# n-well and MIM capacitors to the right. Every device net rises on its
-# own m3 riser to its track. Riser columns sit on a 1 um grid, offset by
-# half a pitch between the rows, so that risers from the two rows never
-# meet. Devices are {l wf columns gates}; capacitors are
-# {top_net bottom_net size above|below}.
+# Draw an NMOS row, a channel of m4 tracks, a PMOS row and MIM units.
+# The PMOS risers sit half a pitch off the NMOS ones, so that risers
+# from the two rows never meet.
 proc lay::channel_cell {nmos pmos tracks caps ports {gap 0.6}} {
     if {$ports eq "all"} {set ports $tracks}
     variable origin
@@ -341,7 +328,6 @@ proc lay::channel_cell {nmos pmos tracks caps ports {gap 0.6}} {
             set y [- $channel0 1.6 $size]
         }
         set x $cap_x($side)
-        puts "capacitor $top_net $bottom_net at $x $y"
         lassign [mim $x $y $size] plate island
         drop5 [+ $x 0.4] $plate [dict get $track_y $bottom_net]
         drop5 [+ $x $size 2.8] $island [dict get $track_y $top_net]

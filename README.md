@@ -24,7 +24,7 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 ## Results
 
-The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. No layout is drawn yet, so no figure comes from an extraction.
+The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic, with zero DRC errors and an LVS match (doc/notes/integrator1-layout.md), but no bench runs on the extraction yet, so no figure comes from one.
 
 These figures come from single-bench runs of `signoff sim` on the current circuit, schematic unless named otherwise:
 
@@ -79,7 +79,7 @@ You run the unit tests and the whole sign-off with:
 make test
 ```
 
-`.ci/run` installs the packages that the project uses and then calls `make test`. A single bench at one corner runs with `signoff sim signoff/mimcapdelta.toml BENCH --corner tt`. `make planted` checks that the chopper cancels 5 mV placed at OTA 1's input (doc/notes/offset.md).
+`.ci/run` installs the packages that the project uses and then calls `make test`. A single bench at one corner runs with `signoff sim signoff/mimcapdelta.toml BENCH --corner tt`. `make planted` checks that the chopper cancels 5 mV placed at OTA 1's input (doc/notes/offset.md). `make layout` draws integrator 1 in Magic, checks it with DRC and netgen LVS and extracts it into build/layout (layout/README.md).
 
 Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapezoidal steps, reltol 1e-3, chgtol 1e-16, trtol 2). ngspice's default charge tolerance lets the steps run across latch edges and gives wrong states, so never run a bench of this project without them. The accuracy bench guards them (doc/notes/transient-settings.md).
 

@@ -1,0 +1,58 @@
+# Integrator 1 layout, first cut
+
+Integrator 1 is drawn in Magic from the scripts in layout/ (layout/README.md explains how they draw). The top cell integrator1 stacks three subcells on a common left edge: the capacitor array at the bottom, the switch cell above it and OTA 1 on top, so that the choppers and switches sit between the array and the OTA. One vertical m3 column per net runs left of the subcells, and every subcell pin reaches its column on an m4 stub. The top cell's pins are labels at the foot of the columns.
+
+## Floorplan
+
+| cell | size | content |
+|---|---|---|
+| caparray | 190.6 um x 146.7 um | 48 units of 12.86 um x 12.86 um (250 fF) in an 8 x 6 block, inside a ring of 32 dummy units, rows in pairs around four m4 channels |
+| switches | 73.2 um x 35.3 um | the 12 transmission gates, 6 DAC switches and 2 choppers, 80 fingers in one NMOS and one PMOS row |
+| ota | 94.7 um x 34.9 um | OTA 1, 43 fingers in two rows, and its four 8 um x 8 um MIM capacitors beside them |
+| integrator1 | 218.8 um x 220.9 um | 0.0483 mm2 |
+
+The array block reads as follows, with the top row first. S is a unit of Cs1 and I a unit of Cint1, p and n give the side, and S0 is unit 0 (b0p, b0n), which the self-test ties on its own.
+
+```
+ In  Ip  In  Ip  In  Ip  In  Ip
+ Ip  In  Ip  In  Ip  In  Ip  In
+ In  Ip  Sn  Sp  Sn  Sp  In  Ip
+ Ip  In S0p  Sn  Sp S0n  Ip  In
+ In  Ip  In  Ip  In  Ip  In  Ip
+ Ip  In  Ip  In  Ip  In  Ip  In
+```
+
+Cs1 takes the centre 4 x 2 block and Cint1 the rest, each side on a checkerboard. Every set is unchanged by a half turn about the block centre, so the centroids of Cs1p, Cs1n, Cint1p and Cint1n all fall on it, and the two sides mirror about the vertical axis. Each dummy unit has both plates tied together and to vss.
+
+In OTA 1 the input pair is one row of four fingers on shared tail sources in the order M1 M2 M2 M1. The CMFB sinks M9 and M10 are split into two fingers each in the same order on shared vss sources, and the PMOS sources M3 and M4 are one row of eight fingers in the order M3 M3 M4 M4 M4 M4 M3 M3. In the switch cell the p side is placed to the left and the n side in mirror order to the right, and each chopper is one row of eight fingers (two for each of its four switches).
+
+## Results
+
+These figures come from `make layout` (Magic 8.3.629 with the kit's full DRC style, netgen 1.5.321 with the kit's setup), run on the commit that added this note. They are from the drawn and extracted layout.
+
+| cell | DRC errors | LVS against | LVS result |
+|---|---|---|---|
+| ota | 0 | build/cells/ota.spice | circuits match uniquely, 32 devices and 29 nets after merging, no property errors |
+| integrator1 | 0 | spice/integrator1.spice with the tgate, dacsw, chopper and ota netlists | circuits match uniquely, 71 devices and 55 nets after merging, no property errors |
+
+`make layout` runs these steps, each of which writes into `build/layout` (or `LAYOUT_OUT`):
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/draw.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl
+LVS_CELL=ota netgen -batch source layout/lvs.tcl
+LVS_CELL=integrator1 netgen -batch source layout/lvs.tcl
+tclsh layout/check.tcl build/layout
+```
+
+The target fails unless both cells are DRC clean and match. In the LVS of the top cell, netgen flattens the schematic's tgate, dacsw and chopper instances and the layout's switch and array cells, and compares OTA 1 as a cell of its own. The schematic's cparasitic wire loads are dropped, because the kit's netgen setup ignores that class, so the drawn block is compared without them. The dummy units are a cell of their own (dummycap), which layout/lvs_setup.tcl tells netgen to ignore, because the schematic has no dummies. The 48 units merge in parallel into the six capacitors of the schematic, and their areas agree.
+
+The extracted netlists with capacitance (`ota_extracted.spice`, `integrator1_extracted.spice`, no resistance) are written, but no bench runs on them yet.
+
+## Not done yet
+
+- The area is 0.0483 mm2 against about 0.03 mm2 in the plan. The array alone takes 0.028 mm2: the ring of dummies brings it to 80 units, each column is 6 um wider than a unit for the TopMetal2 detour of its top plate, and each pair of rows has a 5.5 um channel. The subcells are stacked rather than placed side by side.
+- Routing is by the fixed row, riser and track pattern, so the two sides are mirrored in placement but not in their wires. Track order in the channels and the riser columns are not symmetric, and the wire capacitances of the p and n nets differ.
+- No guard rings, no shielding of the virtual ground and chopper nets, and no separate analog and clock tracks beyond the order in the channels.
+- Density, antenna and KLayout sign-off DRC have not been run.
+- No bench has simulated the extraction. signoff/ holds no configuration of kind analog and no `layout` key for integrator 1, so the settling and phase margin rows are still judged on the schematic, and the layout fault is not planted.
