@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 and R13 were found later, in the runs on transistors. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R14 were found later, in the runs on transistors. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,9 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - serious
      - Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 2, chosen by the accuracy bench (doc/notes/transient-settings.md).
      - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/loose_charge_tolerance.patch, which the accuracy_delay row must catch.
+   * - R14
+     - The model read 77.64 dB at slow_cold against the 78 dB sndr row, because the input chopper's 9.3 kOhm paths add their thermal noise to OTA 1's input at 1.08 V and 0 C.
+     - moderate
+     - The chopper has eight fingers a device instead of two, a quarter of the resistance (doc/notes/chopper-noise.md). It costs settling time: 0.723 us at slow_cold against 0.669 us.
+     - model bench at every corner (78.78 dB at slow_cold), settling bench, and the offset row's 20 samples for the chopper's injection.
+
