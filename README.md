@@ -32,7 +32,7 @@ These figures come from single-bench runs of `signoff sim` on the current circui
 |---|---|---|---|
 | startup | at most 15.6 us | 0 us at every corner: both output common modes stay within 12.3 mV of vcm after rst_n rises (OTA 1 0.4, 6.1, 3.7, 12.3 mV at tt, slow_cold, slow_hot, fast_hot) | met |
 | ota1 to ota2 phase margins | at least 60 deg | lowest 90.6 deg, over every corner | met |
-| sndr (model) | at least 78 dB | 80.19 dB at tt; 77.64 dB at slow_cold, 79.16 at slow_hot, 79.77 at fast_hot (doc/notes/model.md) | missed at slow_cold |
+| sndr (model) | at least 78 dB | 80.57, 78.78, 79.70, 79.63 dB at tt, slow_cold, slow_hot, fast_hot, with the chopper at eight fingers (doc/notes/chopper-noise.md) | met |
 | model_agreement | at most 2 counts | 0 at tt (testmode bench, transistors and model) | met at tt, other corners in the sign-off run |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (slow and fast, 5% derate, filled) | met |

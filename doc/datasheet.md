@@ -77,5 +77,4 @@ The first integrator is not drawn yet, so no layout plot is given.
 
 - The transistor SNDR at tt (4096-cycle record) has no figure. The record stopped with ngspice's "timestep too small" in its third part.
 - The dc bench at fast_hot and one of the 20 offset samples stop with "timestep too small" on the project's transient settings. The same decks run through on tighter or damped steps (doc/notes/transient-convergence.md).
-- The model's SNDR at slow_cold is below 78 dB, because the noise estimate at 0 C grows with OTA 1's loop bandwidth there (doc/notes/model.md).
 - signoff/pending lists every open item with its best figure.
