@@ -52,7 +52,7 @@ The spectrum above is the first of the model bench's eight 65536-cycle records a
 
 ![SNDR against input level, model at tt](sndr_vs_level.png)
 
-SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.4 dB near -4 dBFS and falls steeply above -2 dBFS, where integrator 2 clips. With the clock doubled to OSR 256 over the same band the model gives 85.5 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock.
+SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.6 dB at -6 dBFS and falls steeply above -2 dBFS, where integrator 2 clips. With the clock doubled to OSR 256 over the same band the model gives 85.8 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock.
 
 ## Self-test
 

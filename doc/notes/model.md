@@ -46,7 +46,7 @@ The residual offsets (offset1, offset2) stay at 0, because the corners run witho
 
 ## Results
 
-Every figure below comes from the model with block parameters from the schematic. The SNDR is the mean noise-to-signal ratio of eight records of 65536 cycles (noise seeds 1 to 8), each after 1024 cycles of start-up, for a -6 dBFS sine in bin 79 (617 Hz), measured with `measure.bitstream.sndr_db` over 2 kHz. One record scatters by about 2 dB with its seed. You run it with `signoff sim signoff/mimcapdelta.toml model --corner tt`. The bench takes 57 s to 68 s of one core at each corner.
+Every figure in the table below comes from the model with block parameters from the schematic, with the chopper at two fingers a device as it was then. The SNDR is the mean noise-to-signal ratio of eight records of 65536 cycles (noise seeds 1 to 8), each after 1024 cycles of start-up, for a -6 dBFS sine in bin 79 (617 Hz), measured with `measure.bitstream.sndr_db` over 2 kHz. One record scatters by about 2 dB with its seed. You run it with `signoff sim signoff/mimcapdelta.toml model --corner tt`. The bench takes 57 s to 68 s of one core at each corner.
 
 | corner | SNDR (dB) | single records (dB) | noise estimate (uVrms) | gain1 | tau1 (ns) | slew1 (V/us) | swing1 (V) | gain2 | tau2 (ns) | slew2 (V/us) | swing2 (V) | counts |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -55,9 +55,7 @@ Every figure below comes from the model with block parameters from the schematic
 | slow_hot | 79.16 | 78.41 to 79.79 | 19.40 | 708 | 15.6 | 1.84 | 0.480 | 829 | 65.5 | 1.21 | 0.314 | 32, 24, 40 |
 | fast_hot | 79.77 | 79.45 to 80.71 | 18.33 | 207 | 28.0 | 2.89 | 0.727 | 834 | 44.5 | 2.53 | 0.646 | 32, 24, 40 |
 
-The sndr row (78 dB) is missed at slow_cold. The noise estimate at 0 C is 25.05 uVrms, of which the OTA term is 22.81 uVrms, because OTA 1's loop crosses unity at 32.5 MHz at slow_cold (7.2 MHz at tt), where the chopper's resistance hides the integrating capacitors, and the estimate's OTA term grows with the loop's bandwidth. The noise row judges the estimate at 70 C only, where slow_cold gives 19.40 uVrms. Without noise the model gives 84.75 dB at tt (seed 1), so thermal noise sets the figure at every corner. The stretch row (84 dB) is missed at every corner, as the noise budget predicts.
-
-The integrators peak at 0.33 V (y1) and 0.25 V (y2) differential at every corner, against swings of at least 0.48 V and 0.31 V, so no corner clips at -6 dBFS. A slip of the DC gain has little effect: at fast_hot the model gives 79.87 dB with OTA 1's gain of 207 and 79.78 dB with the 783 of tt (seed 1).
+The sndr row (78 dB) was missed at slow_cold. The noise estimate at 0 C was 25.05 uVrms, of which the OTA term was 22.81 uVrms. The chopper's 9.3 kOhm paths at 1.08 V and 0 C put their thermal noise at OTA 1's input, and the chopper now has eight fingers a device (doc/notes/chopper-noise.md). With it the model bench reads 80.57, 78.78, 79.70 and 79.63 dB at tt, slow_cold, slow_hot and fast_hot, and a noise estimate of 21.49 uVrms at slow_cold. The noise row judges the estimate at 70 C only. Without noise the model gives 84.75 dB at tt (seed 1, two-finger chopper), so thermal noise sets the figure at every corner. The stretch row (84 dB) is missed at every corner, as the noise budget predicts.
 
 ## Self-test agreement
 
@@ -65,20 +63,20 @@ The testmode bench (`python3 -m model.testmode`) runs the model's parameter extr
 
 ## Sweeps
 
-`make model-sweep` runs the model bench at tt, then the model alone over input levels from -100 dBFS to 0 dBFS with eight records a level, and plots `doc/sndr_vs_level.png` with `model/plot_sweep.py`. The plot in the tree was made by this target. SNDR peaks at 80.38 dB at -4 dBFS, falls to 79.03 dB at -3 dBFS, 68.28 dB at -1 dBFS and 46.31 dB at full scale, where y2 reaches its swing of 0.553 V. SNDR crosses 0 dB near -87 dBFS.
+`make model-sweep` runs the model bench at tt, then the model alone over input levels from -100 dBFS to 0 dBFS with eight records a level, and plots `doc/sndr_vs_level.png` with `model/plot_sweep.py`. The plot in the tree was made by this target with the eight-finger chopper. SNDR peaks at 80.57 dB at -6 dBFS, falls to 78.85 dB at -3 dBFS, 68.38 dB at -1 dBFS and 46.31 dB at full scale, where y2 reaches its swing of 0.553 V. SNDR crosses 0 dB near -87 dBFS.
 
-`make model-osr256` doubles the clock to 1.024 MHz over the same 2 kHz band (OSR 256) with the same per-sample noise and half the p2 time. It gives 85.51 dB at -6 dBFS with the parameters of tt, so the model reaches the stretch figure at twice the clock. The circuit has not been simulated at that clock, and its power there has not been estimated.
+`make model-osr256` doubles the clock to 1.024 MHz over the same 2 kHz band (OSR 256) with the same per-sample noise and half the p2 time. It gives 85.75 dB at -6 dBFS with the parameters of tt, so the model reaches the stretch figure at twice the clock. The circuit has not been simulated at that clock, and its power there has not been estimated.
 
 | level (dBFS) | OSR 128 (dB) | OSR 256 (dB) |
 |---|---|---|
-| -20 | 67.32 | 71.67 |
-| -12 | 75.06 | 79.60 |
-| -6 | 80.29 | 85.51 |
-| -3 | 79.03 | 88.43 |
+| -20 | 67.66 | 71.87 |
+| -12 | 75.35 | 79.87 |
+| -6 | 80.57 | 85.75 |
+| -3 | 78.85 | 88.69 |
 
 ## Planted fault
 
-`tests/faults/cdac2_half.patch` draws Cdac2 at 100 fF a side (b2 times Cs2 instead of b2 times Cint2). b2 then equals c2 a1, and the loop has no stable pole pair at any comparator gain. Its entry fails the sndr row. On a patched copy the model bench gave 51.21 dB at tt, 42.03 dB at slow_cold, 48.02 dB at slow_hot and 51.42 dB at fast_hot. At slow_cold the row already fails without the fault.
+`tests/faults/cdac2_half.patch` draws Cdac2 at 100 fF a side (b2 times Cs2 instead of b2 times Cint2). b2 then equals c2 a1, and the loop has no stable pole pair at any comparator gain. Its entry fails the sndr row. On a patched copy the model bench gave 51.21 dB at tt, 42.03 dB at slow_cold, 48.02 dB at slow_hot and 51.42 dB at fast_hot. With the two-finger chopper the row already failed at slow_cold without the fault.
 
 Other slips were tried first as parameter overrides of the model at each corner (one record, seed 1):
 
