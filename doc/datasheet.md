@@ -52,7 +52,7 @@ The spectrum above is the first of the model bench's eight 65536-cycle records a
 
 ![SNDR against input level, model at tt](sndr_vs_level.png)
 
-SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.4 dB near -4 dBFS and falls steeply above -2 dBFS, where integrator 2 clips. With the clock doubled to OSR 256 over the same band the model gives 85.5 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock.
+SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.6 dB at -6 dBFS and falls steeply above -2 dBFS, where integrator 2 clips. With the clock doubled to OSR 256 over the same band the model gives 85.8 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock.
 
 ## Self-test
 
@@ -77,5 +77,4 @@ The first integrator is not drawn yet, so no layout plot is given.
 
 - The transistor SNDR at tt (4096-cycle record) has no figure. The record stopped with ngspice's "timestep too small" in its third part.
 - The dc bench at fast_hot and one of the 20 offset samples stop with "timestep too small" on the project's transient settings. The same decks run through on tighter or damped steps (doc/notes/transient-convergence.md).
-- The model's SNDR at slow_cold is below 78 dB, because the noise estimate at 0 C grows with OTA 1's loop bandwidth there (doc/notes/model.md).
 - signoff/pending lists every open item with its best figure.
