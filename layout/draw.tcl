@@ -49,23 +49,18 @@ if {[catch {
         puts "layout: $cell DRC errors $total"
     }
 
-    # area and GDS of the top cell
-    load integrator1
-    select top cell
-    set bbox [box values]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    # write the size of every cell, the top cell first
     set report [open $out/area.txt w]
-    puts $report [format "integrator1 %.2f um x %.2f um = %.4f mm2" $width $height \
-        [expr {$width * $height * 1e-6}]]
-    load ota
-    select top cell
-    set bbox [box values]
-    puts $report [format "ota %.2f um x %.2f um = %.4f mm2" \
-        [expr {[lindex $bbox 2] - [lindex $bbox 0]}] \
-        [expr {[lindex $bbox 3] - [lindex $bbox 1]}] \
-        [expr {([lindex $bbox 2] - [lindex $bbox 0]) * ([lindex $bbox 3] - [lindex $bbox 1]) * 1e-6}]]
+    foreach cell {integrator1 caparray switches ota} {
+        load $cell
+        select top cell
+        lassign [box values] x0 y0 x1 y1
+        puts $report [format "%s %.2f um x %.2f um = %.4f mm2" $cell \
+            [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0) * 1e-6}]]
+    }
     close $report
+
+    # write the GDS of the top cell
     load integrator1
     gds write $out/integrator1.gds
 } message]} {

@@ -2,45 +2,72 @@
 
 namespace eval integrator1 {
     namespace path {::tcl::mathop ::tcl::mathfunc}
+}
+
+# List the columns and gates of one chopper row. The four switches go
+# round the ring of nets forward for the first half of the fingers and
+# backward for the second, so that every switch has the row centre as
+# its centroid.
+proc integrator1::chopper_row {l wf nets gates fingers} {
+    lassign $nets first second third fourth
+    lassign $gates on off
+    if {$fingers % 2} {error "a chopper row needs an even finger count"}
+    set columns {}
+    set gate_list {}
+    for {set sweep 0} {$sweep < $fingers / 2} {incr sweep} {
+        lappend columns $first $second $third $fourth
+        lappend gate_list $on $off $on $off
+    }
+    for {set sweep 0} {$sweep < $fingers / 2} {incr sweep} {
+        lappend columns $first $fourth $third $second
+        lappend gate_list $off $on $off $on
+    }
+    lappend columns $first
+    return [list $l $wf $columns $gate_list]
+}
+
+namespace eval integrator1 {
 
     # transmission gates, DAC switches and choppers, diffusion shared where
-    # two switches meet on one net
-    variable nmos {
-        {0.28 0.9 {vinp b1p vcm} {smp zro}}
-        {0.28 0.9 {b0p vinp} {smp0}}
-        {0.28 0.9 {b0p vcm b1p} {dz dz}}
-        {0.13 0.3 {b0p vrefn b1p} {dpd dpd}}
-        {0.13 0.3 {b0p vrefn b0n} {tien tiep}}
-        {0.28 0.9 {b0p vcm b0n} {zro0 zro0}}
-        {0.28 0.9 {vcm tp vgp} {p1 p2}}
-        {0.28 1.0 {oinp vgp oinn vgn oinp vgp oinn vgn oinp} {chop chopb chop chopb chop chopb chop chopb}}
-        {0.28 0.9 {vgp y1p} {irst}}
-        {0.28 0.9 {vgn y1n} {irst}}
-        {0.28 1.0 {y1n ooutp y1p ooutn y1n ooutp y1p ooutn y1n} {chop chopb chop chopb chop chopb chop chopb}}
-        {0.28 0.9 {vcm tn vgn} {p1 p2}}
-        {0.13 0.3 {b0n vrefn b1n} {dnd dnd}}
-        {0.28 0.9 {b0n vcm b1n} {dz dz}}
-        {0.28 0.9 {b0n vinn} {smp0}}
-        {0.28 0.9 {vinn b1n vcm} {smp zro}}
-    }
-    variable pmos {
-        {0.15 1.5 {vinp b1p vcm} {smpb zrob}}
-        {0.15 1.5 {b0p vinp} {smp0b}}
-        {0.15 1.5 {b0p vcm b1p} {dzb dzb}}
-        {0.13 0.3 {b0p vrefp b1p} {dpu_b dpu_b}}
-        {0.13 0.3 {b0p vrefp b0n} {tiepb tienb}}
-        {0.15 1.5 {b0p vcm b0n} {zro0b zro0b}}
-        {0.15 1.5 {vcm tp vgp} {p1b p2b}}
-        {0.15 1.4 {oinp vgp oinn vgn oinp vgp oinn vgn oinp} {chopb chop chopb chop chopb chop chopb chop}}
-        {0.15 1.5 {vgp y1p} {irstb}}
-        {0.15 1.5 {vgn y1n} {irstb}}
-        {0.15 1.4 {y1n ooutp y1p ooutn y1n ooutp y1p ooutn y1n} {chopb chop chopb chop chopb chop chopb chop}}
-        {0.15 1.5 {vcm tn vgn} {p1b p2b}}
-        {0.13 0.3 {b0n vrefp b1n} {dnu_b dnu_b}}
-        {0.15 1.5 {b0n vcm b1n} {dzb dzb}}
-        {0.15 1.5 {b0n vinn} {smp0b}}
-        {0.15 1.5 {vinn b1n vcm} {smpb zrob}}
-    }
+    # two switches meet on one net. The p side is placed on the left, the
+    # choppers and the switches between b0p and b0n in the centre, and the
+    # n side mirrored on the right, each device with its columns reversed.
+    variable nmos [list \
+        {0.28 0.9 {vinp b1p vcm} {smp zro}} \
+        {0.28 0.9 {b0p vinp} {smp0}} \
+        {0.28 0.9 {b0p vcm b1p} {dz dz}} \
+        {0.13 0.3 {b0p vrefn b1p} {dpd dpd}} \
+        {0.28 0.9 {vcm tp vgp} {p1 p2}} \
+        {0.28 0.9 {vgp y1p} {irst}} \
+        [chopper_row 0.28 1.0 {oinp vgp oinn vgn} {chop chopb} 8] \
+        {0.13 0.3 {b0p vrefn b0n} {tien tiep}} \
+        {0.28 0.9 {b0p vcm b0n} {zro0 zro0}} \
+        [chopper_row 0.28 1.0 {y1n ooutp y1p ooutn} {chop chopb} 8] \
+        {0.28 0.9 {y1n vgn} {irst}} \
+        {0.28 0.9 {vgn tn vcm} {p2 p1}} \
+        {0.13 0.3 {b1n vrefn b0n} {dnd dnd}} \
+        {0.28 0.9 {b1n vcm b0n} {dz dz}} \
+        {0.28 0.9 {vinn b0n} {smp0}} \
+        {0.28 0.9 {vcm b1n vinn} {zro smp}} \
+    ]
+    variable pmos [list \
+        {0.15 1.5 {vinp b1p vcm} {smpb zrob}} \
+        {0.15 1.5 {b0p vinp} {smp0b}} \
+        {0.15 1.5 {b0p vcm b1p} {dzb dzb}} \
+        {0.13 0.3 {b0p vrefp b1p} {dpu_b dpu_b}} \
+        {0.15 1.5 {vcm tp vgp} {p1b p2b}} \
+        {0.15 1.5 {vgp y1p} {irstb}} \
+        [chopper_row 0.15 1.4 {oinp vgp oinn vgn} {chopb chop} 8] \
+        {0.13 0.3 {b0p vrefp b0n} {tiepb tienb}} \
+        {0.15 1.5 {b0p vcm b0n} {zro0b zro0b}} \
+        [chopper_row 0.15 1.4 {y1n ooutp y1p ooutn} {chopb chop} 8] \
+        {0.15 1.5 {y1n vgn} {irstb}} \
+        {0.15 1.5 {vgn tn vcm} {p2b p1b}} \
+        {0.13 0.3 {b1n vrefp b0n} {dnu_b dnu_b}} \
+        {0.15 1.5 {b1n vcm b0n} {dzb dzb}} \
+        {0.15 1.5 {vinn b0n} {smp0b}} \
+        {0.15 1.5 {vcm b1n vinn} {zrob smpb}} \
+    ]
     variable tracks {
         vss vinp vinn vcm vrefn b0p b1p b0n b1n tp tn vgp vgn y1p y1n
         oinp oinn ooutp ooutn

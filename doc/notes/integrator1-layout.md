@@ -1,4 +1,4 @@
-# Integrator 1 layout, first cut
+# Integrator 1 layout
 
 Integrator 1 is drawn in Magic from the scripts in layout/ (layout/README.md explains how they draw). The top cell integrator1 stacks three subcells on a common left edge: the capacitor array at the bottom, the switch cell above it and OTA 1 on top, so that the choppers and switches sit between the array and the OTA. One vertical m3 column per net runs left of the subcells, and every subcell pin reaches its column on an m4 stub. The top cell's pins are labels at the foot of the columns.
 
@@ -7,9 +7,11 @@ Integrator 1 is drawn in Magic from the scripts in layout/ (layout/README.md exp
 | cell | size | content |
 |---|---|---|
 | caparray | 190.6 um x 146.7 um | 48 units of 12.86 um x 12.86 um (250 fF) in an 8 x 6 block, inside a ring of 32 dummy units, rows in pairs around four m4 channels |
-| switches | 73.2 um x 35.3 um | the 12 transmission gates, 6 DAC switches and 2 choppers, 80 fingers in one NMOS and one PMOS row |
+| switches | 105.2 um x 33.4 um | the 12 transmission gates, 6 DAC switches and 2 choppers, 176 fingers in one NMOS and one PMOS row of 88 each |
 | ota | 94.7 um x 34.9 um | OTA 1, 43 fingers in two rows, and its four 8 um x 8 um MIM capacitors beside them |
 | integrator1 | 218.8 um x 220.9 um | 0.0483 mm2 |
+
+The switch cell grew from 73.2 um to 105.2 um when the choppers went from two to eight fingers a device, but it is still narrower than the array, so the top cell kept its size.
 
 The array block reads as follows, with the top row first. S is a unit of Cs1 and I a unit of Cint1, p and n give the side, and S0 is unit 0 (b0p, b0n), which the self-test ties on its own.
 
@@ -24,11 +26,13 @@ The array block reads as follows, with the top row first. S is a unit of Cs1 and
 
 Cs1 takes the centre 4 x 2 block and Cint1 the rest, each side on a checkerboard. Every set is unchanged by a half turn about the block centre, so the centroids of Cs1p, Cs1n, Cint1p and Cint1n all fall on it, and the two sides mirror about the vertical axis. Each dummy unit has both plates tied together and to vss.
 
-In OTA 1 the input pair is one row of four fingers on shared tail sources in the order M1 M2 M2 M1. The CMFB sinks M9 and M10 are split into two fingers each in the same order on shared vss sources, and the PMOS sources M3 and M4 are one row of eight fingers in the order M3 M3 M4 M4 M4 M4 M3 M3. In the switch cell the p side is placed to the left and the n side in mirror order to the right, and each chopper is one row of eight fingers (two for each of its four switches).
+In OTA 1 the input pair is one row of four fingers on shared tail sources in the order M1 M2 M2 M1. The CMFB sinks M9 and M10 are split into two fingers each in the same order on shared vss sources, and the PMOS sources M3 and M4 are one row of eight fingers in the order M3 M3 M4 M4 M4 M4 M3 M3. In the switch cell the p side is placed to the left and the n side in mirror order to the right, each n side device with its columns reversed. The two choppers and the two switches between b0p and b0n (tie and zro0) sit in the centre, input chopper left and output chopper right. Read from the device positions in switches.ext of the same run, every n side finger lies within 1.8 um of the mirror image of its p side finger about the row centre, and the offset comes from the 1 um riser grid.
+
+Each chopper device has eight fingers, as in the schematic (NMOS 1.0 um and PMOS 1.4 um a finger), so a chopper is one NMOS row and one PMOS row of 32 fingers on shared diffusion. The four switches of a chopper go round their ring of nets (oinp, vgp, oinn, vgn for the input chopper) forward for the first 16 fingers and backward for the last 16, so that each switch has four fingers on either side of the row centre and its centroid on it.
 
 ## Results
 
-These figures come from `make layout` (Magic 8.3.629 with the kit's full DRC style, netgen 1.5.321 with the kit's setup), run on the commit that added this note. They are from the drawn and extracted layout.
+These figures come from `make layout-png`, which runs `make layout` first (Magic 8.3.629 with the kit's full DRC style, netgen 1.5.321 with the kit's setup), on the commit that added the eight-finger choppers. They are from the drawn and extracted layout, checked against the netlists that `make all` writes from the current schematics.
 
 | cell | DRC errors | LVS against | LVS result |
 |---|---|---|---|
@@ -45,14 +49,14 @@ LVS_CELL=integrator1 netgen -batch source layout/lvs.tcl
 tclsh layout/check.tcl build/layout
 ```
 
-The target fails unless both cells are DRC clean and match. In the LVS of the top cell, netgen flattens the schematic's tgate, dacsw and chopper instances and the layout's switch and array cells, and compares OTA 1 as a cell of its own. The schematic's cparasitic wire loads are dropped, because the kit's netgen setup ignores that class, so the drawn block is compared without them. The dummy units are a cell of their own (dummycap), which layout/lvs_setup.tcl tells netgen to ignore, because the schematic has no dummies. The 48 units merge in parallel into the six capacitors of the schematic, and their areas agree.
+The target fails unless both cells are DRC clean and match. `area.txt` gives the size of every cell in the table above. The two-finger choppers of the first cut still matched in topology after the schematic went to eight fingers, and only the property check caught them, as the note "Drawn choppers behind the schematic" describes. In the LVS of the top cell, netgen flattens the schematic's tgate, dacsw and chopper instances and the layout's switch and array cells, and compares OTA 1 as a cell of its own. The schematic's cparasitic wire loads are dropped, because the kit's netgen setup ignores that class, so the drawn block is compared without them. The dummy units are a cell of their own (dummycap), which layout/lvs_setup.tcl tells netgen to ignore, because the schematic has no dummies. The 48 units merge in parallel into the six capacitors of the schematic, and their areas agree.
 
 The extracted netlists with capacitance (`ota_extracted.spice`, `integrator1_extracted.spice`, no resistance) are written, but no bench runs on them yet.
 
 ## Not done yet
 
 - The area is 0.0483 mm2 against about 0.03 mm2 in the plan. The array alone takes 0.028 mm2: the ring of dummies brings it to 80 units, each column is 6 um wider than a unit for the TopMetal2 detour of its top plate, and each pair of rows has a 5.5 um channel. The subcells are stacked rather than placed side by side.
-- Routing is by the fixed row, riser and track pattern, so the two sides are mirrored in placement but not in their wires. Track order in the channels and the riser columns are not symmetric, and the wire capacitances of the p and n nets differ.
+- Routing is by the fixed row, riser and track pattern, so the two sides are mirrored in placement but not in their wires. Each chopper's m2 bars now run the full 21 um (NMOS) or 17 um (PMOS) of its row, which loads the virtual ground and OTA 1's outputs with more wire than the first cut, and that load is not simulated yet. Track order in the channels and the riser columns are not symmetric, and the wire capacitances of the p and n nets differ.
 - No guard rings, no shielding of the virtual ground and chopper nets, and no separate analog and clock tracks beyond the order in the channels.
 - Density, antenna and KLayout sign-off DRC have not been run.
 - No bench has simulated the extraction. signoff/ holds no configuration of kind analog and no `layout` key for integrator 1, so the settling and phase margin rows are still judged on the schematic, and the layout fault is not planted.
