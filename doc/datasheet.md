@@ -71,7 +71,9 @@ Each step first holds both integrators in reset for 8 cycles and then counts ove
 
 ## Layout
 
-The first integrator is not drawn yet, so no layout plot is given.
+![Integrator 1 drawn in Magic](integrator1_layout.png)
+
+Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture by `make layout-png`): the 48 MIM units of Cs1 and Cint1 in one common-centroid array inside a ring of 32 dummies at the bottom, the switches, DAC switches and both choppers above it, and OTA 1 as its own cell on top. It measures 218.75 um by 220.94 um (0.048 mm^2) and has zero Magic DRC errors and a unique netgen LVS match against the schematic (doc/notes/integrator1-layout.md). No bench has run on its extraction yet, so every figure above still comes from the schematic.
 
 ## Limitations
 
