@@ -79,3 +79,57 @@ planted: all
 
 logic:
 	$(PYTHON) -m logic.bench build/logic
+
+# block benches at the crossing corners, one run at a time (outside CI, about 75 minutes of one core)
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS ?= build/crossings
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
+LOCKED_CORNERS := tt slow_cold slow_hot fast_hot
+BLOCK_BENCHES := settling loops noise accuracy comparator clkgen tgate dacsw chopper
+PASSIVE_CORNERS := tt passives_wcs passives_bcs slow_cold slow_cold_bcs fast_hot fast_hot_wcs
+MISMATCH_SAMPLES := 5
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS)/blocks_$(corner).log) \
+	$(CROSSINGS)/input_cm.log $(CROSSINGS)/passives.log $(CROSSINGS)/mismatch.log
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: crossings crossings-runs
+
+crossings: all
+	$(MAKE) -j 1 crossings-runs
+	@# write both tables before failing on a missed row or a failed run
+	status=0; \
+	$(PYTHON) -m measure.crossings table $(CROSSING_LOGS) --out $(CROSSINGS)/table.md || status=1; \
+	$(PYTHON) -m measure.crossings passives $(CROSSINGS)/passives.log $(CROSSINGS)/mismatch --out $(CROSSINGS)/passives.md || status=1; \
+	exit $$status
+
+crossings-runs: $(CROSSING_LOGS)
+
+# A missed row makes signoff sim exit 1, so its status is kept in the log and judged by the table.
+$(CROSSINGS)/blocks_%.log:
+	@mkdir -p $(CROSSINGS)
+	signoff sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $* -j 1 --out $(CROSSINGS)/blocks_$* > $@.part 2>&1; \
+		echo "signoff sim exit status $$?" >> $@.part
+	mv $@.part $@
+
+$(CROSSINGS)/input_cm.log:
+	@mkdir -p $(CROSSINGS)
+	signoff sim $(CROSSINGS_CONFIG) settling --corner $(subst $(space),$(comma),$(LOCKED_CORNERS) $(CROSSING_CORNERS)) \
+		--at vincm=0.5,0.7 -j 1 --out $(CROSSINGS)/input_cm > $@.part 2>&1; \
+		echo "signoff sim exit status $$?" >> $@.part
+	mv $@.part $@
+
+$(CROSSINGS)/passives.log:
+	@mkdir -p $(CROSSINGS)
+	signoff sim $(CROSSINGS_CONFIG) passives --corner $(subst $(space),$(comma),$(PASSIVE_CORNERS)) \
+		-j 1 --out $(CROSSINGS)/passives > $@.part 2>&1; \
+		echo "signoff sim exit status $$?" >> $@.part
+	mv $@.part $@
+
+$(CROSSINGS)/mismatch.log:
+	@mkdir -p $(CROSSINGS)
+	signoff sim $(CROSSINGS_CONFIG) passives --corner tt --samples $(MISMATCH_SAMPLES) \
+		-j 1 --out $(CROSSINGS)/mismatch > $@.part 2>&1; \
+		echo "signoff sim exit status $$?" >> $@.part
+	mv $@.part $@

@@ -8,6 +8,7 @@ mimcapdelta first integrator settling, largest step at -6 dBFS
 
 .param period=1.953125u
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
+.param vincm={vcm}
 
 * supplies and references
 vdd vdd 0 pwl(0 0 2u {vdd})
@@ -21,8 +22,8 @@ rcm vcms vcm 100
 iib ibias 0 pwl(0 0 2u 500n)
 
 * negative peak of a -6 dBFS input, with d selecting vrefp on the positive side
-vinp inps 0 pwl(0 0 2u 0.45)
-vinn inns 0 pwl(0 0 2u 0.75)
+vinp inps 0 pwl(0 0 2u {vincm-0.15})
+vinn inns 0 pwl(0 0 2u {vincm+0.15})
 rinp inps vinp 1k
 rinn inns vinn 1k
 vd ds 0 pwl(0 0 2u {vdd})

@@ -1,15 +1,14 @@
 * chopper testbench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vsup=1.2
-.temp 27
+.param vdd=1.2
 
 .include ../../build/cells/chopper.spice
 .options method=gear reltol=1e-4
 
 * drive chop high so that ip-op and in-on conduct, 1 mV across each
-vdd vdd 0 {vsup}
-vchop1 chop1 0 {vsup}
+vdd vdd 0 {vdd}
+vchop1 chop1 0 {vdd}
 vchopb1 chopb1 0 0
 vip1 ip1 0 0.6
 vin1 in1 ip1 0
@@ -19,7 +18,7 @@ x1 ip1 in1 op1 on1 chop1 chopb1 vdd 0 chopper
 
 * drive chopb high so that in-op and ip-on conduct
 vchop2 chop2 0 0
-vchopb2 chopb2 0 {vsup}
+vchopb2 chopb2 0 {vdd}
 vip2 ip2 ip1 0
 vin2 in2 ip2 0
 vop2 op2 ip2 1m
@@ -27,7 +26,7 @@ von2 on2 ip2 -1m
 x2 ip2 in2 op2 on2 chop2 chopb2 vdd 0 chopper
 
 * hold the other ports at 0.6 V through 10 MOhm to read the capacitance on op
-vchop3 chop3 0 {vsup}
+vchop3 chop3 0 {vdd}
 vchopb3 chopb3 0 0
 rip3 ip3 mid3 10meg
 rin3 in3 mid3 10meg

@@ -1,8 +1,7 @@
 * clkgen testbench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vsup=1.2
-.temp 27
+.param vdd=1.2
 
 .include ../../build/cells/clkgen.spice
 .include ../../build/cells/comparator.spice
@@ -10,23 +9,23 @@
 .param per=1.953125u
 
 * split the supplies of the clock generator and the comparator
-vddg vddg 0 {vsup}
-vddc vddc 0 {vsup}
+vddg vddg 0 {vdd}
+vddc vddc 0 {vdd}
 
 * drive clock and reset through 1 kOhm and release reset after two cycles
-vclk clks 0 pulse(0 {vsup} {per/2} 2n 2n {per/2-2n} {per})
+vclk clks 0 pulse(0 {vdd} {per/2} 2n 2n {per/2-2n} {per})
 rclk clks clk 1k
-vrst rsts 0 pwl(0 0 {2.2*per} 0 {2.2*per+2n} {vsup})
+vrst rsts 0 pwl(0 0 {2.2*per} 0 {2.2*per+2n} {vdd})
 rrst rsts rst_n 1k
-vint ints 0 pwl(0 0 {13*per} 0 {13*per+2n} {vsup} {14*per} {vsup} {14*per+2n} 0)
+vint ints 0 pwl(0 0 {13*per} 0 {13*per+2n} {vdd} {14*per} {vdd} {14*per+2n} 0)
 rint ints int_rst 1k
 
 * step the modes: normal up to cycle 13, then short, tie_n and tie_p for two cycles each
 * change short and the ties mid phase 2 and dac_en mid phase 1 so that no line is cut short
-vshort shorts 0 pwl(0 0 {13.25*per} 0 {13.25*per+2n} {vsup} {15.25*per} {vsup} {15.25*per+2n} 0)
-vtien tiens 0 pwl(0 0 {15.25*per} 0 {15.25*per+2n} {vsup} {17.25*per} {vsup} {17.25*per+2n} 0)
-vtiep tieps 0 pwl(0 0 {17.25*per} 0 {17.25*per+2n} {vsup})
-vdacen dacens 0 pwl(0 {vsup} {13.75*per} {vsup} {13.75*per+2n} 0 {15.75*per} 0 {15.75*per+2n} {vsup})
+vshort shorts 0 pwl(0 0 {13.25*per} 0 {13.25*per+2n} {vdd} {15.25*per} {vdd} {15.25*per+2n} 0)
+vtien tiens 0 pwl(0 0 {15.25*per} 0 {15.25*per+2n} {vdd} {17.25*per} {vdd} {17.25*per+2n} 0)
+vtiep tieps 0 pwl(0 0 {17.25*per} 0 {17.25*per+2n} {vdd})
+vdacen dacens 0 pwl(0 {vdd} {13.75*per} {vdd} {13.75*per+2n} 0 {15.75*per} 0 {15.75*per+2n} {vdd})
 rshort shorts short 1k
 rtien tiens tie_n 1k
 rtiep tieps tie_p 1k
@@ -76,10 +75,10 @@ xl30 dnd 0 cparasitic C=20f
 xl31 dz 0 cparasitic C=20f
 xl32 dzb 0 cparasitic C=20f
 
-* monitor each phase group, above vsup/2 while any of its switches is on
-bg1 g1 0 v=max(max(max(max(v(p1),{vsup}-v(p1b)),max(v(p1d),{vsup}-v(p1db))),max(max(v(smp),{vsup}-v(smpb)),max(v(zro),{vsup}-v(zrob)))),
-+ max(max(max(v(smp0),{vsup}-v(smp0b)),max(v(zro0),{vsup}-v(zro0b))),max(max(v(tien),{vsup}-v(tienb)),max(v(tiep),{vsup}-v(tiepb)))))
-bg2 g2 0 v=max(max(max(v(p2),{vsup}-v(p2b)),max(v(p2d),{vsup}-v(p2db))),max(max(max({vsup}-v(dpu_b),v(dpd)),max({vsup}-v(dnu_b),v(dnd))),max(v(dz),{vsup}-v(dzb))))
+* monitor each phase group, above vdd/2 while any of its switches is on
+bg1 g1 0 v=max(max(max(max(v(p1),{vdd}-v(p1b)),max(v(p1d),{vdd}-v(p1db))),max(max(v(smp),{vdd}-v(smpb)),max(v(zro),{vdd}-v(zrob)))),
++ max(max(max(v(smp0),{vdd}-v(smp0b)),max(v(zro0),{vdd}-v(zro0b))),max(max(v(tien),{vdd}-v(tienb)),max(v(tiep),{vdd}-v(tiepb)))))
+bg2 g2 0 v=max(max(max(v(p2),{vdd}-v(p2b)),max(v(p2d),{vdd}-v(p2db))),max(max(max({vdd}-v(dpu_b),v(dpd)),max({vdd}-v(dnu_b),v(dnd))),max(v(dz),{vdd}-v(dzb))))
 
 .control
 set num_threads=1

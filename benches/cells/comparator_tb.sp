@@ -1,18 +1,17 @@
 * comparator testbench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vsup=1.2
-.temp 27
+.param vdd=1.2
 
 .include ../../build/cells/comparator.spice
 .options method=gear reltol=1e-4
 .param per=1.953125u
 
 * drive clock and reset through 1 kOhm
-vdd vdd 0 {vsup}
-vclk clks 0 pulse(0 {vsup} {per/2} 2n 2n {per/2-2n} {per})
+vdd vdd 0 {vdd}
+vclk clks 0 pulse(0 {vdd} {per/2} 2n 2n {per/2-2n} {per})
 rclk clks clk 1k
-vrst rsts 0 pwl(0 0 {2.2*per} 0 {2.2*per+2n} {vsup})
+vrst rsts 0 pwl(0 0 {2.2*per} 0 {2.2*per+2n} {vdd})
 rrst rsts rst_n 1k
 
 * flip the 1 mV input mid low half so that every strobe overturns the last decision

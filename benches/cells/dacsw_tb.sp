@@ -1,18 +1,17 @@
 * dacsw testbench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vsup=1.2
-.temp 27
+.param vdd=1.2
 
 .include ../../build/cells/dacsw.spice
 .options method=gear reltol=1e-4
 
 * bias one copy per switch with only that switch on, 1 mV across it
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 vp vrefp 0 0.9
 vn vrefn 0 0.3
 vcm vcm 0 0.6
-von on 0 {vsup}
+von on 0 {vdd}
 voff off 0 0
 
 vbp botp vrefp 1m

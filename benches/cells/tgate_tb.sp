@@ -1,15 +1,14 @@
 * tgate testbench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vsup=1.2
-.temp 27
+.param vdd=1.2
 
 .include ../../build/cells/tgate.spice
 .options method=gear reltol=1e-4
 
 * turn the switch on with 1 mV across it
-vdd vdd 0 {vsup}
-ven en 0 {vsup}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
 venb enb 0 0
 va a 0 0.6
 vab b a 1m
