@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R14 were found later, in the runs on transistors. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -82,4 +82,9 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - moderate
      - The chopper has eight fingers a device instead of two, a quarter of the resistance (doc/notes/chopper-noise.md). It costs settling time: 0.723 us at slow_cold against 0.669 us.
      - model bench at every corner (78.78 dB at slow_cold), settling bench, and the offset row's 20 samples for the chopper's injection.
+   * - R15
+     - At the crossing corners slow_cold_high (ss, 1.32 V, 0 C) and fast_hot_wcs (ff, 1.08 V, 70 C, wcs passives) the accuracy bench reads 4.34% and 23.57% delay error against 2% on the project settings, although it passes at the four locked corners.
+     - serious
+     - Not fixed yet. With trtol 1 the errors are 0.13% and 0.07% for about 30% more time; tightening means running every whole-modulator bench again (doc/notes/crossings.md).
+     - `make crossings` (accuracy bench at the crossing corners); listed in signoff/pending as crossing_accuracy.
 

@@ -147,7 +147,7 @@ The Cs1 units move by 0.13 fF to 0.15 fF rms (0.06%), the input devices' current
 
 The noise estimate at ss, 1.08 V, 70 C with bcs capacitors reads 21.18 uVrms against the specification's 20 uVrms. The locked slow_hot corner, which differs only in its wcs passives, reads 19.40 uVrms (switch term 11.60 uVrms, OTA term 15.55 uVrms, loop unity gain 10.21 MHz, `signoff sim signoff/mimcapdelta.toml noise --corner slow_hot`). Both terms grow with the smaller capacitors. kT/C of Cs1 rises from 11.60 to 12.82 uVrms as Cs1 falls from 1.10 pF to 0.90 pF. The OTA term rises from 15.55 to 16.86 uVrms because the loop crosses unity at 12.11 MHz in place of 10.21 MHz. Above about 3 MHz the loop's magnitude flattens (0.6 dB at 10 MHz, -0.1 dB at 12.6 MHz, -1.4 dB at 20 MHz, phase near -55 degrees), because the resistance of the chopper and the p2 switches in series with the integrating capacitors hides them from the OTA's output (doc/notes/loops-operating-point.md). The noise bandwidth therefore follows the switch resistance more than the OTA's transconductance.
 
-No circuit change was made. Each mend that lowers this figure (a larger Cs1 and Cint1, or wider switches and chopper that lower the series resistance) moves the settling, offset and power rows too, and the offset row needs the 20-sample offset bench, which was not run here. The row stays missed at this crossing and must be listed.
+The runs above were made before two later circuit changes: the chopper with eight fingers a device (doc/notes/chopper-noise.md) and the sink-gate references from half-circuit copies (doc/notes/cmfb-common-mode-error.md). Run again on the changed circuit (`signoff sim benches/crossings.toml noise settling --corner slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs`, schematic), the noise estimate reads 16.01, 18.10, 19.45 and 16.49 uVrms and settling 0.617, 0.496, 0.599 and 0.597 us at slow_cold_high, fast_hot_low, slow_cold_bcs and fast_hot_wcs, so both rows are met at every crossing, the noise at slow_cold_bcs by 0.55 uVrms. The cell benches, loops, accuracy and input common-mode runs of the tables above were not repeated on the changed circuit.
 
 ### Transient accuracy at slow_cold_high and fast_hot_wcs
 
@@ -162,7 +162,7 @@ The decks that signoff wrote were run again with ngspice outside signoff, with t
 | slow_cold_high | trap, chgtol 1e-16, trtol 1 | 0.13% | 0.573351 | 4.6 min |
 | fast_hot_wcs | trap, chgtol 1e-16, trtol 1 | 0.07% | 0.572384 (0.572343 with the project settings) | 3.7 min |
 
-With trtol 1 the error falls below 0.2% at both corners, and the settling figures move by less than 0.05 ns, so the settling, loops and noise figures at these corners stand. trtol 1 costs about 30% more time on the accuracy bench. The project's settings are in the sign-off configuration, which this work does not change, so the accuracy_delay row stays missed at these crossings and must be listed, or the settings tightened to trtol 1 and every whole-modulator bench run again.
+With trtol 1 the error falls below 0.2% at both corners, and the settling figures move by less than 0.05 ns, so the settling, loops and noise figures at these corners stand. trtol 1 costs about 30% more time on the accuracy bench. The project settings were kept at trtol 2 for now, because tightening them means running every whole-modulator bench and the 4096-cycle record again. The miss is listed in signoff/pending as crossing_accuracy until the settings are tightened.
 
 ## What was not run
 
