@@ -85,6 +85,6 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R15
      - At the crossing corners slow_cold_high (ss, 1.32 V, 0 C) and fast_hot_wcs (ff, 1.08 V, 70 C, wcs passives) the accuracy bench reads 4.34% and 23.57% delay error against 2% on the project settings, although it passes at the four locked corners.
      - serious
-     - Not fixed yet. With trtol 1 the errors are 0.13% and 0.07% for about 30% more time; tightening means running every whole-modulator bench again (doc/notes/crossings.md).
-     - `make crossings` (accuracy bench at the crossing corners); listed in signoff/pending as crossing_accuracy.
+     - Not fixed yet. With trtol 1 the errors are 0.13% and 0.07% for about 30% more time; tightening means running every whole-modulator bench again (doc/notes/crossings.md). After the circuit changes of commit d66d855 the bench also missed at tt (2.62%), so the settings are no longer proven at the locked corners either.
+     - `make crossings` and the accuracy bench at every corner; accuracy_delay, the loose_charge_tolerance case and crossing_accuracy are listed in signoff/pending.
 

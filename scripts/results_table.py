@@ -95,8 +95,8 @@ def read_limits(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/results_table.py", description=__doc__)
     parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
-    parser.add_argument("limits", type=Path, help="the limits file")
-    parser.add_argument("document", type=Path, help="Markdown file with the table's markers")
+    parser.add_argument("limits", type=Path, nargs="+", help="the limits file and the configuration with the project rows")
+    parser.add_argument("--document", type=Path, required=True, help="Markdown file with the table's markers")
     parser.add_argument("--run", required=True, help="words naming the run, written above the table")
     arguments = parser.parse_args(argv)
     try:
@@ -104,7 +104,7 @@ def main(argv=None):
         text = arguments.document.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
             raise ValueError(f"{arguments.document}: the table's two markers are missing or out of order")
-        body = f"{BEGIN}\nFigures from {arguments.run}.\n\n{table(values, read_limits(arguments.limits))}\n{END}"
+        body = f"{BEGIN}\nFigures from {arguments.run}.\n\n{table(values, {name: limit for path in arguments.limits for name, limit in read_limits(path).items()})}\n{END}"
         head, rest = text.split(BEGIN)
         arguments.document.write_text(head + body + rest.split(END)[1])
     except (ValueError, OSError) as error:

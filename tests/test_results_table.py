@@ -33,7 +33,7 @@ def write_case(folder, values=VALUES):
 
 
 def run(folder):
-    return results_table.main([str(folder / "values.csv"), str(folder / "limits.toml"), str(folder / "sheet.md"), "--run", "a test"])
+    return results_table.main([str(folder / "values.csv"), str(folder / "limits.toml"), "--document", str(folder / "sheet.md"), "--run", "a test"])
 
 
 def test_table_puts_each_figure_under_its_corner(tmp_path):

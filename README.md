@@ -26,19 +26,24 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic, with zero DRC errors and an LVS match (doc/notes/integrator1-layout.md), but no bench runs on the extraction yet, so no figure comes from one.
 
-These figures come from single-bench runs of `signoff sim` on the current circuit, schematic unless named otherwise:
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit d66d855, which ended SIGNOFF FAIL because accuracy_delay was missed at tt and the record row had no figure, at tt, slow_cold, slow_hot and fast_hot in that order, schematic unless named otherwise:
 
 | row | limit | result | status |
 |---|---|---|---|
-| startup | at most 15.6 us | 0 us at every corner: both output common modes stay within 12.3 mV of vcm after rst_n rises (OTA 1 0.4, 6.1, 3.7, 12.3 mV at tt, slow_cold, slow_hot, fast_hot) | met |
-| ota1 to ota2 phase margins | at least 60 deg | lowest 90.6 deg, over every corner | met |
-| sndr (model) | at least 78 dB | 80.57, 78.78, 79.70, 79.63 dB at tt, slow_cold, slow_hot, fast_hot, with the chopper at eight fingers (doc/notes/chopper-noise.md) | met |
-| model_agreement | at most 2 counts | 0 at tt (testmode bench, transistors and model) | met at tt, other corners in the sign-off run |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
-| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (slow and fast, 5% derate, filled) | met |
-| dc_accuracy | at most 1 %FS | 0.049 %FS at tt; fast_hot stops with "timestep too small", and reads 0.195 %FS with trtol 1 | open (simulator) |
-| offset | at most 0.5 mV | 0.067 mV worst of 19 samples; sample 7 stops, and reads 0.0077 mV on damped or gear steps | open (simulator) |
+| power | at most 25 uW at tt | 16.37 uW (analog 15.84 uW, clock generator and drivers 0.53 uW, 3.2%) | met |
+| sndr (model) | at least 78 dB | 80.57, 78.78, 79.70, 79.63 dB | met |
 | sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record stopped with "timestep too small" in its third part | open (simulator) |
+| dc_accuracy | at most 1 %FS | 0.049, 0.049, 0.049, 0.098 %FS | met |
+| testmode_short, _low, _high, _pass | 32, 24, 40 within 3, pass | 32/24/40 and pass at every corner | met |
+| model_agreement | at most 2 counts | 0 at every corner | met |
+| settling | at most 0.8 us | 0.508, 0.723, 0.664, 0.481 us | met |
+| phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 99.9, 95.0, 90.7, 90.6 deg | met |
+| offset | at most 0.5 mV, worst of 20 samples at tt | 0.179 mV worst, 0.002 mV least | met |
+| noise (estimate) | at most 20 uVrms at 70 C | 16.95, 17.90, 17.90, 17.96 uVrms | met |
+| startup | at most 15.6 us | 0 us: both output common modes stay within 12.4 mV of vcm after rst_n rises | met |
+| accuracy_delay (project) | at most 2% | 2.62, 1.67, 1.24, 1.40% | missed at tt: the settings are to be tightened to trtol 1 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (RTL) | met |
+| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (routed and filled, slow and fast, 5% derate) | met |
 
 ## Ports
 
@@ -107,7 +112,7 @@ The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `mea
 
 With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator`, not a CI bench. It runs on four threads, about 30 minutes of wall time for each of its eight parts, and its last start stopped with "timestep too small" in the third part.
 
-The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on a machine of this kind with 8 cores. The model bench adds about a minute a corner and the flow about two minutes. On a machine with 2 cores the whole run will not fit within 2 hours.
+The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on a machine of this kind with 8 cores. The testmode bench now also runs the model's self-test, the model bench takes about 70 s a corner and the flow about 100 s. That run of d66d855 took 5180 s (86 minutes) on the same machine while other simulations shared it. On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

@@ -39,10 +39,38 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Model means the real-number model with block parameters taken from the schematic at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. No block is drawn yet, so no figure comes from an extracted layout. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
 
 <!-- results table, written by scripts/results_table.py -->
-No sign-off run has been tabulated yet.
+Figures from the sign-off run of .ci/run on a clean clone of commit d66d855 (SIGNOFF FAIL: accuracy_delay missed at tt, and the record row had no figure).
+
+| row | limit | unit | source | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|---|
+| power | at most 25 | uW | schematic | 16.37 | not run | not run | not run |
+| dc_accuracy | at most 1.0 | %FS | schematic | 0.04883 | 0.04883 | 0.04883 | 0.09766 |
+| testmode_short | at least 29, at most 35 |  | schematic | 32 | 32 | 32 | 32 |
+| testmode_low | at least 21, at most 27 |  | schematic | 24 | 24 | 24 | 24 |
+| testmode_high | at least 37, at most 43 |  | schematic | 40 | 40 | 40 | 40 |
+| testmode_pass | at least 1 |  | schematic | 1 | 1 | 1 | 1 |
+| settling | at most 0.8 | us | schematic | 0.5078 | 0.723 | 0.664 | 0.4809 |
+| ota1_phase_margin | at least 60 | deg | schematic | 109.4 | 107.4 | 126.6 | 99.88 |
+| offset | at most 0.5 | mV | schematic | 0.002093 to 0.1787 | not run | not run | not run |
+| noise | at most 20 | uVrms | estimate | 16.95 | 17.9 | 17.9 | 17.96 |
+| ota1_cm_phase_margin | at least 60 | deg | schematic | 99.2 | 111.1 | 104.4 | 95.02 |
+| ota2_phase_margin | at least 60 | deg | schematic | 92.94 | 107.9 | 98.05 | 90.74 |
+| ota2_cm_phase_margin | at least 60 | deg | schematic | 91.85 | 99.24 | 94.37 | 90.56 |
+| startup | at most 15.6 | us | schematic | 0 | 0 | 0 | 0 |
+| sndr | at least 78 | dB | model | 80.57 | 78.78 | 79.7 | 79.63 |
+| sndr_stretch | at least 84 | dB | model | 80.57 | 78.78 | 79.7 | 79.63 |
+| model_agreement | at most 2 |  | model and schematic | 0 | 0 | 0 | 0 |
+| logic_bench | at most 0 |  | RTL | 0 | not run | not run | not run |
+| logic_reset | at most 0 |  | RTL | 0 | not run | not run | not run |
+| flow_setup | at least 0 | ns | routed logic | 8.026 | not run | not run | not run |
+| flow_hold | at least 0 | ns | routed logic | 0.193 | not run | not run | not run |
+| flow_violations | at most 0 |  | routed logic | 0 | not run | not run | not run |
+| dc_input_cm | at most 1.0 | %FS | schematic | not run | 0 to 0.1465 | not run | not run |
+| accuracy_delay | at most 2 | % | schematic | 2.624 | 1.669 | 1.244 | 1.402 |
+| accuracy_chop | at most 0 |  | schematic | 0 | 0 | 0 | 0 |
 <!-- end of results table -->
 
-The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/spec/values.csv signoff/mimcapdelta.limits.toml doc/datasheet.md --run "..."` from the spec/values.csv that `signoff run` leaves.
+The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/spec/values.csv signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml --document doc/datasheet.md --run "..."` from the spec/values.csv that `signoff run` leaves.
 
 ## Spectrum and SNDR against level
 

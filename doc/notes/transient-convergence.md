@@ -46,4 +46,4 @@ The stop moves with the integration method and its damping and falls at no circu
 
 ## Status
 
-dc_accuracy, offset and sndr_transistor stay in signoff/pending with reasons that start with 'tool:', and with the figures of the runs above as their smallest own check. Both stops are repeatable from the run's deck, and the other 19 offset samples run through.
+After the bias cell took its sink-gate references from half-circuit copies and the chopper got eight fingers a device, the sign-off run on a clean clone of commit d66d855 ran the dc bench to its end at every corner (fast_hot 0.098 %FS) and all 20 offset samples (sample 7 reads 0.022 mV), so dc_accuracy and offset are met and no longer listed. The stops were not understood, only moved: a changed circuit takes other steps, and the 4096-cycle record still stopped on the same settings. sndr_transistor stays in signoff/pending with a reason that starts with 'tool:'. A bench that stops again after a later change is to be checked first against the runs above, with tighter steps (trtol 1) as the smallest own check.

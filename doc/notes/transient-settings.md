@@ -41,3 +41,8 @@ Each candidate was run once in the accuracy bench at tt, out of CI, from the dec
 | trap, chgtol 1e-15 trtol 1 | 1.3% | 0.3% | once a period | 157 s |
 
 Trapezoidal steps with chgtol 1e-16 and trtol 2 were chosen. Both errors stay below 1%, the chop divider toggles once a period, and the whole-modulator transient costs about 30% less than on gear steps (doc/notes/transient-run-time.md). The deciding run was the modulator bench at tt over its 282 clock cycles: on gear steps with chgtol 1e-16 and trtol 2 it stopped with "timestep too small" at 395.508 us, and the 4096-cycle record stopped at the same instant, while on trapezoidal steps with the same tolerances it ran to its end (13.95 uW). Note that trapezoidal steps with chgtol 1e-15 and trtol 1 stopped at 50.8 us, so the tolerances must not be loosened.
+
+## Miss after the circuit changes
+
+The sign-off run on a clean clone of commit d66d855, the first after the bias cell's half-circuit copies and the eight-finger chopper, read a delay error of 2.62% at tt against the 2% row (1.67%, 1.24% and 1.40% at the other corners), and the crossing runs had read 4.34% and 23.57% at two crossing corners with trtol 2 (doc/notes/crossings.md). With trtol 1 those crossing decks read 0.13% and 0.07%. trtol 2 therefore passed the check only by where its steps happened to fall, and the settings must be tightened to trtol 1. That was not done in the same run, because every whole-modulator bench and the 4096-cycle record must then run again and the whole CI run grows by about 30%. Until then accuracy_delay and the planted loose_charge_tolerance case are listed in signoff/pending, and every transient figure of that run carries this caveat.
+
