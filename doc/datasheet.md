@@ -106,5 +106,5 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 ## Limitations
 
 - The transistor SNDR at tt (4096-cycle record) has no figure. The record stopped with ngspice's "timestep too small" in its third part.
-- The dc bench at fast_hot and one of the 20 offset samples stop with "timestep too small" on the project's transient settings. The same decks run through on tighter or damped steps (doc/notes/transient-convergence.md).
+- The project's transient settings (trapezoidal steps, chgtol 1e-16, trtol 2) missed the accuracy bench's 2% at tt in the run above (2.62%) and at two crossing corners, so every transient figure above waits for a run on tighter settings (doc/notes/transient-settings.md).
 - signoff/pending lists every open item with its best figure.
