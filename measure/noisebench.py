@@ -104,14 +104,8 @@ def white_floor(frequency, density):
     return float(density[inside][index]), float(frequency[inside][index])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        raise ValueError("SIGNOFF_DIR is not a folder")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ValueError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    temp = parameter("TEMP")
+def corner_estimate(folder, header, netlist, temp):
+    """Run the noise deck at the corner in folder and return the estimate with its ingredients."""
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, vdd=supply(), vrefp=parameter("VREFP"),
                        vrefn=parameter("VREFN"), vcm=parameter("VCM"), sampling=sampling_units(ROOT), probe=PROBE_HZ)
     cs = run_deck(folder, deck)
@@ -127,6 +121,17 @@ def main():
     progress(f"white floor {density * 1e9:.2f} nV/rtHz at {where / 1e3:.0f} kHz")
 
     estimate = noise_estimate(temp, cs, OSR, density, unity)
+    return estimate, density, unity, cs
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise ValueError("SIGNOFF_DIR is not a folder")
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ValueError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    estimate, density, unity, cs = corner_estimate(folder, header, netlist, parameter("TEMP"))
     figures = {"vn_uvrms": estimate.total_uvrms, "switch_uvrms": estimate.switch_uvrms, "ota_uvrms": estimate.ota_uvrms,
                "ota_density_nv": density * 1e9, "unity_gain_mhz": unity / 1e6, "cs_pf": cs * 1e12}
     progress("vn_uvrms is an estimate: the OTA's .noise white floor over the loop's noise bandwidth, plus computed kT/C")

@@ -8,9 +8,7 @@ import sys
 from pathlib import Path
 
 from measure.bitstream import sndr_db
-from measure.noise import noise_estimate
-from measure.noisebench import DECK as NOISE_DECK
-from measure.noisebench import PROBE_HZ, run_deck, sampling_units, white_floor
+from measure.noisebench import corner_estimate
 from measure.post import parameter, supply
 from measure.wrdata import only_vector, read_wrdata, vector
 
@@ -84,7 +82,7 @@ def block_parameters(folder):
     if not header or not netlist:
         raise ValueError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     vdd, temp = supply(), parameter("TEMP")
-    vrefp, vrefn, vcm = parameter("VREFP"), parameter("VREFN"), parameter("VCM")
+    vrefp, vrefn = parameter("VREFP"), parameter("VREFN")
 
     # capacitors of this tree at this corner
     first = (ROOT / "spice" / "integrator1.spice").read_text()
@@ -125,14 +123,7 @@ def block_parameters(folder):
     # noise estimate at the corner temperature
     noise_folder = folder / "noise"
     noise_folder.mkdir(exist_ok=True)
-    deck = NOISE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, vrefp=vrefp, vrefn=vrefn, vcm=vcm,
-                             sampling=sampling_units(ROOT), probe=PROBE_HZ)
-    cs = run_deck(noise_folder, deck)
-    table = read_wrdata(noise_folder / "loop.txt")
-    unity, _ = extract.phase_margin(next(iter(table.values())), only_vector(table, "loop.txt", complex_data=True))
-    table = read_wrdata(noise_folder / "noise.txt")
-    density, _ = white_floor(next(iter(table.values())), only_vector(table, "noise.txt"))
-    estimate = noise_estimate(temp, cs, OSR, density, unity)
+    estimate, _, _, _ = corner_estimate(noise_folder, header, netlist, temp)
     progress(f"noise estimate at {temp:g} C: {estimate.total_uvrms:.2f} uVrms in band "
              f"(switches {estimate.switch_uvrms:.2f}, OTA {estimate.ota_uvrms:.2f})")
 
