@@ -11,7 +11,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all deps cells rtl test modulator modulator-resume clean
 
-all: deps cells rtl
+all: deps cells rtl layout-views
 
 # python packages the measurements and plots import
 deps:
@@ -52,7 +52,8 @@ test: all
 	$(PYTHON) -m pytest -v tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@# both configurations, the drawn block first, failing after both have run
+	status=0; signoff run signoff/integrator1.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build spec
@@ -119,14 +120,19 @@ LAYOUT_OUT ?= build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LVS_ENV := LAYOUT_OUT=$(LAYOUT_OUT) CELL_NETLISTS=build/cells INTEGRATOR_NETLIST=spice/integrator1.spice
 
-.PHONY: layout layout-png
+.PHONY: layout layout-views layout-png
 
-layout: cells
+# draw and extract the cells, and give the network benches the drawn wiring
+layout-views: cells
 	@mkdir -p $(LAYOUT_OUT)
 	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/draw.tcl < /dev/null > $(LAYOUT_OUT)/draw.log 2>&1 || { tail -20 $(LAYOUT_OUT)/draw.log; exit 1; }
 	@grep '^layout:' $(LAYOUT_OUT)/draw.log
 	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/extract.tcl < /dev/null > $(LAYOUT_OUT)/extract.log 2>&1 || { tail -20 $(LAYOUT_OUT)/extract.log; exit 1; }
 	@grep '^layout:' $(LAYOUT_OUT)/extract.log
+	$(PYTHON) -m scripts.network_wires $(LAYOUT_OUT)/integrator1_extracted.spice $(LAYOUT_OUT)/ota_extracted.spice $(LAYOUT_OUT)/integrator1_wires.inc
+
+# then Magic's DRC count and netgen's LVS of both cells, failing on any error or mismatch
+layout: layout-views
 	rm -f $(LAYOUT_OUT)/ota_lvs.out $(LAYOUT_OUT)/integrator1_lvs.out
 	$(LVS_ENV) LVS_CELL=ota netgen -batch source layout/lvs.tcl > $(LAYOUT_OUT)/lvs_ota.log 2>&1
 	$(LVS_ENV) LVS_CELL=integrator1 netgen -batch source layout/lvs.tcl > $(LAYOUT_OUT)/lvs_integrator1.log 2>&1

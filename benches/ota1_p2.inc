@@ -21,10 +21,9 @@ xcip vg1p y1p cint1
 xcin vg1n y1n cint1
 xrsp vg1p y1p lo hi vdd vss tgate
 xrsn vg1n y1n lo hi vdd vss tgate
-xwvgp vg1p vss cparasitic c=10f
-xwvgn vg1n vss cparasitic c=10f
-xwyp y1p vss cparasitic c=20f
-xwyn y1n vss cparasitic c=20f
+
+* wiring of the drawn integrator 1 outside OTA 1 (make layout)
+.include ../build/layout/integrator1_wires.inc
 
 * next stage: Cs2 bottom-plate switch open in p2
 xs2p y1p bs2p lo hi vdd vss tgate
@@ -40,10 +39,6 @@ cdmn c1n t1n 1
 xchi c1p c1n oi1p oi1n hi lo vdd vss chopper
 xota1 oi1p oi1n oo1p oo1n cms1 cmg1 vcm ibias vbpc vbn1 vbnc vbcm1 lo hi hi lo lo hi vdd vss ota
 xcho oo1p oo1n y1n y1p hi lo vdd vss chopper
-xwip oi1p vss cparasitic c=5f
-xwin oi1n vss cparasitic c=5f
-xwop oo1p vss cparasitic c=10f
-xwon oo1n vss cparasitic c=10f
 
 * DC feedback that the AC sweep does not see
 lfbp y1p vg1p 1e12

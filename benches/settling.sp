@@ -54,18 +54,20 @@ xint2 y1p y1n vrefp vrefn vcm y2p y2n vbp2 vbpc vbn2 vbnc vbcm2
 * comparator, clocked by p1
 xcmp y2p y2n p1 rst_n dout doutb vdd vss comparator
 
-.save v(y1p) v(y1n) v(p2) v(p2d) @r.xint1.xcip1.r1[i] @r.xint1.xcin1.r1[i]
+.save v(y1p) v(y1n) v(p2) v(p2d) v(xint1.vgp) v(xint1.vgn)
 .tran 5n {9.2*period} {7.9*period} 5n
 
 .control
 run
 
-* Cint1 current, 20 units a side, as the OTA output current during the step
-let icint_p = abs(@r.xint1.xcip1.r1[i])
-let icint_n = abs(@r.xint1.xcin1.r1[i])
+* Cint1 current as the OTA output current during the step, from the slope across
+* its nominal 5 pF (20 units of 250 fF a side); the extracted integrator has no
+* device of its own to probe, and the capacitor corner moves the figure by its share
+let icint_p = 5p * abs(deriv(v(y1p) - v(xint1.vgp)))
+let icint_n = 5p * abs(deriv(v(y1n) - v(xint1.vgn)))
 meas tran icint_p_max max icint_p from=16.6015625u to=17.578125u
 meas tran icint_n_max max icint_n from=16.6015625u to=17.578125u
-let peak_output_ua = 20 * max(icint_p_max, icint_n_max) * 1e6
+let peak_output_ua = max(icint_p_max, icint_n_max) * 1e6
 echo "peak_output_ua = $&peak_output_ua"
 let y1 = v(y1p) - v(y1n)
 set wr_vecnames

@@ -4,42 +4,42 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD0 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD0 l=2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {reference diode, 0.5 uA from the pin; OTA 1 sources are 8 x} 60 40 0 0 0.2 0.2 {}
+T {reference diode, 0.5 uA from the pin; 0.8 um wide so that OTA 1 sources are 10 x (5 uA), which the drawn integrator's settling needs} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MP1 l=2u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 30 0 1 {name=l5 lab=vbn1}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
-T {0.125 uA} 480 40 0 0 0.2 0.2 {}
+T {0.156 uA} 480 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MP2 l=2u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 30 0 1 {name=l9 lab=vbn2}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 860 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
-T {0.125 uA} 900 40 0 0 0.2 0.2 {}
+T {0.156 uA} 900 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MP3 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 1 {name=l13 lab=rep1f}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1280 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vdd}
-T {OTA 1 half circuit at half scale, source 2 uA} 1320 40 0 0 0.2 0.2 {}
+T {OTA 1 half circuit at half scale, source 2.5 uA} 1320 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP4 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 1 {name=l17 lab=rep2f}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vbp2}
 C {lab_pin.sym} 1700 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vdd}
-T {OTA 2 half circuit at half scale, source 0.5 uA} 1740 40 0 0 0.2 0.2 {}
+T {OTA 2 half circuit at half scale, source 0.625 uA} 1740 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MP5 l=2u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l21 lab=vbnc}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 2120 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vdd}
-T {0.125 uA} 2160 40 0 0 0.2 0.2 {}
+T {0.156 uA} 2160 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vbn1}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=vbn1}
@@ -57,13 +57,13 @@ C {lab_pin.sym} 860 170 0 1 {name=l33 lab=vbcm1}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=vbcm1}
 C {lab_pin.sym} 860 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 860 200 0 1 {name=l36 lab=vss}
-T {sink replica, takes what the source leaves, 1 uA} 900 240 0 0 0.2 0.2 {}
+T {sink replica, takes what the source leaves, 1.25 uA} 900 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MN4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 1 {name=l37 lab=vbcm2}
 C {lab_pin.sym} 1240 200 0 0 {name=l38 lab=vbcm2}
 C {lab_pin.sym} 1280 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1280 200 0 1 {name=l40 lab=vss}
-T {sink replica, takes what the source leaves, 0.25 uA} 1320 240 0 0 0.2 0.2 {}
+T {sink replica, takes what the source leaves, 0.31 uA} 1320 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=MN5 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 1 {name=l41 lab=vbnc}
 C {lab_pin.sym} 1660 200 0 0 {name=l42 lab=vbnc}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vbp2}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=vbn1}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-T {0.125 uA into the OTA 2 source diode} 60 440 0 0 0.2 0.2 {}
+T {0.156 uA into the OTA 2 source diode} 60 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 400 0 0 {name=MP6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 430 0 1 {name=l53 lab=vbp2}
 C {lab_pin.sym} 400 400 0 0 {name=l54 lab=vbp2}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 860 370 0 1 {name=l57 lab=vbpc}
 C {lab_pin.sym} 820 400 0 0 {name=l58 lab=vbn1}
 C {lab_pin.sym} 860 430 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 860 400 0 1 {name=l60 lab=vss}
-T {0.125 uA} 900 440 0 0 0.2 0.2 {}
+T {0.156 uA} 900 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 400 0 0 {name=MP7 l=6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 430 0 1 {name=l61 lab=vbpc}
 C {lab_pin.sym} 1240 400 0 0 {name=l62 lab=vbpc}

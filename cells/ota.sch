@@ -176,22 +176,6 @@ C {lab_pin.sym} 400 1000 0 0 {name=l118 lab=prst}
 C {lab_pin.sym} 440 1030 0 1 {name=l119 lab=vbcm}
 C {lab_pin.sym} 440 1000 0 1 {name=l120 lab=vss}
 T {preset CMFB node to its bias} 480 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 970 0 1 {name=l121 lab=fn}
-C {lab_pin.sym} 840 1030 0 1 {name=l122 lab=vss}
-T {folding node wiring} 900 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1000 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 970 0 1 {name=l123 lab=fp}
-C {lab_pin.sym} 1260 1030 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 1000 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1680 970 0 1 {name=l125 lab=outp}
-C {lab_pin.sym} 1680 1030 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 1 {name=l127 lab=outn}
-C {lab_pin.sym} 2100 1030 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l129 lab=cms}
-C {lab_pin.sym} 0 1230 0 1 {name=l130 lab=vss}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 80 0 0 {name=p3 lab=outp}

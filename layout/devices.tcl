@@ -231,12 +231,15 @@ proc lay::drop5 {x area ytrack} {
 # Draw an NMOS row, a channel of m4 tracks, a PMOS row and MIM units.
 # The PMOS risers sit half a pitch off the NMOS ones, so that risers
 # from the two rows never meet.
+# A "-" in the track list leaves its slot empty, a wider gap between the
+# tracks on either side of it.
 proc lay::channel_cell {nmos pmos tracks caps ports {gap 0.6}} {
-    if {$ports eq "all"} {set ports $tracks}
+    if {$ports eq "all"} {set ports [lsearch -all -inline -not -exact $tracks -]}
     variable origin
     variable direction
 
     set track_y [dict create]
+    set reach [dict create]
     set terminals {}
     set right_edge 0.0
 
@@ -260,7 +263,9 @@ proc lay::channel_cell {nmos pmos tracks caps ports {gap 0.6}} {
     set channel0 [snap [+ $ntop 0.6]]
     set index 0
     foreach net $tracks {
-        dict set track_y $net [snap [+ $channel0 0.25 [* $index 0.5]]]
+        if {$net ne "-"} {
+            dict set track_y $net [snap [+ $channel0 0.25 [* $index 0.5]]]
+        }
         incr index
     }
     set channel1 [snap [+ $channel0 [* $index 0.5]]]
@@ -331,6 +336,8 @@ proc lay::channel_cell {nmos pmos tracks caps ports {gap 0.6}} {
         lassign [mim $x $y $size] plate island
         drop5 [+ $x 0.4] $plate [dict get $track_y $bottom_net]
         drop5 [+ $x $size 2.8] $island [dict get $track_y $top_net]
+        dict lappend reach $bottom_net [+ $x 0.4]
+        dict lappend reach $top_net [+ $x $size 2.8]
         set cap_x($side) [+ $x $size 6.0]
         set right_edge [max $right_edge [+ $x $size 4.5]]
     }
@@ -339,6 +346,7 @@ proc lay::channel_cell {nmos pmos tracks caps ports {gap 0.6}} {
     foreach terminal $terminals {
         lassign $terminal type net riser layer ybar xmin xmax
         set ytrack [dict get $track_y $net]
+        dict lappend reach $net $riser
         if {$layer eq "m1"} {
             abs m1 $xmin [- $ybar 0.15] $xmax [+ $ybar 0.15]
             via1 $riser $ybar
@@ -353,10 +361,16 @@ proc lay::channel_cell {nmos pmos tracks caps ports {gap 0.6}} {
         via3 $riser $ytrack
     }
 
-    # tracks across the whole cell, ports at the left end
+    # each track from the port at the left end to its last riser or strip,
+    # so that it couples to its neighbours only where it must run
     foreach net $tracks {
+        if {$net eq "-"} continue
         set yt [dict get $track_y $net]
-        abs m4 0.0 [- $yt 0.13] $right_edge [+ $yt 0.13]
+        set end 0.6
+        if {[dict exists $reach $net]} {
+            set end [max $end [+ [max {*}[dict get $reach $net]] 0.3]]
+        }
+        abs m4 0.0 [- $yt 0.13] $end [+ $yt 0.13]
         set index [lsearch $ports $net]
         if {$index >= 0} {
             pin $net m4 0.0 [- $yt 0.13] 0.26 [+ $yt 0.13] [+ $index 1]

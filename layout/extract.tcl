@@ -2,6 +2,25 @@
 
 set out [file normalize $env(LAYOUT_OUT)]
 
+# Name the nets of flattened subcells as signoff's extraction does (x1/n becomes
+# x1_n), which ngspice reads as plain node names, and drop the capacitors of zero
+# value that cthresh 0 writes.
+proc tidy_netlist {path} {
+    set in [open $path r]
+    set lines [split [read $in] "\n"]
+    close $in
+    set kept {}
+    foreach line $lines {
+        if {[regexp {^C\S+ \S+ \S+ 0$} $line]} {
+            continue
+        }
+        lappend kept [string map {/ _} $line]
+    }
+    set outfile [open $path w]
+    puts -nonewline $outfile [join $kept "\n"]
+    close $outfile
+}
+
 if {[catch {
     cd $out
     foreach cell {ota integrator1} {
@@ -9,11 +28,19 @@ if {[catch {
         extract path $out
         extract all
 
-        # devices only for LVS, then capacitance to substrate for simulation
+        # devices only for LVS
         ext2spice lvs
         ext2spice -o $out/${cell}_lvs.spice
+
+        # flat, with every capacitance, for simulation; the fingers of a device are
+        # merged back into one instance with m, so that a simulation loads as many
+        # PSP devices as the schematic does rather than one per finger
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
+        ext2spice merge conservative
         ext2spice cthresh 0
         ext2spice -o $out/${cell}_extracted.spice
+        tidy_netlist $out/${cell}_extracted.spice
         puts "layout: $cell extracted"
     }
 } message]} {

@@ -68,18 +68,35 @@ namespace eval integrator1 {
         {0.15 1.5 {vinn b0n} {smp0b}} \
         {0.15 1.5 {vcm b1n vinn} {zrob smpb}} \
     ]
+    # m4 tracks of the switch cell, from the bottom. Each net of the signal
+    # path has an empty slot on either side, and the clocks run apart from it.
     variable tracks {
-        vss vinp vinn vcm vrefn b0p b1p b0n b1n tp tn vgp vgn y1p y1n
-        oinp oinn ooutp ooutn
+        vss vinp vinn vcm vrefn vrefp - b0p b1p - b1n b0n - tp - tn -
+        vgp - oinp - oinn - vgn - y1p - ooutp - ooutn - y1n -
         smp zro smp0 dz dpd dnd tien tiep zro0 p1 p2 chop chopb irst
-        smpb zrob smp0b dzb dpu_b dnu_b tiepb tienb zro0b p1b p2b irstb vrefp vdd
+        smpb zrob smp0b dzb dpu_b dnu_b tiepb tienb zro0b p1b p2b irstb vdd
+    }
+
+    # m3 columns of the top cell, from the cells outwards, with the same
+    # empty slots around the signal path; nets not named here follow in
+    # alphabetical order
+    variable column_order {
+        vss vdd vcm cm vbp vbpc vbn vbnc vbcm vrefp vrefn vinp vinn -
+        b0p b1p - b1n b0n - tp - tn - vgp - oinp - oinn - vgn -
+        y1p - ooutp - ooutn - y1n - -
     }
 
     # unit capacitor and array pitch
     variable unit 12.86
     variable columns 10
     variable rows 8
-    variable array_tracks {vss tp tn vgp vgn b0p b1p b0n b1n y1p y1n}
+    # m4 tracks of each channel of the array, from the bottom, 1 um apart. The
+    # p side mirrors the n side about a vss track in the middle, so that no
+    # track runs beside a track of the other side, and vss tracks shield the
+    # channel's edges. Only the two inner channels carry the sampling nets.
+    variable outer_tracks {vss vgp y1p vss y1n vgn vss}
+    variable inner_tracks {vss vgp tp b0p b1p y1p vss y1n b1n b0n tn vgn vss}
+    variable track_pitch 1.5
 
     # port order of the integrator1 subcircuit
     variable ports {
@@ -121,23 +138,26 @@ proc integrator1::draw_array {} {
     variable unit
     variable columns
     variable rows
-    variable array_tracks
+    variable outer_tracks
+    variable inner_tracks
+    variable track_pitch
     load caparray -silent
     set pitch_x [+ $unit 6.0]
-    set channel_height [* [llength $array_tracks] 0.5]
-    set pair_height [+ [* 2 $unit] 3.2 $channel_height 2.6]
     set width [+ 2.0 [* $columns $pitch_x]]
     set track_y [dict create]
+    set channels [list $outer_tracks $inner_tracks $inner_tracks $outer_tracks]
 
+    set below 0.0
     for {set pair 0} {$pair < $rows / 2} {incr pair} {
-        set below [* $pair $pair_height]
+        set array_tracks [lindex $channels $pair]
+        set channel_height [* [llength $array_tracks] $track_pitch]
         set channel [+ $below $unit 1.6]
         set above [+ $channel $channel_height 1.6]
 
         # tracks of this channel
         set index 0
         foreach net $array_tracks {
-            set y [lay::snap [+ $channel 0.25 [* $index 0.5]]]
+            set y [lay::snap [+ $channel [/ $track_pitch 2.0] [* $index $track_pitch]]]
             dict lappend track_y $net $y
             lay::abs m4 0.0 [- $y 0.13] $width [+ $y 0.13]
             incr index
@@ -164,11 +184,12 @@ proc integrator1::draw_array {} {
                 lay::drop5 $island_x $island [lindex [dict get $track_y $top] end]
             }
         }
+        set below [+ $above $unit 2.6]
     }
 
     # a port on every track end, named by net and channel
     set index 1
-    foreach net $array_tracks {
+    foreach net [dict keys $track_y] {
         set pair 0
         foreach y [dict get $track_y $net] {
             lay::pin ${net}_$pair m4 0.0 [- $y 0.13] 0.26 [+ $y 0.13] $index
@@ -186,6 +207,7 @@ proc integrator1::draw {} {
     variable pmos
     variable tracks
     variable ports
+    variable column_order
 
     draw_dummy
     save dummycap
@@ -235,8 +257,14 @@ proc integrator1::draw {} {
     }
 
     # one m3 column per net, m4 stubs from the cell edges
-    set column 0
+    set order $column_order
     foreach net [lsort [dict keys $stubs]] {
+        if {$net ni $order} {lappend order $net}
+    }
+    set column -1
+    foreach net $order {
+        incr column
+        if {$net eq "-"} continue
         set x [lay::snap [- -1.0 [* $column 0.5]]]
         set ys [dict get $stubs $net]
         foreach y $ys {
@@ -253,6 +281,5 @@ proc integrator1::draw {} {
             box values [- $x 0.1]um [- $bottom 0.145]um [+ $x 0.1]um [+ $bottom 0.145]um
             label $net c m3
         }
-        incr column
     }
 }

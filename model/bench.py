@@ -29,14 +29,39 @@ STEP_STARTS = (0.2e-6, 3.0e-6, 6.0e-6)
 FAILURES = re.compile(r"(?m)^\s*(Error|ERROR)\b|failed!|[Tt]imestep too small|simulation\(s\) aborted")
 
 
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines."""
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def subcircuit_text(text, name):
+    """The lines of one subcircuit of a netlist, from .subckt to .ends."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text)
+    if not found:
+        raise ValueError(f"the netlist defines no subcircuit {name}")
+    return found[0]
+
+
 def render(deck, header, netlist):
-    """A bench deck with the corner header and cells after its title, and its includes made absolute."""
+    """A bench deck with the corner header and cells after its title, and its includes made absolute.
+
+    An include whose subcircuits all come with the cells of the netlist is left out,
+    as signoff leaves out a plain deck's own copies of the cells, so that a drawn
+    block runs as its extraction.
+    """
+    given = subcircuits(Path(netlist).read_text())
     lines = Path(deck).read_text().splitlines()
     body = []
     for line in lines[1:]:
         found = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
         if found and not Path(found[1]).is_absolute():
-            line = f".include {(Path(deck).parent / found[1]).resolve()}"
+            path = (Path(deck).parent / found[1]).resolve()
+            defined = subcircuits(path.read_text()) if path.is_file() else set()
+            if defined and defined <= given:
+                line = f"* {found[1]}: from the cells of the netlist"
+            else:
+                line = f".include {path}"
         body.append(line)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
@@ -85,7 +110,8 @@ def block_parameters(folder):
     vrefp, vrefn = parameter("VREFP"), parameter("VREFN")
 
     # capacitors of this tree at this corner
-    first = (ROOT / "spice" / "integrator1.spice").read_text()
+    # integrator 1 as the netlist gives it (its extraction, since it is drawn), integrator 2 from its schematic
+    first = subcircuit_text(Path(netlist).read_text(), "integrator1")
     second = (ROOT / "spice" / "integrator2.spice").read_text()
     sizes = extract.capacitor_sizes(first, second)
     units = capacitances(folder, header, sizes)
@@ -133,11 +159,11 @@ def block_parameters(folder):
         "cs1_unit0_ff": capacitors["cs1_unit0"] * 1e15,
         "cs1_others_ff": capacitors["cs1_others"] * 1e15,
         "cint1_ff": capacitors["cint1"] * 1e15,
-        "cvg1_ff": extract.wire_load(first) * 1e15,
+        "cvg1_ff": extract.wire_load(first, {"vgp": "y1p", "vgn": "y1n"}) * 1e15,
         "cs2_ff": capacitors["cs2"] * 1e15,
         "cdac2_ff": capacitors["cdac2"] * 1e15,
         "cint2_ff": capacitors["cint2"] * 1e15,
-        "cvg2_ff": extract.wire_load(second) * 1e15,
+        "cvg2_ff": extract.wire_load(second, {"vgp": "y2p", "vgn": "y2n"}) * 1e15,
         "gain1": gain1,
         "tau1_ns": tau1 * 1e9,
         "slew1_v_per_us": slew1 * 1e-6,

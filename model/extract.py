@@ -71,14 +71,35 @@ def capacitor_sizes(first_text, second_text):
     return sizes
 
 
-def wire_load(text):
-    """Estimated wire load on the virtual grounds, farads, mean of both sides."""
+def extracted_capacitors(text):
+    """(nodes, farads) of every plain capacitor line (C...) of an extracted netlist."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0][:1] in "cC" or fields[0].startswith("*"):
+            continue
+        if len(fields) < 4:
+            raise ValueError(f"cannot read capacitor line '{line.strip()}'")
+        found.append(((fields[1].lower(), fields[2].lower()), spice_number(fields[3])))
+    return found
+
+
+def wire_load(text, outputs):
+    """Wire load on the virtual grounds, farads, mean of both sides.
+
+    A schematic gives its estimated cparasitic loads. An extracted integrator gives
+    every extracted capacitor on the net but the one to its own output (outputs maps
+    each virtual ground to it), which lies across the integrating capacitor.
+    """
     loads = instances(text, "cparasitic")
+    wires = extracted_capacitors(text)
     total = []
     for node in VIRTUAL_GROUNDS:
         values = [keys["c"] for nodes, keys in loads if node in nodes and "c" in keys]
+        values += [value for nodes, value in wires
+                   if node in nodes and outputs[node] not in nodes and nodes[0] != nodes[1]]
         if not values:
-            raise ValueError(f"no cparasitic on {node}")
+            raise ValueError(f"no cparasitic or extracted capacitor on {node}")
         total.append(sum(values))
     return sum(total) / len(total)
 

@@ -88,19 +88,4 @@ xchi vgp vgn oinp oinn chop chopb vdd vss chopper
 xota oinp oinn ooutp ooutn cm cm vcm vbp vbpc vbn vbnc vbcm p1 p1b p2 p2b prst prstb vdd vss ota
 xcho ooutp ooutn y1n y1p chop chopb vdd vss chopper
 
-* wire loads
-xwvgp vgp vss cparasitic c=10f
-xwvgn vgn vss cparasitic c=10f
-xwtp tp vss cparasitic c=5f
-xwtn tn vss cparasitic c=5f
-xwb0p b0p vss cparasitic c=5f
-xwb1p b1p vss cparasitic c=5f
-xwb0n b0n vss cparasitic c=5f
-xwb1n b1n vss cparasitic c=5f
-xwip oinp vss cparasitic c=5f
-xwin oinn vss cparasitic c=5f
-xwop ooutp vss cparasitic c=10f
-xwon ooutn vss cparasitic c=10f
-xwyp y1p vss cparasitic c=20f
-xwyn y1n vss cparasitic c=20f
 .ends integrator1

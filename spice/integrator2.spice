@@ -43,15 +43,17 @@ xrsn vgn y2n irst irstb vdd vss tgate
 * OTA, unchopped
 xota vgp vgn y2n y2p cm cm vcm vbp vbpc vbn vbnc vbcm p1 p1b p2 p2b prst prstb vdd vss ota
 
-* wire loads
-xwvgp vgp vss cparasitic c=10f
-xwvgn vgn vss cparasitic c=10f
-xwtp tp vss cparasitic c=5f
-xwtn tn vss cparasitic c=5f
-xwbsp bsp vss cparasitic c=5f
-xwbsn bsn vss cparasitic c=5f
-xwbdp bdp vss cparasitic c=5f
-xwbdn bdn vss cparasitic c=5f
-xwyp y2p vss cparasitic c=20f
-xwyn y2n vss cparasitic c=20f
+* wire loads, estimated from the extraction of the drawn integrator 1 (about 100 fF
+* on each virtual ground and output over a 190 um array, doc/notes/integrator1-wiring.md),
+* scaled to this array's shorter tracks and fewer channels
+xwvgp vgp vss cparasitic c=40f
+xwvgn vgn vss cparasitic c=40f
+xwtp tp vss cparasitic c=20f
+xwtn tn vss cparasitic c=20f
+xwbsp bsp vss cparasitic c=20f
+xwbsn bsn vss cparasitic c=20f
+xwbdp bdp vss cparasitic c=20f
+xwbdn bdn vss cparasitic c=20f
+xwyp y2p vss cparasitic c=40f
+xwyn y2n vss cparasitic c=40f
 .ends integrator2

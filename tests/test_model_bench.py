@@ -17,10 +17,25 @@ def test_render_puts_the_corner_after_the_title(tmp_path):
     (tmp_path / "decks").mkdir()
     deck = tmp_path / "decks" / "block.sp"
     deck.write_text("block title\n.include ../network.inc\n.include /abs/other.inc\nr1 a 0 1k\n.end\n")
-    lines = render(deck, "/run/header.spice", "/run/cells.spice").splitlines()
-    assert lines[:3] == ["block title", ".include /run/header.spice", ".include /run/cells.spice"]
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ota inp inn\n.ends\n")
+    lines = render(deck, "/run/header.spice", cells).splitlines()
+    assert lines[:3] == ["block title", ".include /run/header.spice", f".include {cells}"]
     assert lines[3] == f".include {tmp_path / 'network.inc'}"
     assert lines[4] == ".include /abs/other.inc"
+
+
+def test_render_leaves_out_a_block_that_the_cells_give(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "integrator1.spice").write_text(".subckt integrator1 a b\n.ends integrator1\n")
+    (tmp_path / "spice" / "integrator2.spice").write_text(".subckt integrator2 a b\n.ends integrator2\n")
+    deck = tmp_path / "top.sp"
+    deck.write_text("top\n.include spice/integrator1.spice\n.include spice/integrator2.spice\n.end\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* extracted\n.subckt integrator1 a b\nC0 a b 1f\n.ends\n")
+    lines = render(deck, "/run/header.spice", cells).splitlines()
+    assert lines[3] == "* spice/integrator1.spice: from the cells of the netlist"
+    assert lines[4] == f".include {tmp_path / 'spice' / 'integrator2.spice'}"
 
 
 def test_parameter_file_round_trip(tmp_path):

@@ -52,10 +52,30 @@ def test_refuses_a_missing_capacitor():
         extract.capacitor_sizes(FIRST.replace("xcs0p tp b0p cap_cmim w=12.86u", "xcs0p tp b0p cap_cmim w"), SECOND)
 
 
-def test_wire_load_on_the_virtual_grounds():
-    assert extract.wire_load(FIRST) == pytest.approx(10e-15)
+OUTPUTS2 = {"vgp": "y2p", "vgn": "y2n"}
+OUTPUTS1 = {"vgp": "y1p", "vgn": "y1n"}
+
+
+def test_wire_load_of_a_schematic():
+    assert extract.wire_load(SECOND, OUTPUTS2) == pytest.approx(40e-15)
     with pytest.raises(ValueError, match="no cparasitic"):
-        extract.wire_load(FIRST.replace("xwvgn vgn", "xwvgn other"))
+        extract.wire_load(SECOND.replace("xwvgn vgn", "xwvgn other"), OUTPUTS2)
+
+
+def test_wire_load_of_an_extraction_leaves_out_the_integrating_capacitor():
+    text = """.subckt integrator1 vgp vgn y1p y1n vss
+X7 vgp y1p cap_cmim l=12.86u w=12.86u
+C0 vgp vss 30f
+C1 vgp y1p 50f
+C2 vgn vgp 10f
+C3 vgn vss 0.02p
+C4 y1n vgn 40f
+.ends
+"""
+    # 30 + 10 on vgp, 20 + 10 on vgn
+    assert extract.wire_load(text, OUTPUTS1) == pytest.approx(35e-15)
+    with pytest.raises(ValueError, match="no cparasitic or extracted capacitor on vgn"):
+        extract.wire_load(text.replace("vgn", "other"), OUTPUTS1)
 
 
 def test_time_constant_of_a_one_pole_loop():

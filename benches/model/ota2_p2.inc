@@ -19,10 +19,11 @@ xci2p vg2p y2p cint2
 xci2n vg2n y2n cint2
 xrs2p vg2p y2p lo hi vdd vss tgate
 xrs2n vg2n y2n lo hi vdd vss tgate
-xwvg2p vg2p vss cparasitic c=10f
-xwvg2n vg2n vss cparasitic c=10f
-xwy2p y2p vss cparasitic c=20f
-xwy2n y2n vss cparasitic c=20f
+* integrator 2 wire loads as in its schematic
+xwvg2p vg2p vss cparasitic c=40f
+xwvg2n vg2n vss cparasitic c=40f
+xwy2p y2p vss cparasitic c=40f
+xwy2n y2n vss cparasitic c=40f
 
 * comparator precharged as in p2, clk low
 xcmp y2p y2n lo hi dout doutb vdd vss comparator

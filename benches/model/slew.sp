@@ -23,10 +23,6 @@ vs2n s2n vcm dc 0 pwl(0 0 0.2u 0 0.202u -0.05 3u -0.05 3.002u 0.05 6u 0.05 6.002
 xchi s1p s1n oi1p oi1n hi lo vdd vss chopper
 xota1 oi1p oi1n oo1p oo1n cms1 cmg1 vcm ibias vbpc vbn1 vbnc vbcm1 lo hi hi lo lo hi vdd vss ota
 xcho oo1p oo1n y1n y1p hi lo vdd vss chopper
-xwip oi1p vss cparasitic c=5f
-xwin oi1n vss cparasitic c=5f
-xwop oo1p vss cparasitic c=10f
-xwon oo1n vss cparasitic c=10f
 
 * first integrator network as in p2: Cint1, then Cs1 on the references
 xci1p vg1p y1p cint1
@@ -49,10 +45,8 @@ xin1p bp1 vcm lo hi vdd vss tgate
 xin1n bn1 vcm lo hi vdd vss tgate
 xrs1p vg1p y1p lo hi vdd vss tgate
 xrs1n vg1n y1n lo hi vdd vss tgate
-xwvg1p vg1p vss cparasitic c=10f
-xwvg1n vg1n vss cparasitic c=10f
-xwy1p y1p vss cparasitic c=20f
-xwy1n y1n vss cparasitic c=20f
+* wiring of the drawn integrator 1 outside OTA 1 (make layout)
+.include ../../build/layout/integrator1_wires.inc
 * next stage: Cs2 bottom-plate switch open in p2
 xs2p y1p bs2p lo hi vdd vss tgate
 xs2n y1n bs2n lo hi vdd vss tgate
@@ -81,10 +75,11 @@ xdac2p bdp vrefp vrefn vcm lo lo lo hi vdd vss dacsw
 xdac2n bdn vrefp vrefn vcm hi hi lo hi vdd vss dacsw
 xrs2p vg2p y2p lo hi vdd vss tgate
 xrs2n vg2n y2n lo hi vdd vss tgate
-xwvg2p vg2p vss cparasitic c=10f
-xwvg2n vg2n vss cparasitic c=10f
-xwy2p y2p vss cparasitic c=20f
-xwy2n y2n vss cparasitic c=20f
+* integrator 2 wire loads as in its schematic
+xwvg2p vg2p vss cparasitic c=40f
+xwvg2n vg2n vss cparasitic c=40f
+xwy2p y2p vss cparasitic c=40f
+xwy2n y2n vss cparasitic c=40f
 * comparator precharged as in p2
 xcmp y2p y2n lo hi dout doutb vdd vss comparator
 
