@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, and R16 to R18 in the runs on the extraction of the drawn integrator 1. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R1
      - At the -6 dBFS negative peak (vinp 0.45 V, d selecting vrefp) each side of Cs1 steps 0.45 V, and a 2 uA tail slews too long to settle within 0.8 us.
      - serious
-     - OTA 1 has a 4 uA tail and 2 uA cascode branches. The settling bench uses that step and the real second integrator as load.
+     - OTA 1 has a 4 uA tail and 2 uA cascode branches (5 uA and 2.5 uA since R17). The settling bench uses that step and the real second integrator as load.
      - settling bench at every corner: 0.49 us at tt, 0.67 us at slow_cold. The planted fault that runs OTA 1 at a quarter of its tail makes the row fail (0.96 us at tt).
    * - R2
      - The whole-modulator transient does not fit CI's time at 4096 cycles.
@@ -75,7 +75,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R13
      - At ngspice's default charge tolerance the steps run across latch edges: the chop divider toggled in both phases, latches settled in the wrong state and the whole-modulator runs stopped.
      - serious
-     - Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 2, chosen by the accuracy bench (doc/notes/transient-settings.md).
+     - Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 1, chosen by the accuracy bench (doc/notes/transient-settings.md); trtol 2 came first and was tightened after R15.
      - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/loose_charge_tolerance.patch, which the accuracy_delay row must catch.
    * - R14
      - The model read 77.64 dB at slow_cold against the 78 dB sndr row, because the input chopper's 9.3 kOhm paths add their thermal noise to OTA 1's input at 1.08 V and 0 C.
@@ -85,6 +85,20 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R15
      - At the crossing corners slow_cold_high (ss, 1.32 V, 0 C) and fast_hot_wcs (ff, 1.08 V, 70 C, wcs passives) the accuracy bench reads 4.34% and 23.57% delay error against 2% on the project settings, although it passes at the four locked corners.
      - serious
-     - Not fixed yet. With trtol 1 the errors are 0.13% and 0.07% for about 30% more time; tightening means running every whole-modulator bench again (doc/notes/crossings.md). After the circuit changes of commit d66d855 the bench also missed at tt (2.62%), so the settings are no longer proven at the locked corners either.
-     - `make crossings` and the accuracy bench at every corner; accuracy_delay, the loose_charge_tolerance case and crossing_accuracy are listed in signoff/pending.
-
+     - The project settings are now trtol 1 (commit 8d6d17d). The accuracy bench then read 0.20%, 0.23%, 0.11% and 0.03% at tt, slow_cold, slow_hot and fast_hot, and 0.13% and 0.07% at the two crossings in an earlier run with trtol 1 (doc/notes/crossings.md).
+     - the accuracy bench at every corner, the loose_charge_tolerance case (trtol 1 raised to 4) and `make crossings`.
+   * - R16
+     - The first extraction of the drawn integrator 1 put 583 fF of wiring on each virtual ground against a 10 fF estimate, 251 fF of it to the other side's virtual ground and much of the rest to the other side's sampling plates, from adjacent minimum-pitch m4 tracks in the array's channels. OTA 1's feedback factor fell to 0.62 and settling took 0.886 us at tt.
+     - serious
+     - The channels mirror the two sides about a vss track with vss shields at a 1.5 um pitch, carry the sampling nets only where needed, and every track ends at its last riser; the switch cell and the top cell leave empty slots around the signal nets (doc/notes/integrator1-wiring.md). Wiring on vgp is now 257 fF and the feedback factor 0.75 to 0.77. The area grew to 0.0599 mm2.
+     - the beta row of signoff/integrator1.toml at every corner (at least 0.7), the settling and phase-margin rows on the extraction, and the loops, noise and model benches, which take the integrator's extracted wiring from scripts/network_wires.py.
+   * - R17
+     - With the redrawn wiring, settling at slow_cold was still 0.829 us against 0.8 us.
+     - serious
+     - The bias reference diode is 0.8 um wide instead of 1 um, so every bias current is 1.25 times the plan's (OTA 1 at a 5 uA tail), for about 3 uW more. Settling at slow_cold went to 0.711 us.
+     - settling and power rows (the sign-off run), and the noise and model rows, which move with the bias.
+   * - R18
+     - The schematic of integrator 2, which is not drawn, estimated its wiring at 10 fF and 20 fF, which integrator 1's extraction showed to be far too low.
+     - moderate
+     - Its estimates are 40 fF on the virtual grounds and outputs and 20 fF on the sampling plates, scaled from integrator 1's extraction. It is an estimate until integrator 2 is drawn.
+     - loops bench (OTA 2's phase margins) and the model bench, which reads integrator 2's estimates.

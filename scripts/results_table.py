@@ -67,10 +67,17 @@ def cell(figures):
     return f"{low:.4g} to {high:.4g}"
 
 
-def table(values, limits):
+# sources that no transistor netlist lies under
+LOGIC_SOURCES = {"RTL", "routed logic"}
+
+
+def table(values, limits, extracted=""):
+    """The Markdown table; extracted names the drawn blocks that the transistor rows simulate as their extraction."""
     lines = ["| row | limit | unit | source | " + " | ".join(CORNERS) + " |", "|---" * (4 + len(CORNERS)) + "|"]
     for row, figures in values.items():
         source = SOURCES.get(row, figures["netlist"] or "schematic")
+        if extracted and source not in LOGIC_SOURCES:
+            source = f"{source}, {extracted} extracted"
         corners = [cell(figures.get(corner, [])) for corner in CORNERS]
         lines.append(f"| {row} | {limits.get(row, '')} | {figures['unit']} | {source} | " + " | ".join(corners) + " |")
     return "\n".join(lines)
@@ -98,13 +105,14 @@ def main(argv=None):
     parser.add_argument("limits", type=Path, nargs="+", help="the limits file and the configuration with the project rows")
     parser.add_argument("--document", type=Path, required=True, help="Markdown file with the table's markers")
     parser.add_argument("--run", required=True, help="words naming the run, written above the table")
+    parser.add_argument("--extracted", default="", help="the drawn blocks that the benches simulate as their extraction")
     arguments = parser.parse_args(argv)
     try:
         values = read_values(arguments.values)
         text = arguments.document.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
             raise ValueError(f"{arguments.document}: the table's two markers are missing or out of order")
-        body = f"{BEGIN}\nFigures from {arguments.run}.\n\n{table(values, {name: limit for path in arguments.limits for name, limit in read_limits(path).items()})}\n{END}"
+        body = f"{BEGIN}\nFigures from {arguments.run}.\n\n{table(values, {name: limit for path in arguments.limits for name, limit in read_limits(path).items()}, arguments.extracted)}\n{END}"
         head, rest = text.split(BEGIN)
         arguments.document.write_text(head + body + rest.split(END)[1])
     except (ValueError, OSError) as error:

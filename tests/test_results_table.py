@@ -60,3 +60,10 @@ def test_missing_markers_fail(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(ValueError):
         results_table.corner_of("nokit_corner")
+
+
+def test_extracted_blocks_name_themselves_in_the_source(tmp_path):
+    write_case(tmp_path)
+    values = results_table.read_values(tmp_path / "values.csv")
+    text = results_table.table(values, {}, "integrator 1")
+    assert "| power |  | uW | schematic, integrator 1 extracted |" in text

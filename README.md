@@ -14,7 +14,7 @@ Every analog block is built from sg13_lv transistors and cap_cmim capacitors. Le
  vinn      Cs1 4x250f        Cs2 500f, Cdac2 200f  StrongARM
            Cint1 20x250f     Cint2 1p              + SR latch
            chopped OTA 1     OTA 2
-           (4 uA tail)       (1 uA tail)
+           (5 uA tail)       (1.25 uA tail)
                 ^                  ^
  vrefp, vrefn, vcm (DAC and mux)   |
  ibias ----> bias -----------------+
@@ -24,7 +24,7 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 ## Results
 
-The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic, with zero DRC errors and an LVS match (doc/notes/integrator1-layout.md), but no bench runs on the extraction yet, so no figure comes from one.
+The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic (doc/notes/integrator1-layout.md). signoff/integrator1.toml signs the drawn block off (DRC, LVS, extraction and one row on the block alone), and every bench of signoff/mimcapdelta.toml simulates the two cells as their extraction, so the figures of benches that hold them are on the extraction of integrator 1 and OTA 1 with every other block from its schematic.
 
 The figures below come from the sign-off run of `.ci/run` on a clean clone of commit d66d855, which ended SIGNOFF FAIL because accuracy_delay was missed at tt and the record row had no figure, at tt, slow_cold, slow_hot and fast_hot in that order, schematic unless named otherwise:
 
@@ -68,7 +68,7 @@ A rising edge on test_start runs three steps, with short high in all of them. Ea
 
 ## Running it
 
-The project needs these tools, all present on a machine of this kind: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Python 3 with numpy and matplotlib, OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout for the test controller's flow, tclsh, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+The project needs these tools, all present on a machine of this kind: ngspice 45 with the kit's OSDI models, xschem, Magic and Netgen, Icarus Verilog, Python 3 with numpy and matplotlib, OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout for the test controller's flow, tclsh, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `make test` runs signoff/integrator1.toml and then signoff/mimcapdelta.toml, so its last line is the modulator's verdict, and it fails if either run fails. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 You run the main job, the modulator at tt over its 4096-cycle record with the SNDR, the power and the spectrum plot, with:
 
@@ -76,7 +76,7 @@ You run the main job, the modulator at tt over its 4096-cycle record with the SN
 make modulator
 ```
 
-It netlists the cells, compiles the controller and installs the Python packages it imports if they are missing. Note that this record takes about seven hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-resume`.
+It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. Note that this record takes about seven hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-resume`.
 
 You run the unit tests and the whole sign-off with:
 
@@ -84,9 +84,9 @@ You run the unit tests and the whole sign-off with:
 make test
 ```
 
-`.ci/run` installs the packages that the project uses and then calls `make test`. A single bench at one corner runs with `signoff sim signoff/mimcapdelta.toml BENCH --corner tt`. `make planted` checks that the chopper cancels 5 mV placed at OTA 1's input (doc/notes/offset.md). `make layout` draws integrator 1 in Magic, checks it with DRC and netgen LVS and extracts it into build/layout (layout/README.md).
+`.ci/run` installs the packages that the project uses and then calls `make test`. A single bench at one corner runs with `signoff sim signoff/mimcapdelta.toml BENCH --corner tt`. `make planted` checks that the chopper cancels 5 mV placed at OTA 1's input (doc/notes/offset.md). `make layout` draws integrator 1 in Magic, extracts it into build/layout and checks it with Magic's DRC and netgen LVS (layout/README.md).
 
-Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapezoidal steps, reltol 1e-3, chgtol 1e-16, trtol 2). ngspice's default charge tolerance lets the steps run across latch edges and gives wrong states, so never run a bench of this project without them. The accuracy bench guards them (doc/notes/transient-settings.md).
+Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapezoidal steps, reltol 1e-3, chgtol 1e-16, trtol 1). ngspice's default charge tolerance lets the steps run across latch edges and gives wrong states, so never run a bench of this project without them. The accuracy bench guards them (doc/notes/transient-settings.md).
 
 ## Benches
 
@@ -97,13 +97,14 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 | dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 128 cycles each, sinc2-weighted density | error_pct, y1_peak |
 | testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins, then the model's self-test with block parameters of the same corner (command) | count_short, count_low, count_high, pass, model_diff |
 | startup | 10 us supply ramp with the references, rst_n released at 20 us | time_us until both output common modes stay within 20 mV of vcm at every phase end |
-| settling | integrator 1 with integrator 2 and the clocked comparator as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1) |
-| loops | both OTAs with their p2 loads and the comparator precharged, loops broken in the testbench | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
+| settling | integrator 1 with integrator 2 and the clocked comparator as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1, from the slope across its nominal 5 pF) |
+| loops | both OTAs with their p2 loads and the comparator precharged, loops broken in the testbench; OTA 1 is its extracted cell, in a network with the drawn integrator's extracted wiring | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
 | offset | integrator 1 with integrator 2, input shorted, DAC off, 64 cycles, 20 mismatch samples | vos_mv |
 | noise | .noise and .ac of OTA 1 with its p2 load at 70 C (command) | vn_uvrms, switch_uvrms, ota_uvrms (estimate) |
 | accuracy | whole modulator over 24 cycles beside six minimum inverters on their own supply | delay_error_pct against 2 ps steps, chop_faults (periods without exactly one chop toggle) |
 | model | block benches of the OTAs, the comparator and the capacitors at the corner, then the real-number model over eight seeded records of 65536 cycles and its self-test (command, doc/notes/model.md) | sndr_db, the model's counts and parameters |
 | logic | testctl around the model in Icarus: self-checking cases, then the reset test (command, no corners, logic/README.md) | failures, unknown_outputs |
+| beta (signoff/integrator1.toml) | the drawn integrator 1 alone, extracted, held in p2 with OTA 1 unbiased, both outputs driven | beta: OTA 1's feedback factor through the drawn wiring |
 | flow | testctl through the kit's stock OpenROAD flow with fill, timed at slow and fast with a 5% derate (command, no corners, doc/notes/testctl-flow.md) | setup_slack_ns, hold_slack_ns, violations |
 
 The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `measure/README.md`. Benches feed every input through 1 kOhm and the references through 100 Ohm with 20 pF of decoupling, with 2 ns clock edges.
@@ -116,4 +117,4 @@ The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on a machine of this 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification that is not built yet: the drawn first integrator and its layout fault. The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/notes/`.
+`signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification that is not built yet. The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/notes/`.

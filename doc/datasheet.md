@@ -36,7 +36,7 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 
 ## Results
 
-Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Model means the real-number model with block parameters taken from the schematic at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. No block is drawn yet, so no figure comes from an extracted layout. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
+Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
 
 <!-- results table, written by scripts/results_table.py -->
 Figures from the sign-off run of .ci/run on a clean clone of commit d66d855 (SIGNOFF FAIL: accuracy_delay missed at tt, and the record row had no figure).
@@ -101,7 +101,7 @@ Each step first holds both integrators in reset for 8 cycles and then counts ove
 
 ![Integrator 1 drawn in Magic](integrator1_layout.png)
 
-Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture by `make layout-png`): the 48 MIM units of Cs1 and Cint1 in one common-centroid array inside a ring of 32 dummies at the bottom, the switches, DAC switches and both choppers above it, and OTA 1 as its own cell on top. It measures 218.75 um by 220.94 um (0.048 mm^2) and has zero Magic DRC errors and a unique netgen LVS match against the schematic (doc/notes/integrator1-layout.md). No bench has run on its extraction yet, so every figure above still comes from the schematic.
+Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture by `make layout-png`): the 48 MIM units of Cs1 and Cint1 in one common-centroid array inside a ring of 32 dummies at the bottom, the switches, DAC switches and both choppers above it, and OTA 1 as its own cell on top. It measures 225.75 um by 265.44 um (0.060 mm^2), twice the plan's 0.03 mm^2, because its channels keep the tracks of the two sides apart, and it passes the kit's KLayout DRC and signoff's LVS in signoff/integrator1.toml (doc/notes/integrator1-layout.md). Its wiring gives OTA 1 a feedback factor of 0.753 to 0.770 in p2 over the corners (signoff sim signoff/integrator1.toml beta on commit 88904cf, extraction), against 0.7 that the settling row needs (doc/notes/integrator1-wiring.md).
 
 ## Limitations
 

@@ -6,12 +6,12 @@ Integrator 1 is drawn in Magic from the scripts in layout/ (layout/README.md exp
 
 | cell | size | content |
 |---|---|---|
-| caparray | 190.6 um x 146.7 um | 48 units of 12.86 um x 12.86 um (250 fF) in an 8 x 6 block, inside a ring of 32 dummy units, rows in pairs around four m4 channels |
-| switches | 105.2 um x 33.4 um | the 12 transmission gates, 6 DAC switches and 2 choppers, 176 fingers in one NMOS and one PMOS row of 88 each |
-| ota | 94.7 um x 34.9 um | OTA 1, 43 fingers in two rows, and its four 8 um x 8 um MIM capacitors beside them |
-| integrator1 | 218.8 um x 220.9 um | 0.0483 mm2 |
+| caparray | 190.6 um x 184.7 um | 48 units of 12.86 um x 12.86 um (250 fF) in an 8 x 6 block, inside a ring of 32 dummy units, rows in pairs around four m4 channels of 1.5 um track pitch |
+| switches | 105.2 um x 39.9 um | the 12 transmission gates, 6 DAC switches and 2 choppers, 176 fingers in one NMOS and one PMOS row of 88 each |
+| ota | 94.2 um x 34.9 um | OTA 1, 43 fingers in two rows, and its four 8 um x 8 um MIM capacitors beside them |
+| integrator1 | 225.8 um x 265.4 um | 0.0599 mm2 |
 
-The switch cell grew from 73.2 um to 105.2 um when the choppers went from two to eight fingers a device, but it is still narrower than the array, so the top cell kept its size.
+The switch cell grew from 73.2 um to 105.2 um when the choppers went from two to eight fingers a device, but it is still narrower than the array. The array and the switch cell then grew in height when their wiring was redrawn for the virtual grounds' sake (doc/notes/integrator1-wiring.md): the channels mirror the two sides about a vss track at a 1.5 um pitch, and the switch cell and the top cell's columns leave an empty slot on either side of each signal net.
 
 The array block reads as follows, with the top row first. S is a unit of Cs1 and I a unit of Cint1, p and n give the side, and S0 is unit 0 (b0p, b0n), which the self-test ties on its own.
 
@@ -32,7 +32,7 @@ Each chopper device has eight fingers, as in the schematic (NMOS 1.0 um and PMOS
 
 ## Results
 
-These figures come from `make layout-png`, which runs `make layout` first (Magic 8.3.629 with the kit's full DRC style, netgen 1.5.321 with the kit's setup), on the commit that added the eight-finger choppers. They are from the drawn and extracted layout, checked against the netlists that `make all` writes from the current schematics.
+These figures come from `make layout-png`, which runs `make layout` first (Magic 8.3.629 with the kit's full DRC style, netgen 1.5.321 with the kit's setup), on commit 88904cf, which redrew the wiring, and were the same on the commit that added the eight-finger choppers. They are from the drawn and extracted layout, checked against the netlists that `make all` writes from the current schematics.
 
 | cell | DRC errors | LVS against | LVS result |
 |---|---|---|---|
@@ -51,12 +51,11 @@ tclsh layout/check.tcl build/layout
 
 The target fails unless both cells are DRC clean and match. `area.txt` gives the size of every cell in the table above. The two-finger choppers of the first cut still matched in topology after the schematic went to eight fingers, and only the property check caught them, as the note "Drawn choppers behind the schematic" describes. In the LVS of the top cell, netgen flattens the schematic's tgate, dacsw and chopper instances and the layout's switch and array cells, and compares OTA 1 as a cell of its own. The schematic's cparasitic wire loads are dropped, because the kit's netgen setup ignores that class, so the drawn block is compared without them. The dummy units are a cell of their own (dummycap), which layout/lvs_setup.tcl tells netgen to ignore, because the schematic has no dummies. The 48 units merge in parallel into the six capacitors of the schematic, and their areas agree.
 
-The extracted netlists with capacitance (`ota_extracted.spice`, `integrator1_extracted.spice`, no resistance) are written, but no bench runs on them yet.
+The extracted netlists with capacitance (`ota_extracted.spice`, `integrator1_extracted.spice`, no resistance) are what every bench simulates since commit 88904cf: both cells have their `layout` and `extracted` keys in signoff/mimcapdelta.toml, and signoff/integrator1.toml (kind analog) runs the kit's KLayout DRC, signoff's LVS and its extraction check on them, with one row on the block alone (OTA 1's feedback factor in p2) and the planted layout fault tests/faults/cint1_unit_unconnected.patch, which its LVS catches.
 
 ## Not done yet
 
-- The area is 0.0483 mm2 against about 0.03 mm2 in the plan. The array alone takes 0.028 mm2: the ring of dummies brings it to 80 units, each column is 6 um wider than a unit for the TopMetal2 detour of its top plate, and each pair of rows has a 5.5 um channel. The subcells are stacked rather than placed side by side.
-- Routing is by the fixed row, riser and track pattern, so the two sides are mirrored in placement but not in their wires. Each chopper's m2 bars now run the full 21 um (NMOS) or 17 um (PMOS) of its row, which loads the virtual ground and OTA 1's outputs with more wire than the first cut, and that load is not simulated yet. Track order in the channels and the riser columns are not symmetric, and the wire capacitances of the p and n nets differ.
-- No guard rings, no shielding of the virtual ground and chopper nets, and no separate analog and clock tracks beyond the order in the channels.
-- Density, antenna and KLayout sign-off DRC have not been run.
-- No bench has simulated the extraction. signoff/ holds no configuration of kind analog and no `layout` key for integrator 1, so the settling and phase margin rows are still judged on the schematic, and the layout fault is not planted.
+- The area is 0.0599 mm2 against about 0.03 mm2 in the plan. The array alone takes 0.035 mm2: the ring of dummies brings it to 80 units, each column is 6 um wider than a unit for the TopMetal2 detour of its top plate, and each pair of rows has a channel of 10.5 um or 19.5 um, wide for the virtual grounds' sake. The subcells are stacked rather than placed side by side.
+- Routing is by the fixed row, riser and track pattern. The array's channels mirror the two sides, but the switch cell and the top cell do not, and their wire capacitances differ between the p and n nets by up to 16 fF (doc/notes/integrator1-wiring.md).
+- No guard rings. The virtual grounds are shielded by vss tracks in the array only, and elsewhere kept apart by empty track slots.
+- Density and antenna rules have not been run (signoff/integrator1.toml runs the kit's KLayout DRC without them).

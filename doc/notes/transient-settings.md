@@ -3,7 +3,7 @@
 Every bench runs with one set of transient settings, given once in signoff/mimcapdelta.toml:
 
 ```
-method=trap reltol=1e-3 chgtol=1e-16 trtol=2
+method=trap reltol=1e-3 chgtol=1e-16 trtol=1
 ```
 
 The settling and loops benches add reltol=1e-4 for their 0.05% band and their operating point search. No bench sets gmin, abstol or the integration method of its own.
@@ -23,7 +23,7 @@ The accuracy bench (benches/accuracy.sp) runs the whole modulator from its suppl
 
 In the first sign-off run the periods were counted between rising edges of p1, and the row read faults at fast_hot, where chop changes within about a nanosecond of p1's rise and so landed on either side of the window's edge. Counted between falling edges, the same run's data reads no fault at any corner.
 
-The planted case tests/faults/loose_charge_tolerance.patch raises trtol from 2 to 4, and the accuracy_delay row must fail. With it the bench read 101%, 25%, 60% and 166% at tt, slow_cold, slow_hot and fast_hot, and chop missed or doubled its toggle in 5 to 9 periods. A patch that dropped chgtol and trtol altogether made some runs stop with "timestep too small", which is no catch, so it is not used.
+The planted case tests/faults/loose_charge_tolerance.patch raises trtol from the project's 1 to 4, and the accuracy_delay row must fail. When the project ran at trtol 2, the same raise to 4 read 101%, 25%, 60% and 166% at tt, slow_cold, slow_hot and fast_hot, and chop missed or doubled its toggle in 5 to 9 periods. A patch that dropped chgtol and trtol altogether made some runs stop with "timestep too small", which is no catch, so it is not used.
 
 ## Candidates
 
@@ -40,9 +40,22 @@ Each candidate was run once in the accuracy bench at tt, out of CI, from the dec
 | trap, chgtol 1e-16 trtol 2 | 0.9% | 0.6% | once a period | 169 s |
 | trap, chgtol 1e-15 trtol 1 | 1.3% | 0.3% | once a period | 157 s |
 
-Trapezoidal steps with chgtol 1e-16 and trtol 2 were chosen. Both errors stay below 1%, the chop divider toggles once a period, and the whole-modulator transient costs about 30% less than on gear steps (doc/notes/transient-run-time.md). The deciding run was the modulator bench at tt over its 282 clock cycles: on gear steps with chgtol 1e-16 and trtol 2 it stopped with "timestep too small" at 395.508 us, and the 4096-cycle record stopped at the same instant, while on trapezoidal steps with the same tolerances it ran to its end (13.95 uW). Note that trapezoidal steps with chgtol 1e-15 and trtol 1 stopped at 50.8 us, so the tolerances must not be loosened.
+Trapezoidal steps with chgtol 1e-16 and trtol 2 were chosen first (and later tightened to trtol 1, above). Both errors stay below 1%, the chop divider toggles once a period, and the whole-modulator transient costs about 30% less than on gear steps (doc/notes/transient-run-time.md). The deciding run was the modulator bench at tt over its 282 clock cycles: on gear steps with chgtol 1e-16 and trtol 2 it stopped with "timestep too small" at 395.508 us, and the 4096-cycle record stopped at the same instant, while on trapezoidal steps with the same tolerances it ran to its end (13.95 uW). Note that trapezoidal steps with chgtol 1e-15 and trtol 1 stopped at 50.8 us, so the tolerances must not be loosened.
+
+## trtol 1
+
+The sign-off run on a clean clone of commit d66d855 missed the delay row at trtol 2 (below), so the settings went to trtol 1 with everything else as it was. On commit 8d6d17d, the first with trtol 1 (integrator 1 still from its schematic), the accuracy bench (`signoff sim signoff/mimcapdelta.toml accuracy`, all four corners) read:
+
+| corner | delay error | chop faults |
+|---|---|---|
+| tt | 0.196% | 0 |
+| slow_cold | 0.225% | 0 |
+| slow_hot | 0.111% | 0 |
+| fast_hot | 0.028% | 0 |
+
+The run time of the whole-modulator benches at trtol 1 is recorded with the next sign-off run in the README, and the 4096-cycle record was started again on it.
 
 ## Miss after the circuit changes
 
-The sign-off run on a clean clone of commit d66d855, the first after the bias cell's half-circuit copies and the eight-finger chopper, read a delay error of 2.62% at tt against the 2% row (1.67%, 1.24% and 1.40% at the other corners), and the crossing runs had read 4.34% and 23.57% at two crossing corners with trtol 2 (doc/notes/crossings.md). With trtol 1 those crossing decks read 0.13% and 0.07%. trtol 2 therefore passed the check only by where its steps happened to fall, and the settings must be tightened to trtol 1. That was not done in the same run, because every whole-modulator bench and the 4096-cycle record must then run again and the whole CI run grows by about 30%. Until then accuracy_delay and the planted loose_charge_tolerance case are listed in signoff/pending, and every transient figure of that run carries this caveat.
+The sign-off run on a clean clone of commit d66d855, the first after the bias cell's half-circuit copies and the eight-finger chopper, read a delay error of 2.62% at tt against the 2% row (1.67%, 1.24% and 1.40% at the other corners), and the crossing runs had read 4.34% and 23.57% at two crossing corners with trtol 2 (doc/notes/crossings.md). With trtol 1 those crossing decks read 0.13% and 0.07%. trtol 2 therefore passed the check only by where its steps happened to fall, and the settings must be tightened to trtol 1. That was done in commit 8d6d17d (above); every transient figure of the d66d855 run carries this caveat.
 
