@@ -111,7 +111,7 @@ The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `mea
 
 ## Run time
 
-With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator`, not a CI bench. It runs on four threads, about 30 minutes of wall time for each of its eight parts, and its last start stopped with "timestep too small" in the third part.
+With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator`, not a CI bench. It runs on four threads, about 30 to 40 minutes of wall time for each of its eight parts. On trtol 2 it stopped with "timestep too small" in the third part; on trtol 1 it has run its first part and was then stopped to free the cores (signoff/pending).
 
 The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on a machine of this kind with 8 cores. The testmode bench now also runs the model's self-test, the model bench takes about 70 s a corner and the flow about 100 s. That run of d66d855 took 5180 s (86 minutes) on the same machine while other simulations shared it. On a machine with 2 cores the whole run will not fit within 2 hours.
 

@@ -80,7 +80,7 @@ The spectrum above is the first of the model bench's eight 65536-cycle records a
 
 ![SNDR against input level, model at tt](sndr_vs_level.png)
 
-SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.6 dB at -6 dBFS and falls steeply above -2 dBFS, where integrator 2 clips. With the clock doubled to OSR 256 over the same band the model gives 85.8 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock.
+SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.9 dB at -6 dBFS and falls steeply above -2 dBFS, where integrator 2 clips. With the clock doubled to OSR 256 over the same band the model gives 86.7 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock. Both come from commit d7e3d68, with integrator 1 and OTA 1 extracted.
 
 ## Self-test
 

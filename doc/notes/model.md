@@ -63,16 +63,18 @@ The testmode bench (`python3 -m model.testmode`) runs the model's parameter extr
 
 ## Sweeps
 
-`make model-sweep` runs the model bench at tt, then the model alone over input levels from -100 dBFS to 0 dBFS with eight records a level, and plots `doc/sndr_vs_level.png` with `model/plot_sweep.py`. The plot in the tree was made by this target with the eight-finger chopper. SNDR peaks at 80.57 dB at -6 dBFS, falls to 78.85 dB at -3 dBFS, 68.38 dB at -1 dBFS and 46.31 dB at full scale, where y2 reaches its swing of 0.553 V. SNDR crosses 0 dB near -87 dBFS.
+`make model-sweep` runs the model bench at tt, then the model alone over input levels from -100 dBFS to 0 dBFS with eight records a level, and plots `doc/sndr_vs_level.png` with `model/plot_sweep.py`. The plot in the tree was made by this target on commit d7e3d68 (integrator 1 and OTA 1 extracted, bias 1.25 times the plan's). SNDR peaks at 80.91 dB at -6 dBFS, falls to 79.45 dB at -3 dBFS, 68.32 dB at -1 dBFS and 46.25 dB at full scale. SNDR crosses 0 dB near -87 dBFS.
 
-`make model-osr256` doubles the clock to 1.024 MHz over the same 2 kHz band (OSR 256) with the same per-sample noise and half the p2 time. It gives 85.75 dB at -6 dBFS with the parameters of tt, so the model reaches the stretch figure at twice the clock. The circuit has not been simulated at that clock, and its power there has not been estimated.
+`make model-osr256` doubles the clock to 1.024 MHz over the same 2 kHz band (OSR 256) with the same per-sample noise and half the p2 time. On the same commit it gives 86.69 dB at -6 dBFS with the parameters of tt, so the model reaches the stretch figure at twice the clock. The circuit has not been simulated at that clock, and its power there has not been estimated.
 
 | level (dBFS) | OSR 128 (dB) | OSR 256 (dB) |
 |---|---|---|
-| -20 | 67.66 | 71.87 |
-| -12 | 75.35 | 79.87 |
-| -6 | 80.57 | 85.75 |
-| -3 | 78.85 | 88.69 |
+| -20 | 68.31 | 72.81 |
+| -12 | 75.91 | 80.78 |
+| -6 | 80.91 | 86.69 |
+| -3 | 79.45 | 89.57 |
+
+The first sweeps, with the eight-finger chopper before the drawn integrator, gave 80.57 dB at OSR 128 and 85.75 dB at OSR 256, both at -6 dBFS.
 
 ## Planted fault
 

@@ -31,3 +31,5 @@ The 4096-cycle record (4384 cycles with its start-up) takes about 6.9 hours of o
 ngspice here is built with OpenMP, and the loading of the PSP devices runs on as many threads as num_threads gives. signoff sets one thread for every bench, and every bench in CI keeps it. The 4096-cycle record runs alone outside CI, so its deck sets four threads. On the first 40 us of the record's deck at tt (project settings), one, two, four and eight threads took 94 s, 65 s, 50 s and 60 s, each with the same 14078 time points and 46480 iterations. A 12 us run wrote y1p and dout with no difference at all between one thread and four. Four threads cut the record's wall time by about half and leave its CPU time as it was, so the budget above is still missed. The first parts of the record took 40 and 29 minutes of wall time for 544 and 512 cycles, the first while the machine was shared with other runs.
 
 The record on four threads stopped with "timestep too small" in its third part (doc/notes/transient-convergence.md). The snapshot keeps the options of the run that wrote it: a resume whose netlist carried trtol 1 still listed trtol 2 after snload, so a stopped record cannot be carried past its stop on other settings from its snapshot.
+
+On trtol 1 (commit 8d6d17d) the record was started once more. Part 1, 544 cycles to 1.064 ms, took 40 minutes of wall time on four threads while the machine ran other benches, and the run was stopped 50 minutes into part 2 to free the cores for a sign-off run, so whether trtol 1 carries it past the earlier stop at 2.27 ms is not known yet.
