@@ -1,23 +1,23 @@
-mimcapdelta modulator, -6 dBFS sine, 256 cycles for power and swing
+mimcapdelta modulator, -6 dBFS sine, 64 cycles for power and swing
 
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/mimcapdelta.spice
 
-* record: 256 cycles after 32 of start-up, sampled at three quarters of each cycle
+* record: 64 cycles after 32 of start-up, sampled at three quarters of each cycle
 .include modulator_sine.inc
 
 .save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vdd) i(vddd) i(vrp) i(vrn) i(vcm)
-.tran 1.953125u 0.00056298828125 63.96484375u 40n
+.tran 1.953125u 0.00018896484375 63.96484375u 40n
 
 .control
 run
 
 * power over the record
-meas tran ivdd avg i(vdd) from=63.96484375u to=0.00056298828125
-meas tran ivddd avg i(vddd) from=63.96484375u to=0.00056298828125
-meas tran irefp avg i(vrp) from=63.96484375u to=0.00056298828125
-meas tran irefn avg i(vrn) from=63.96484375u to=0.00056298828125
+meas tran ivdd avg i(vdd) from=63.96484375u to=0.00018896484375
+meas tran ivddd avg i(vddd) from=63.96484375u to=0.00018896484375
+meas tran irefp avg i(vrp) from=63.96484375u to=0.00018896484375
+meas tran irefn avg i(vrn) from=63.96484375u to=0.00018896484375
 let supply_uw = -(ivdd + ivddd) * vsupply * 1e6
 let analog_uw = -ivdd * vsupply * 1e6
 let clock_uw = -ivddd * vsupply * 1e6

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, and R16 to R18 in the runs on the extraction of the drawn integrator 1. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, and R16 to R20 in the runs on the extraction of the drawn integrator 1. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R2
      - The whole-modulator transient does not fit CI's time at 4096 cycles.
      - serious
-     - Not fixed. With the accurate transient settings a cycle costs 5.65 s of one core (5.0 s over the first 60 us), against 0.35 s in the plan and 3 s allowed later, and no circuit change that keeps the figures lowered it. The 4096-cycle record is the make target modulator, in eight parts with snapshots so that it can be resumed, and the CI bench runs 256 cycles for power and swing.
+     - Not fixed. With the accurate transient settings a cycle costs 5.65 s of one core (5.0 s over the first 60 us), against 0.35 s in the plan and 3 s allowed later, and no circuit change that keeps the figures lowered it. The 4096-cycle record is the make target modulator, in eight parts with snapshots so that it can be resumed, and the CI bench runs 64 cycles for power and swing (256 until the sign-off run on trtol 1 neared CI's two hours).
      - timed runs in doc/notes/transient-run-time.md; sndr_transistor stays in signoff/pending.
    * - R3
      - Top-plate switch injection lies outside the chopper and gives a residual offset near 1 mV in the worst of 20 samples.
@@ -102,3 +102,13 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - moderate
      - Its estimates are 40 fF on the virtual grounds and outputs and 20 fF on the sampling plates, scaled from integrator 1's extraction. It is an estimate until integrator 2 is drawn.
      - loops bench (OTA 2's phase margins) and the model bench, which reads integrator 2's estimates.
+   * - R19
+     - On the extraction the offset row read 0.290 to 0.612 mV over its 20 samples, every sample drifting the same way: each chopper's row of diffusion ended on oinp at both ends, so chop and chopb put 0.57 fF more charge on one OTA input than the other, which the chopper turns into an offset.
+     - serious
+     - Each chopper is drawn as two rows, the second starting from the other side's net (doc/notes/chopper-injection.md). The difference fell to 0.28 fF.
+     - offset bench over 20 samples at tt on the extraction: 0.030 to 0.269 mV.
+   * - R20
+     - At fast_hot, with the extracted integrator and the higher bias, both output common modes settle 16 to 23 mV above vcm after reset, past the startup bench's 20 mV window (38.95 us).
+     - moderate
+     - Not fixed. Mirroring OTA 1's output tracks did not move it (39.29 us). The cause, the bias or the wiring, is not separated yet (doc/notes/startup-fast-hot.md).
+     - startup bench at every corner; listed in signoff/pending.

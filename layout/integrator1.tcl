@@ -26,6 +26,17 @@ proc integrator1::chopper_row {l wf nets gates fingers} {
     return [list $l $wf $columns $gate_list]
 }
 
+# A chopper in two rows of diffusion, each with half the fingers of every
+# switch: the second starts from the other side's net of the first pair, so
+# that the two end columns of each row give both sides the same unshared
+# diffusion and the same gate edges.
+proc integrator1::chopper_rows {l wf nets gates fingers} {
+    lassign $nets first second third fourth
+    return [list \
+        [chopper_row $l $wf [list $first $second $third $fourth] $gates [/ $fingers 2]] \
+        [chopper_row $l $wf [list $third $fourth $first $second] $gates [/ $fingers 2]]]
+}
+
 namespace eval integrator1 {
 
     # transmission gates, DAC switches and choppers, diffusion shared where
@@ -39,10 +50,10 @@ namespace eval integrator1 {
         {0.13 0.3 {b0p vrefn b1p} {dpd dpd}} \
         {0.28 0.9 {vcm tp vgp} {p1 p2}} \
         {0.28 0.9 {vgp y1p} {irst}} \
-        [chopper_row 0.28 1.0 {oinp vgp oinn vgn} {chop chopb} 8] \
+        {*}[chopper_rows 0.28 1.0 {oinp vgp oinn vgn} {chop chopb} 8] \
         {0.13 0.3 {b0p vrefn b0n} {tien tiep}} \
         {0.28 0.9 {b0p vcm b0n} {zro0 zro0}} \
-        [chopper_row 0.28 1.0 {y1n ooutp y1p ooutn} {chop chopb} 8] \
+        {*}[chopper_rows 0.28 1.0 {y1n ooutp y1p ooutn} {chop chopb} 8] \
         {0.28 0.9 {y1n vgn} {irst}} \
         {0.28 0.9 {vgn tn vcm} {p2 p1}} \
         {0.13 0.3 {b1n vrefn b0n} {dnd dnd}} \
@@ -57,10 +68,10 @@ namespace eval integrator1 {
         {0.13 0.3 {b0p vrefp b1p} {dpu_b dpu_b}} \
         {0.15 1.5 {vcm tp vgp} {p1b p2b}} \
         {0.15 1.5 {vgp y1p} {irstb}} \
-        [chopper_row 0.15 1.4 {oinp vgp oinn vgn} {chopb chop} 8] \
+        {*}[chopper_rows 0.15 1.4 {oinp vgp oinn vgn} {chopb chop} 8] \
         {0.13 0.3 {b0p vrefp b0n} {tiepb tienb}} \
         {0.15 1.5 {b0p vcm b0n} {zro0b zro0b}} \
-        [chopper_row 0.15 1.4 {y1n ooutp y1p ooutn} {chopb chop} 8] \
+        {*}[chopper_rows 0.15 1.4 {y1n ooutp y1p ooutn} {chopb chop} 8] \
         {0.15 1.5 {y1n vgn} {irstb}} \
         {0.15 1.5 {vgn tn vcm} {p2b p1b}} \
         {0.13 0.3 {b1n vrefp b0n} {dnu_b dnu_b}} \

@@ -26,22 +26,24 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic (doc/notes/integrator1-layout.md). signoff/integrator1.toml signs the drawn block off (DRC, LVS, extraction and one row on the block alone), and every bench of signoff/mimcapdelta.toml simulates the two cells as their extraction, so the figures of benches that hold them are on the extraction of integrator 1 and OTA 1 with every other block from its schematic.
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit d66d855, which ended SIGNOFF FAIL because accuracy_delay was missed at tt and the record row had no figure, at tt, slow_cold, slow_hot and fast_hot in that order, schematic unless named otherwise:
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit d7e3d68 (trtol 1, integrator 1 and OTA 1 extracted, bias 1.25 times the plan's), which ended SIGNOFF FAIL: the offset and startup rows were missed, the planted case ota1_tail_quarter could not be applied (its patch still named the old bias comment; mended since) and the record row had no figure. signoff/integrator1.toml ended SIGNOFF PASS in the same run. The corners are tt, slow_cold, slow_hot and fast_hot in that order, and every transistor figure has integrator 1 and OTA 1 as their extraction and the other blocks from their schematics:
 
 | row | limit | result | status |
 |---|---|---|---|
-| power | at most 25 uW at tt | 16.37 uW (analog 15.84 uW, clock generator and drivers 0.53 uW, 3.2%) | met |
-| sndr (model) | at least 78 dB | 80.57, 78.78, 79.70, 79.63 dB | met |
-| sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record stopped with "timestep too small" in its third part | open (simulator) |
-| dc_accuracy | at most 1 %FS | 0.049, 0.049, 0.049, 0.098 %FS | met |
+| power | at most 25 uW at tt | 20.28 uW (analog 19.17 uW, clock generator and drivers 1.11 uW) | met |
+| sndr (model) | at least 78 dB | 80.91, 80.65, 80.59, 80.41 dB | met |
+| sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record has not run to its end | open (simulator) |
+| dc_accuracy | at most 1 %FS | 0.098, 0.146, 0.049, 0.195 %FS | met |
+| dc_input_cm | at most 1 %FS at slow_cold | 0.098 and 0.195 %FS at 0.5 V and 0.7 V | met |
 | testmode_short, _low, _high, _pass | 32, 24, 40 within 3, pass | 32/24/40 and pass at every corner | met |
 | model_agreement | at most 2 counts | 0 at every corner | met |
-| settling | at most 0.8 us | 0.508, 0.723, 0.664, 0.481 us | met |
-| phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 99.9, 95.0, 90.7, 90.6 deg | met |
-| offset | at most 0.5 mV, worst of 20 samples at tt | 0.179 mV worst, 0.002 mV least | met |
-| noise (estimate) | at most 20 uVrms at 70 C | 16.95, 17.90, 17.90, 17.96 uVrms | met |
-| startup | at most 15.6 us | 0 us: both output common modes stay within 12.4 mV of vcm after rst_n rises | met |
-| accuracy_delay (project) | at most 2% | 2.62, 1.67, 1.24, 1.40% | missed at tt: the settings are to be tightened to trtol 1 |
+| settling | at most 0.8 us | 0.525, 0.711, 0.674, 0.531 us | met |
+| phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.6, 93.7, 88.4, 89.6 deg | met |
+| offset | at most 0.5 mV, worst of 20 samples at tt | 0.612 mV worst in that run; 0.269 mV worst and 0.030 mV least with the chopper drawn in two rows (signoff sim, 32 cycles, doc/notes/chopper-injection.md) | met after the fix |
+| noise (estimate) | at most 20 uVrms at 70 C | 15.25, 15.00, 15.00, 16.06 uVrms | met |
+| startup | at most 15.6 us | 0, 0, 0, 38.95 us: at fast_hot both output common modes sit 16 to 23 mV above vcm | missed at fast_hot (doc/notes/startup-fast-hot.md) |
+| accuracy_delay (project) | at most 2% | 0.035, 0.185, 0.653, 0.022% | met |
+| beta (signoff/integrator1.toml, extraction) | at least 0.7 | 0.762, 0.770, 0.769, 0.753 | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (RTL) | met |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (routed and filled, slow and fast, 5% derate) | met |
 
@@ -92,14 +94,14 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 
 | bench | circuit | figures |
 |---|---|---|
-| modulator | whole modulator from a supply ramp, -6 dBFS sine, 256 cycles after 32 of start-up | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak |
+| modulator | whole modulator from a supply ramp, -6 dBFS sine, 64 cycles after 32 of start-up | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak |
 | modulator_record | the same over 4096 cycles in eight parts with snapshots, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
 | dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 128 cycles each, sinc2-weighted density | error_pct, y1_peak |
 | testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins, then the model's self-test with block parameters of the same corner (command) | count_short, count_low, count_high, pass, model_diff |
 | startup | 10 us supply ramp with the references, rst_n released at 20 us | time_us until both output common modes stay within 20 mV of vcm at every phase end |
 | settling | integrator 1 with integrator 2 and the clocked comparator as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1, from the slope across its nominal 5 pF) |
 | loops | both OTAs with their p2 loads and the comparator precharged, loops broken in the testbench; OTA 1 is its extracted cell, in a network with the drawn integrator's extracted wiring | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
-| offset | integrator 1 with integrator 2, input shorted, DAC off, 64 cycles, 20 mismatch samples | vos_mv |
+| offset | integrator 1 with integrator 2, input shorted, DAC off, drift over 32 cycles, 20 mismatch samples | vos_mv |
 | noise | .noise and .ac of OTA 1 with its p2 load at 70 C (command) | vn_uvrms, switch_uvrms, ota_uvrms (estimate) |
 | accuracy | whole modulator over 24 cycles beside six minimum inverters on their own supply | delay_error_pct against 2 ps steps, chop_faults (periods without exactly one chop toggle) |
 | model | block benches of the OTAs, the comparator and the capacitors at the corner, then the real-number model over eight seeded records of 65536 cycles and its self-test (command, doc/notes/model.md) | sndr_db, the model's counts and parameters |
@@ -113,7 +115,7 @@ The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `mea
 
 With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator`, not a CI bench. It runs on four threads, about 30 to 40 minutes of wall time for each of its eight parts. On trtol 2 it stopped with "timestep too small" in the third part; on trtol 1 it has run its first part and was then stopped to free the cores (signoff/pending).
 
-The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on a machine of this kind with 8 cores. The testmode bench now also runs the model's self-test, the model bench takes about 70 s a corner and the flow about 100 s. That run of d66d855 took 5180 s (86 minutes) on the same machine while other simulations shared it. On a machine with 2 cores the whole run will not fit within 2 hours.
+The sign-off run of d7e3d68 on a clean clone took about 148 minutes on a machine of this kind with 8 cores, one of which ran `make crossings` beside it the whole time, which is past CI's two hours. The offset and modulator benches were then shortened (doc/notes/ci-time.md), which takes about 230 minutes of one core off the run; no whole run has been timed since. The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on trtol 2. The testmode bench now also runs the model's self-test, the model bench takes about 70 s a corner and the flow about 100 s. That run of d66d855 took 5180 s (86 minutes) on the same machine while other simulations shared it. On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

@@ -39,35 +39,35 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
 
 <!-- results table, written by scripts/results_table.py -->
-Figures from the sign-off run of .ci/run on a clean clone of commit d66d855 (SIGNOFF FAIL: accuracy_delay missed at tt, and the record row had no figure).
+Figures from the sign-off run of .ci/run on a clean clone of commit d7e3d68 (SIGNOFF FAIL: offset missed at tt, startup missed at fast_hot, one planted case not applied, and the record row had no figure); the offset row was then met by the chopper drawn in two rows (doc/notes/chopper-injection.md).
 
 | row | limit | unit | source | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|---|
-| power | at most 25 | uW | schematic | 16.37 | not run | not run | not run |
-| dc_accuracy | at most 1.0 | %FS | schematic | 0.04883 | 0.04883 | 0.04883 | 0.09766 |
-| testmode_short | at least 29, at most 35 |  | schematic | 32 | 32 | 32 | 32 |
-| testmode_low | at least 21, at most 27 |  | schematic | 24 | 24 | 24 | 24 |
-| testmode_high | at least 37, at most 43 |  | schematic | 40 | 40 | 40 | 40 |
-| testmode_pass | at least 1 |  | schematic | 1 | 1 | 1 | 1 |
-| settling | at most 0.8 | us | schematic | 0.5078 | 0.723 | 0.664 | 0.4809 |
-| ota1_phase_margin | at least 60 | deg | schematic | 109.4 | 107.4 | 126.6 | 99.88 |
-| offset | at most 0.5 | mV | schematic | 0.002093 to 0.1787 | not run | not run | not run |
-| noise | at most 20 | uVrms | estimate | 16.95 | 17.9 | 17.9 | 17.96 |
-| ota1_cm_phase_margin | at least 60 | deg | schematic | 99.2 | 111.1 | 104.4 | 95.02 |
-| ota2_phase_margin | at least 60 | deg | schematic | 92.94 | 107.9 | 98.05 | 90.74 |
-| ota2_cm_phase_margin | at least 60 | deg | schematic | 91.85 | 99.24 | 94.37 | 90.56 |
-| startup | at most 15.6 | us | schematic | 0 | 0 | 0 | 0 |
-| sndr | at least 78 | dB | model | 80.57 | 78.78 | 79.7 | 79.63 |
-| sndr_stretch | at least 84 | dB | model | 80.57 | 78.78 | 79.7 | 79.63 |
-| model_agreement | at most 2 |  | model and schematic | 0 | 0 | 0 | 0 |
+| power | at most 25 | uW | schematic, integrator 1 and OTA 1 extracted | 20.28 | not run | not run | not run |
+| dc_accuracy | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | 0.09766 | 0.1465 | 0.04883 | 0.1953 |
+| testmode_short | at least 29, at most 35 |  | schematic, integrator 1 and OTA 1 extracted | 32 | 32 | 32 | 32 |
+| testmode_low | at least 21, at most 27 |  | schematic, integrator 1 and OTA 1 extracted | 24 | 24 | 24 | 24 |
+| testmode_high | at least 37, at most 43 |  | schematic, integrator 1 and OTA 1 extracted | 40 | 40 | 40 | 40 |
+| testmode_pass | at least 1 |  | schematic, integrator 1 and OTA 1 extracted | 1 | 1 | 1 | 1 |
+| settling | at most 0.8 | us | schematic, integrator 1 and OTA 1 extracted | 0.5248 | 0.7114 | 0.6743 | 0.5305 |
+| ota1_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 98.38 | 104.6 | 106.9 | 93.58 |
+| offset | at most 0.5 | mV | schematic, integrator 1 and OTA 1 extracted | 0.2896 to 0.6119 | not run | not run | not run |
+| noise | at most 20 | uVrms | estimate, integrator 1 and OTA 1 extracted | 15.25 | 15 | 15 | 16.06 |
+| ota1_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 95.98 | 104.9 | 100.2 | 93.73 |
+| ota2_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.49 | 104.1 | 95.36 | 88.38 |
+| ota2_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.52 | 96.48 | 92.61 | 89.58 |
+| startup | at most 15.6 | us | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 38.95 |
+| sndr | at least 78 | dB | model, integrator 1 and OTA 1 extracted | 80.91 | 80.65 | 80.59 | 80.41 |
+| sndr_stretch | at least 84 | dB | model, integrator 1 and OTA 1 extracted | 80.91 | 80.65 | 80.59 | 80.41 |
+| model_agreement | at most 2 |  | model and schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 |
 | logic_bench | at most 0 |  | RTL | 0 | not run | not run | not run |
 | logic_reset | at most 0 |  | RTL | 0 | not run | not run | not run |
 | flow_setup | at least 0 | ns | routed logic | 8.026 | not run | not run | not run |
 | flow_hold | at least 0 | ns | routed logic | 0.193 | not run | not run | not run |
 | flow_violations | at most 0 |  | routed logic | 0 | not run | not run | not run |
-| dc_input_cm | at most 1.0 | %FS | schematic | not run | 0 to 0.1465 | not run | not run |
-| accuracy_delay | at most 2 | % | schematic | 2.624 | 1.669 | 1.244 | 1.402 |
-| accuracy_chop | at most 0 |  | schematic | 0 | 0 | 0 | 0 |
+| dc_input_cm | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | not run | 0.09766 to 0.1953 | not run | not run |
+| accuracy_delay | at most 2 | % | schematic, integrator 1 and OTA 1 extracted | 0.03475 | 0.1851 | 0.6527 | 0.0217 |
+| accuracy_chop | at most 0 |  | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 |
 <!-- end of results table -->
 
 The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/spec/values.csv signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml --document doc/datasheet.md --run "..."` from the spec/values.csv that `signoff run` leaves.
@@ -105,6 +105,8 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 
 ## Limitations
 
-- The transistor SNDR at tt (4096-cycle record) has no figure. The record stopped with ngspice's "timestep too small" in its third part.
-- The project's transient settings (trapezoidal steps, chgtol 1e-16, trtol 2) missed the accuracy bench's 2% at tt in the run above (2.62%) and at two crossing corners, so every transient figure above waits for a run on tighter settings (doc/notes/transient-settings.md).
+- The transistor SNDR at tt (4096-cycle record) has no figure. On trtol 2 the record stopped with ngspice's "timestep too small" in its third part; on trtol 1 it has run its first part only.
+- At fast_hot the output common modes settle 16 to 23 mV above vcm after reset, past the startup bench's 20 mV window (doc/notes/startup-fast-hot.md).
+- Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
+- The table above comes from a run made before the offset bench was shortened to 32 cycles and the modulator bench to 64 cycles (doc/notes/ci-time.md); no whole sign-off run has been made since.
 - signoff/pending lists every open item with its best figure.

@@ -26,7 +26,7 @@ You run every crossing with:
 make crossings CROSSINGS=/path/to/folder
 ```
 
-The target calls `signoff sim benches/crossings.toml` once for each corner with the block benches (settling, loops, noise, accuracy and the five cell benches in benches/cells), once for settling at both input common modes, and twice for the passives bench, each with `-j 1`. It then writes table.md (every row and figure) and passives.md into the folder and exits non-zero when a row is missed, a run failed or a passive check failed. A log that is already in the folder is not run again, so you should empty the folder after changing a circuit. The whole target took about 75 minutes of one core.
+The target calls `signoff sim benches/crossings.toml` once for each corner with the block benches (settling, loops, noise, accuracy and the five cell benches in benches/cells), once for settling at both input common modes, and twice for the passives bench, each with `-j 1`. It then writes table.md (every row and figure) and passives.md into the folder and exits non-zero when a row is missed, a run failed or a passive check failed. A log that is already in the folder is not run again, so you should empty the folder after changing a circuit. The whole target took about 75 minutes of one core in its first run, and about two hours of wall time on commit 88904cf (trtol 1), while the machine ran a sign-off run beside it.
 
 The cell benches are plain decks that signoff runs with its own models, supply and temperature. They take their supply from the parameter vdd and set no temperature of their own, because signoff places its `.temp` line ahead of the deck and ngspice takes the last one.
 
@@ -49,72 +49,57 @@ The locked rows hold the settling, loops, noise and accuracy figures. The cell b
 
 ## Results
 
-The figures come from one run of `make crossings` on this change. The locked corners' figures are in the project README. A figure in bold misses its row.
+The figures come from one run of `make crossings` on commit 88904cf: trtol 1, integrator 1 and OTA 1 as their extraction, and the bias at 1.25 times the plan's. The locked corners' figures are in the project README. Every row was met.
 
 | row | limit | slow_cold_high | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|
-| settling | at most 0.8 us | 0.573 | 0.472 | 0.551 | 0.572 |
-| ota1_phase_margin | at least 60 deg | 121.1 | 103.8 | 97.3 | 104.4 |
-| ota1_cm_phase_margin | at least 60 deg | 100.2 | 98.5 | 116.9 | 99.1 |
-| ota2_phase_margin | at least 60 deg | 93.0 | 92.2 | 107.2 | 92.6 |
-| ota2_cm_phase_margin | at least 60 deg | 91.9 | 91.3 | 98.5 | 91.6 |
-| noise, at 70 C (estimate) | at most 20 uVrms | 16.49 | 18.53 | **21.18** | 16.85 |
-| accuracy_delay | at most 2% | **4.34** | 0.79 | 1.67 | **23.57** |
+| settling | at most 0.8 us | 0.593 | 0.556 | 0.602 | 0.640 |
+| ota1_phase_margin | at least 60 deg | 102.1 | 95.1 | 103.2 | 96.6 |
+| ota1_cm_phase_margin | at least 60 deg | 95.6 | 94.9 | 102.5 | 95.6 |
+| ota2_phase_margin | at least 60 deg | 90.7 | 89.6 | 102.6 | 90.4 |
+| ota2_cm_phase_margin | at least 60 deg | 90.7 | 90.1 | 95.6 | 90.4 |
+| noise, at 70 C (estimate) | at most 20 uVrms | 14.48 | 16.12 | 16.11 | 14.89 |
+| accuracy_delay | at most 2% | 0.019 | 0.062 | 0.256 | 0.042 |
 | accuracy_chop | 0 | 0 | 0 | 0 | 0 |
 | comparator_decisions | 0 | 0 | 0 | 0 | 0 |
 | comparator_decision_time | at most 950 ns | 1.98 | 2.32 | 3.00 | 2.34 |
 | clkgen_checks | 0 | 0 | 0 | 0 | 0 |
-| clkgen_gap | at least 5 ns | 16.66 | 18.83 | 21.99 | 20.35 |
+| clkgen_gap | at least 5 ns | 16.66 | 18.84 | 21.99 | 20.35 |
 | clkgen_p2_width | at least 850 ns | 954.3 | 951.7 | 947.0 | 949.6 |
-| clkgen_delayed_lag | at least 0.5 ns | 4.43 | 4.97 | 5.95 | 5.44 |
-| tgate_resistance | at most 20 kOhm | 5.05 | 3.91 | 19.10 | 3.91 |
+| clkgen_delayed_lag | at least 0.5 ns | 4.43 | 4.97 | 5.95 | 5.45 |
+| tgate_resistance | at most 20 kOhm | 5.06 | 3.91 | 19.10 | 3.91 |
 | dacsw_vrefp_resistance | at most 20 kOhm | 14.89 | 7.74 | 13.04 | 7.74 |
 | dacsw_vrefn_resistance | at most 20 kOhm | 4.29 | 6.25 | 12.33 | 6.25 |
-| dacsw_vcm_resistance | at most 20 kOhm | 5.05 | 3.91 | 19.10 | 3.91 |
-| chopper_resistance | at most 10 kOhm | 2.53 | 1.93 | 9.39 | 1.93 |
-| chopper_capacitance | at most 400 fF | 19.6 | 20.3 | 17.3 | 20.3 |
+| dacsw_vcm_resistance | at most 20 kOhm | 5.06 | 3.91 | 19.10 | 3.91 |
+| chopper_resistance | at most 10 kOhm | 0.63 | 0.48 | 2.35 | 0.48 |
+| chopper_capacitance | at most 400 fF | 69.9 | 73.2 | 60.8 | 73.2 |
 
-Other figures of the same runs:
+The cell benches of the run read the chopper's resistance as 0.48 to 2.35 kOhm and its output capacitance as 61 to 73 fF, where the first run read 1.93 to 9.39 kOhm and 17 to 20 fF: the chopper has eight fingers a device since then. The tgate and DAC switch figures did not change.
 
-| figure | slow_cold_high | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
-|---|---|---|---|---|
-| settling peak_output_ua | 31.2 | 23.4 | 12.6 | 24.4 |
-| loops beta | 0.831 | 0.830 | 0.830 | 0.831 |
-| loops ota1_ugf_mhz | 10.83 | 5.58 | 37.68 | 4.61 |
-| loops ota1_cmfb_offset_v | -0.064 | 0.022 | -0.063 | 0.022 |
-| noise switch_uvrms | 11.60 | 12.82 | 12.82 | 11.60 |
-| noise ota_uvrms | 11.72 | 13.39 | 16.86 | 12.22 |
-| noise unity_gain_mhz | 6.84 | 5.58 | 12.11 | 4.61 |
-| noise cs_pf | 1.100 | 0.901 | 0.901 | 1.100 |
-| accuracy reference_ns | 0.210 | 0.145 | 0.441 | 0.145 |
-| accuracy chain_ns | 0.201 | 0.144 | 0.434 | 0.111 |
-| comparator iavg_na | 113.8 | 153.0 | 90.1 | 154.2 |
-| clkgen i_clkgen_ua | 0.519 | 0.477 | 0.358 | 0.536 |
-
-The cell figures at fast_hot_low and fast_hot_wcs are equal except for the clock generator, whose wire loads are cparasitic and follow the capacitor corner. At slow_cold_bcs the switch resistances are those of the locked slow_cold corner, which has the same transistors, supply and temperature.
+The first run of `make crossings`, on trtol 2 with the two-finger chopper and the schematic integrator, missed three rows: accuracy_delay at slow_cold_high (4.34%) and fast_hot_wcs (23.57%), and the noise estimate at slow_cold_bcs (21.18 uVrms). trtol 1 (doc/notes/transient-settings.md) and the eight-finger chopper (doc/notes/chopper-noise.md) removed those misses, as the table shows.
 
 ## Input common mode
 
-The settling bench moves both inputs with vincm and keeps the largest -6 dBFS step (0.3 V differential, d selecting vrefp). The column at 0.6 V is the locked run in the project README for the locked corners and the block runs above for the crossings.
+The settling bench moves both inputs with vincm and keeps the largest -6 dBFS step (0.3 V differential, d selecting vrefp). The 0.5 V and 0.7 V columns come from the same run of `make crossings`; at 0.6 V the crossings are the block runs above.
 
 | corner | 0.5 V | 0.6 V | 0.7 V |
 |---|---|---|---|
-| tt | 0.491 | 0.491 | 0.488 |
-| slow_cold | 0.682 | 0.669 | 0.648 |
-| slow_hot | 0.635 | 0.644 | 0.643 |
-| fast_hot | 0.456 | 0.458 | 0.459 |
-| slow_cold_high | 0.586 | 0.573 | 0.560 |
-| fast_hot_low | 0.466 | 0.472 | 0.477 |
-| slow_cold_bcs | 0.562 | 0.551 | 0.534 |
-| fast_hot_wcs | 0.565 | 0.572 | 0.578 |
+| tt | 0.528 | see README | 0.521 |
+| slow_cold | 0.714 | see README | 0.703 |
+| slow_hot | 0.675 | see README | 0.669 |
+| fast_hot | 0.533 | see README | 0.530 |
+| slow_cold_high | 0.606 | 0.593 | 0.580 |
+| fast_hot_low | 0.555 | 0.556 | 0.557 |
+| slow_cold_bcs | 0.605 | 0.602 | 0.593 |
+| fast_hot_wcs | 0.637 | 0.640 | 0.642 |
 
-Settling time in us against the specification's 0.8 us. Every run met the row. The slowest is slow_cold at an input common mode of 0.5 V (0.682 us), where OTA 1's tail has the least headroom (design review, R11).
+Settling time in us against the specification's 0.8 us. Every run met the row. The slowest is slow_cold at an input common mode of 0.5 V (0.714 us), where OTA 1's tail has the least headroom (design review, R11).
 
 ## Passives and mismatch
 
 The passives bench (benches/passives.sp) places the cap_cmim units that the design uses (the 12.86 um unit of Cs1, Cint1, Cs2 and Cint2 twice, the 11.5 um unit of Cdac2 and the 8 um unit of the bias decoupling), a 20 fF cparasitic, one each of the PDK's rsil, rppd and rhigh resistors (0.5 um by 5 um), two 8/1 um NMOS at 0.3 V of gate voltage as in OTA 1's input pair, and two 0.9/0.28 um NMOS switches. It reads the capacitors from an AC current at 1 MHz and the resistors and transistors from an operating point. The design places no resistor of the PDK, so the resistors only show that the res key of a corner reaches the models.
 
-`python3 -m measure.crossings passives` checks the corner runs and the mismatch samples. Every capacitor must fall from wcs through typical to bcs at typical MOS, and from wcs to bcs between two corners that differ only in their passives. Every resistor's typical value must lie between its wcs and bcs values, which must differ by at least 1%. Across the mismatch samples each capacitor and transistor of a pair must move, and the two of a pair must differ in some sample. All checks passed.
+`python3 -m measure.crossings passives` checks the corner runs and the mismatch samples. Every capacitor must fall from wcs through typical to bcs at typical MOS, and from wcs to bcs between two corners that differ only in their passives. Every resistor's typical value must lie between its wcs and bcs values, which must differ by at least 1%. Across the mismatch samples each capacitor and transistor of a pair must move, and the two of a pair must differ in some sample. All checks passed, in the first run and again on commit 88904cf, whose figures are below.
 
 | figure | tt | passives_wcs | passives_bcs | slow_cold | slow_cold_bcs | fast_hot_wcs | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -141,7 +126,9 @@ Five mismatch samples at tt (`signoff sim benches/crossings.toml passives --corn
 
 The Cs1 units move by 0.13 fF to 0.15 fF rms (0.06%), the input devices' currents by 1.3% to 1.5% rms and the switches' resistance by 0.8% to 0.9% rms. The cparasitic capacitor has no mismatch model and stays at 20 fF.
 
-## Failures
+## Failures of the first run
+
+Both failures below were in the first run, and neither is in the run of commit 88904cf above.
 
 ### Noise at slow transistors with bcs passives
 
@@ -162,7 +149,7 @@ The decks that signoff wrote were run again with ngspice outside signoff, with t
 | slow_cold_high | trap, chgtol 1e-16, trtol 1 | 0.13% | 0.573351 | 4.6 min |
 | fast_hot_wcs | trap, chgtol 1e-16, trtol 1 | 0.07% | 0.572384 (0.572343 with the project settings) | 3.7 min |
 
-With trtol 1 the error falls below 0.2% at both corners, and the settling figures move by less than 0.05 ns, so the settling, loops and noise figures at these corners stand. trtol 1 costs about 30% more time on the accuracy bench. The project settings were kept at trtol 2 for now, because tightening them means running every whole-modulator bench and the 4096-cycle record again. The miss is listed in signoff/pending as crossing_accuracy until the settings are tightened.
+With trtol 1 the error falls below 0.2% at both corners, and the settling figures move by less than 0.05 ns, so the settling, loops and noise figures at these corners stand. trtol 1 costs about 30% more time on the accuracy bench. The project settings were then tightened to trtol 1 (commit 8d6d17d), and the run of commit 88904cf above reads 0.019% and 0.042% at these two corners.
 
 ## What was not run
 

@@ -28,7 +28,7 @@ Cs1 takes the centre 4 x 2 block and Cint1 the rest, each side on a checkerboard
 
 In OTA 1 the input pair is one row of four fingers on shared tail sources in the order M1 M2 M2 M1. The CMFB sinks M9 and M10 are split into two fingers each in the same order on shared vss sources, and the PMOS sources M3 and M4 are one row of eight fingers in the order M3 M3 M4 M4 M4 M4 M3 M3. In the switch cell the p side is placed to the left and the n side in mirror order to the right, each n side device with its columns reversed. The two choppers and the two switches between b0p and b0n (tie and zro0) sit in the centre, input chopper left and output chopper right. Read from the device positions in switches.ext of the same run, every n side finger lies within 1.8 um of the mirror image of its p side finger about the row centre, and the offset comes from the 1 um riser grid.
 
-Each chopper device has eight fingers, as in the schematic (NMOS 1.0 um and PMOS 1.4 um a finger), so a chopper is one NMOS row and one PMOS row of 32 fingers on shared diffusion. The four switches of a chopper go round their ring of nets (oinp, vgp, oinn, vgn for the input chopper) forward for the first 16 fingers and backward for the last 16, so that each switch has four fingers on either side of the row centre and its centroid on it.
+Each chopper device has eight fingers, as in the schematic (NMOS 1.0 um and PMOS 1.4 um a finger), so a chopper is 32 NMOS and 32 PMOS fingers. Since the offset found on the extraction, they lie in two rows of 16 on shared diffusion for each type, the second row starting from the other side's net, so that both OTA inputs get the same end columns (doc/notes/chopper-injection.md). In each row the four switches go round their ring of nets (oinp, vgp, oinn, vgn for the input chopper) forward for the first 8 fingers and backward for the last 8, so that each switch has two fingers on either side of the row centre.
 
 ## Results
 

@@ -4,7 +4,7 @@
 
 OTA 1 sits between an input and an output chopper, which are clocked by chop at fs/2. The chop divider changes state at the start of p1, so chop holds for the whole of a cycle and takes the other value in the next one. An offset of OTA 1 is therefore integrated with alternating sign in successive p2 phases and cancels over every pair of cycles. What is left comes from the parts outside the choppers, chiefly the charge that the top-plate switches (xtcp, xtcn, xtgp, xtgn in `spice/integrator1.spice`) inject, and from unequal injection of the choppers themselves.
 
-The offset bench (`benches/offset.sp`) runs integrator 1 with integrator 2 as its load, with the input shorted and the DAC off. It reads the drift of y1 over 64 cycles and refers it to the input through the gain of 0.2 per cycle (vos_mv). The row asks for at most 0.5 mV in the worst of 20 mismatch samples at tt.
+The offset bench (`benches/offset.sp`) runs integrator 1 with integrator 2 as its load, with the input shorted and the DAC off. It reads the drift of y1 over 32 cycles and refers it to the input through the gain of 0.2 per cycle (vos_mv). The drift was read over 64 cycles until commit 318816c; it went to 32 when the sign-off run on trtol 1 neared CI's two hours, in which the 20 samples had taken about 30 minutes of the machine's eight cores. A residual offset of 0.18 mV still moves y1 by about 1.2 mV over 32 cycles, far above the simulator's error. The row asks for at most 0.5 mV in the worst of 20 mismatch samples at tt.
 
 ## Results
 

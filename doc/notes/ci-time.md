@@ -1,0 +1,20 @@
+# CI time on trtol 1
+
+## What failed
+
+The sign-off run of `.ci/run` on a clean clone of commit d7e3d68, the first with trtol 1, the extracted integrator 1 and the higher bias, started at 02:49 and was still running its last two benches at 04:50, past CI's limit of 120 minutes. The machine had eight cores, of which one ran `make crossings` for the whole run. The last benches were the two runs of the dc bench for the dc_input_cm row, which signoff starts after every locked row's runs, about 90 minutes into the run, and which take about 37 minutes each at slow_cold.
+
+The runs added up to roughly 800 minutes of one core: the testmode bench about 45 minutes a corner, the dc bench about 37 minutes a run over six runs, the offset bench about 10 minutes a sample over 20 samples, the modulator bench about 45 minutes, and the rest (startup, settling, loops, noise, model, accuracy, the planted faults, logic and flow) well under 100 minutes together. On eight cores that alone is 100 minutes.
+
+## Fix
+
+Two benches were shortened where their figure does not need the length:
+
+| bench | before | after | why it is enough |
+|---|---|---|---|
+| offset | drift of y1 over 64 cycles | over 32 cycles | a residual offset of 0.18 mV still moves y1 by about 1.2 mV, far above the simulator's error |
+| modulator | power and swing over 256 cycles | over 64 cycles | the supply current repeats every cycle; the swing of the integrators over whole records comes from the model |
+
+That takes about 230 minutes of one core off the run. The dc bench keeps its records of 128 cycles a level, because a shorter sinc2-weighted record resolves the error more coarsely, nearer the row's 1 %FS.
+
+The check of both changes is one `signoff sim` run of each at tt on the commit that shortened them, given below. No whole `.ci/run` of the shortened benches fitted in the working session; the next landing run is the first.
