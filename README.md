@@ -43,9 +43,11 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | noise (estimate) | at most 20 uVrms at 70 C | 15.25, 15.00, 15.00, 16.06 uVrms | met |
 | startup | at most 15.6 us | 0, 0, 0, 38.95 us: at fast_hot both output common modes sit 16 to 23 mV above vcm | missed at fast_hot (doc/notes/startup-fast-hot.md) |
 | accuracy_delay (project) | at most 2% | 0.035, 0.185, 0.653, 0.022% | met |
-| beta (signoff/integrator1.toml, extraction) | at least 0.7 | 0.762, 0.770, 0.769, 0.753 | met |
+| beta (signoff/integrator1.toml, extraction) | at least 0.7 | 0.762, 0.770, 0.769, 0.753; 0.760, 0.768, 0.767, 0.751 with the chopper in two rows | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (RTL) | met |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (routed and filled, slow and fast, 5% derate) | met |
+
+After the chopper went to two rows (commit ee13c4b), `signoff run signoff/integrator1.toml` ended SIGNOFF PASS, and `signoff sim` of the settling and loops benches at the four corners read settling 0.530 to 0.715 us and phase margins of at least 93.5, 93.7, 88.4 and 89.6 deg, all on the extraction. The other rows were not run again on that commit.
 
 ## Ports
 

@@ -101,7 +101,7 @@ Each step first holds both integrators in reset for 8 cycles and then counts ove
 
 ![Integrator 1 drawn in Magic](integrator1_layout.png)
 
-Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture by `make layout-png`): the 48 MIM units of Cs1 and Cint1 in one common-centroid array inside a ring of 32 dummies at the bottom, the switches, DAC switches and both choppers above it, and OTA 1 as its own cell on top. It measures 225.75 um by 265.44 um (0.060 mm^2), twice the plan's 0.03 mm^2, because its channels keep the tracks of the two sides apart, and it passes the kit's KLayout DRC and signoff's LVS in signoff/integrator1.toml (doc/notes/integrator1-layout.md). Its wiring gives OTA 1 a feedback factor of 0.753 to 0.770 in p2 over the corners (signoff sim signoff/integrator1.toml beta on commit 88904cf, extraction), against 0.7 that the settling row needs (doc/notes/integrator1-wiring.md).
+Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture by `make layout-png`): the 48 MIM units of Cs1 and Cint1 in one common-centroid array inside a ring of 32 dummies at the bottom, the switches, DAC switches and both choppers above it, and OTA 1 as its own cell on top. It measures 225.75 um by 265.44 um (0.060 mm^2), twice the plan's 0.03 mm^2, because its channels keep the tracks of the two sides apart, and it passes the kit's KLayout DRC and signoff's LVS in signoff/integrator1.toml (doc/notes/integrator1-layout.md). Its wiring gives OTA 1 a feedback factor of 0.751 to 0.768 in p2 over the corners (signoff run signoff/integrator1.toml on commit ee13c4b, extraction), against 0.7 that the settling row needs (doc/notes/integrator1-wiring.md).
 
 ## Limitations
 
