@@ -110,5 +110,5 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R20
      - At fast_hot, with the extracted integrator and the higher bias, both output common modes settle 16 to 23 mV above vcm after reset, past the startup bench's 20 mV window (38.95 us).
      - moderate
-     - Not fixed. Mirroring OTA 1's output tracks did not move it (39.29 us). The cause, the bias or the wiring, is not separated yet (doc/notes/startup-fast-hot.md).
+     - Not fixed. Mirroring OTA 1's output tracks did not move it (39.29 us), nor did the plan's bias (39.16 us), so the extracted wiring or trtol 1 is the cause, not separated yet (doc/notes/startup-fast-hot.md).
      - startup bench at every corner; listed in signoff/pending.

@@ -10,6 +10,8 @@ The bench's record (startup.txt of that run) shows no slow start: after rst_n ri
 
 1. In the OTA cell each output ran beside the other output and the other side's sense reset node (outn beside rtp, 16.5 fF). The tracks were put in a mirrored order, each output beside its own reset node: `signoff sim signoff/mimcapdelta.toml startup --corner fast_hot` read 39.29 us, no better, and the change was taken back.
 
+2. The bias reference diode was put back at 1 um (the plan's bias) in a copy of commit a77a2f5, with everything else as it is: the bench read 39.16 us, with the last four phase ends within 24.2 mV and 27.4 mV. The bias change is therefore not the cause.
+
 ## Not done yet
 
-Which of the two changes of commit 88904cf moves the common mode at fast_hot, the bias at 1.25 times or the extracted wiring, has not been separated. The sink-gate references of the bias cell come from half-circuit copies at half scale (doc/notes/cmfb-common-mode-error.md), and whether those copies still track OTA 1 at the higher current and at ff and 1.32 V is the first thing to run. The row is listed in signoff/pending.
+What remains is the extraction of integrator 1 and OTA 1, or trtol 1, which came in the same stretch of work; the schematic at trtol 1 has not been run at fast_hot. In the OTA cell's extraction the common-mode sense node cms couples 15.2 fF to rbp and 1.7 fF to rbn, the two sides of its switched sense capacitors, which may bias the common-mode loop, and is the first thing to look at. The row is listed in signoff/pending.
