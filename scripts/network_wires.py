@@ -14,7 +14,7 @@ import argparse
 import collections
 import sys
 
-from model.extract import spice_number
+from model.extract import extracted_capacitors
 
 # nets of the integrator and the benches' names for them
 BENCH_NETS = {
@@ -32,15 +32,9 @@ GROUND = "vss"
 def capacitors(text):
     """Total capacitance in farads between each pair of nets, from the C lines of a netlist."""
     pairs = collections.Counter()
-    for line in text.splitlines():
-        if not line[:1].upper() == "C":
-            continue
-        fields = line.split()
-        if len(fields) < 4:
-            raise ValueError(f"cannot read capacitor line '{line.strip()}'")
-        first, second = fields[1].lower(), fields[2].lower()
+    for (first, second), value in extracted_capacitors(text):
         if first != second:
-            pairs[tuple(sorted((first, second)))] += spice_number(fields[3])
+            pairs[tuple(sorted((first, second)))] += value
     if not pairs:
         raise ValueError("the netlist holds no capacitor")
     return pairs
