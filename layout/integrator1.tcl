@@ -101,7 +101,7 @@ namespace eval integrator1 {
     variable unit 12.86
     variable columns 10
     variable rows 8
-    # m4 tracks of each channel of the array, from the bottom, 1 um apart. The
+    # m4 tracks of each channel of the array, from the bottom, track_pitch apart. The
     # p side mirrors the n side about a vss track in the middle, so that no
     # track runs beside a track of the other side, and vss tracks shield the
     # channel's edges. Only the two inner channels carry the sampling nets.
