@@ -39,19 +39,22 @@ def sndr_db(bits, signal_bin, osr):
     The record length N must be a power of two, and the tone must complete
     exactly ``signal_bin`` cycles in it. The record is weighted with a
     periodic Hann window, which spreads a coherent tone over exactly three
-    bins, and the power of each bin up to the band edge N/(2 osr) is taken.
+    bins. Bin k is centred on k fs/N, so the band from 0 to fs/(2 osr) is
+    N/(2 osr) bins wide and ends in the middle of its edge bin
+    B = N/(2 osr). At N = 4096 and OSR 128 the band is 16 bins of 125 Hz.
 
     ==========================  ==============================================
     bins                        use
     ==========================  ==============================================
-    0 and 1                     excluded (DC spread by the window)
+    0 and 1                     DC spread by the window, left out
     signal_bin - 1 to + 1       signal, summed
-    the rest, 2 to N/(2 osr)    noise and distortion, summed
+    2 to B - 1, the rest        noise and distortion, summed
+    B                           noise and distortion, with weight one half
     ==========================  ==============================================
 
-    This is the customary rule for delta-sigma spectra. The excluded bins
-    are not extrapolated, so white noise reads low by the share of the band
-    that they hold (5 of 17 bins at N = 4096 and OSR 128), while shaped
+    At N = 4096 and OSR 128 the noise is bins 2, 3 and 7 to 15 and half of
+    bin 16, 11.5 of the 16 bins. The bins left out are not extrapolated, so
+    white noise reads low by their share of the band, while shaped
     quantisation noise, which rises as f^4, loses well under 0.1 dB.
     """
     bits = _finite_array(bits, "bitstream")
@@ -62,14 +65,14 @@ def sndr_db(bits, signal_bin, osr):
         raise ValueError(f"OSR {osr} is not a positive integer")
     band = length // (2 * int(osr))
     low, high = signal_bin - 1, signal_bin + 1
-    if int(signal_bin) != signal_bin or low < 2 or high > band:
+    if int(signal_bin) != signal_bin or low < 2 or high > band - 1:
         raise ValueError(
-            f"signal bin {signal_bin} must lie from bin 3 to bin {band - 1}"
+            f"signal bin {signal_bin} must lie from bin 3 to bin {band - 2}"
         )
 
     power = np.abs(np.fft.rfft(bits * hann(length))) ** 2
     signal = power[low:high + 1].sum()
-    noise = power[2:low].sum() + power[high + 1:band + 1].sum()
+    noise = power[2:low].sum() + power[high + 1:band].sum() + power[band] / 2
     if signal <= 0:
         raise ValueError(f"no signal in bins {low} to {high}")
     if noise <= 0:
@@ -78,9 +81,9 @@ def sndr_db(bits, signal_bin, osr):
 
 
 def noise_bins(length, signal_bin, osr):
-    """Number of bins that sndr_db counts as noise and distortion."""
+    """Width in bins of the noise that sndr_db counts, the edge bin as one half."""
     band = length // (2 * int(osr))
-    return (band + 1) - 2 - 3
+    return band - 2 - 3 + 0.5
 
 
 def spectrum_dbfs(bits, sample_rate):

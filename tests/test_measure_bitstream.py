@@ -40,7 +40,7 @@ def test_sndr_of_sine_in_white_noise(osr, records, tolerance):
     counted = noise_bins(LENGTH, SIGNAL_BIN, osr) / band
     expected = 10 * math.log10(amplitude**2 / 2 / (sigma**2 / osr * counted))
 
-    # average the noise of several records at OSR 128, where twelve bins carry it
+    # average the noise of several records at OSR 128, where 11.5 bins carry it
     generator = np.random.default_rng(7)
     ratios = []
     for _ in range(records):
@@ -52,9 +52,9 @@ def test_sndr_of_sine_in_white_noise(osr, records, tolerance):
 
 
 def test_sndr_of_ideal_modulator():
-    # A single 4096-sample record scatters from 81 to 86 dB with the tone
-    # phase, because only twelve bins carry the noise. The mean over eight
-    # phases is near 83 dB, as a 65536-sample record gives.
+    # A single 4096-sample record scatters from 81 to 87 dB with the tone
+    # phase, because only 11.5 bins carry the noise. The mean over eight
+    # phases is near 83.5 dB.
     start = 256
     results = []
     for phase in np.linspace(0, np.pi, 8, endpoint=False):
@@ -66,6 +66,21 @@ def test_sndr_of_ideal_modulator():
     assert 82 < np.mean(results) < 84.5
 
 
+def test_noise_is_11_5_of_16_band_bins():
+    assert LENGTH // (2 * OSR) == 16
+    assert noise_bins(LENGTH, SIGNAL_BIN, OSR) == 11.5
+
+
+@pytest.mark.parametrize("tone_bin, counted", [(15, 11 / 32), (16, 6 / 32), (17, 1 / 32)])
+def test_band_edge_bin_counts_one_half(tone_bin, counted):
+    # The window puts 1/16, 1/4 and 1/16 of a tone's power in its three bins.
+    # Against the signal's 12/32, bin 16 counts 1/2 of its share, bin 17 none.
+    signal, spur = 0.5, 0.01
+    record = tone(signal, SIGNAL_BIN, LENGTH) + tone(spur, tone_bin, LENGTH)
+    expected = 10 * math.log10(signal**2 * 12 / 32 / (spur**2 * counted))
+    assert sndr_db(record, SIGNAL_BIN, OSR) == pytest.approx(expected, abs=1e-6)
+
+
 def test_sndr_rejects_bad_records():
     record = tone(0.5, SIGNAL_BIN, LENGTH)
     with pytest.raises(ValueError, match="power of two"):
@@ -73,7 +88,7 @@ def test_sndr_rejects_bad_records():
     with pytest.raises(ValueError, match="signal bin"):
         sndr_db(record, 2, OSR)
     with pytest.raises(ValueError, match="signal bin"):
-        sndr_db(record, 16, OSR)
+        sndr_db(record, 15, OSR)
     with pytest.raises(ValueError, match="no signal"):
         sndr_db(np.zeros(LENGTH), SIGNAL_BIN, OSR)
 
