@@ -2,13 +2,14 @@
 
 from .bitstream import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
 from .loop import phase_margin
-from .noise import NoiseEstimate, noise_estimate
+from .noise import NoiseEstimate, chopped_density, noise_estimate
 from .transient import edge_time, settling_time
 from .wrdata import read_wrdata
 
 __all__ = [
     "NoiseEstimate",
     "bits_from_levels",
+    "chopped_density",
     "edge_time",
     "error_pct",
     "noise_estimate",

@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from .loop import phase_margin
-from .noise import noise_estimate
-from .post import OSR, parameter, progress, supply
+from .noise import chopped_density, noise_estimate
+from .post import CLOCK_HZ, OSR, parameter, progress, supply
 from .wrdata import only_vector, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-WHITE_BAND_HZ = (100e3, 5e6)
+CHOP_HZ = CLOCK_HZ / 2
 PROBE_HZ = 1e3
 
 DECK = """* OTA 1 noise with its p2 load
@@ -96,14 +96,6 @@ def run_deck(folder, deck):
     return float(found[1])
 
 
-def white_floor(frequency, density):
-    inside = (frequency >= WHITE_BAND_HZ[0]) & (frequency <= WHITE_BAND_HZ[1])
-    if inside.sum() < 5:
-        raise ValueError("the noise sweep does not cover the white band")
-    index = np.argmin(density[inside])
-    return float(density[inside][index]), float(frequency[inside][index])
-
-
 def corner_estimate(folder, header, netlist, temp):
     """Run the noise deck at the corner in folder and return the estimate with its ingredients."""
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, vdd=supply(), vrefp=parameter("VREFP"),
@@ -115,10 +107,13 @@ def corner_estimate(folder, header, netlist, temp):
     unity, margin = phase_margin(next(iter(table.values())), only_vector(table, "loop.txt", complex_data=True))
     progress(f"loop unity gain {unity / 1e6:.3f} MHz, phase margin {margin:.1f} deg")
 
-    # white floor of the OTA's input-referred noise
+    # OTA input-referred density folded into the band by the chopper
     table = read_wrdata(folder / "noise.txt")
-    density, where = white_floor(next(iter(table.values())), only_vector(table, "noise.txt"))
-    progress(f"white floor {density * 1e9:.2f} nV/rtHz at {where / 1e3:.0f} kHz")
+    frequency, spectrum = next(iter(table.values())), only_vector(table, "noise.txt")
+    density = chopped_density(frequency, spectrum, CHOP_HZ)
+    at_chop = float(np.sqrt(np.interp(np.log(CHOP_HZ), np.log(frequency), spectrum**2)))
+    progress(f"density {at_chop * 1e9:.2f} nV/rtHz at {CHOP_HZ / 1e3:g} kHz, "
+             f"{density * 1e9:.2f} nV/rtHz over the chopper's odd harmonics")
 
     estimate = noise_estimate(temp, cs, OSR, density, unity)
     return estimate, density, unity, cs
@@ -134,7 +129,7 @@ def main():
     estimate, density, unity, cs = corner_estimate(folder, header, netlist, parameter("TEMP"))
     figures = {"vn_uvrms": estimate.total_uvrms, "switch_uvrms": estimate.switch_uvrms, "ota_uvrms": estimate.ota_uvrms,
                "ota_density_nv": density * 1e9, "unity_gain_mhz": unity / 1e6, "cs_pf": cs * 1e12}
-    progress("vn_uvrms is an estimate: the OTA's .noise white floor over the loop's noise bandwidth, plus computed kT/C")
+    progress("vn_uvrms is an estimate: the OTA's .noise density at the chopper's odd harmonics over the loop's noise bandwidth, plus computed kT/C")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
