@@ -10,7 +10,8 @@ import numpy as np
 
 from .bitstream import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
 from .loop import phase_margin
-from .transient import edge_time, settling_time, time_to_band, toggles_per_period
+from .transient import (charge_per_cycle, clock_to_output_delays, crossing_times, edge_time, settling_time,
+                        time_to_band, toggles_per_period)
 from .wrdata import only_vector, read_wrdata, vector
 
 CLOCK_HZ = 512e3
@@ -25,6 +26,8 @@ STARTUP_BAND_V = 0.02
 STARTUP_PHASE_END_S = 30e-9
 CHOP_FROM_S = 8 / CLOCK_HZ
 CHOP_PERIODS_LEAST = 12
+MODULATOR_TRANSITIONS_LEAST = 8
+MODULATOR_CYCLES_LEAST = 32
 LOOPS = {"ota1": "ota1_dm", "ota1_cm": "ota1_cm", "ota2": "ota2_dm", "ota2_cm": "ota2_cm"}
 
 
@@ -58,6 +61,34 @@ def read_bits(folder, name, samples, vdd):
 
 
 def modulator(folder, vdd):
+    """clk-to-dout delays and the charge that each input pin takes in a clock cycle."""
+    path, table = load(folder, "wave.txt")
+    time = next(iter(table.values()))
+    clock = vector(table, "clk", path)
+
+    # delay of every dout transition from its rising clk edge
+    delays = clock_to_output_delays(time, clock, vector(table, "dout", path), vdd / 2)
+    if delays.size < MODULATOR_TRANSITIONS_LEAST:
+        raise ValueError(f"{path}: {delays.size} dout transitions, fewer than {MODULATOR_TRANSITIONS_LEAST}")
+    if np.any(delays >= 1 / CLOCK_HZ):
+        raise ValueError(f"{path}: a dout transition lies a whole clock period or more after its clk edge")
+    progress(f"{delays.size} dout transitions, {delays.min() * 1e9:.2f} ns to {delays.max() * 1e9:.2f} ns after clk")
+
+    # input charge over each whole cycle between rising clk edges
+    edges = crossing_times(time, clock, vdd / 2, rising=True)
+    if edges.size - 1 < MODULATOR_CYCLES_LEAST:
+        raise ValueError(f"{path}: {max(edges.size - 1, 0)} whole clock cycles, fewer than {MODULATOR_CYCLES_LEAST}")
+    charges = np.concatenate([charge_per_cycle(time, vector(table, name, path), edges) for name in ("iinp", "iinn")])
+    return {
+        "clk_to_dout_least_ns": delays.min() * 1e9,
+        "clk_to_dout_largest_ns": delays.max() * 1e9,
+        "dout_transitions": delays.size,
+        "input_charge_rms_fc": np.sqrt(np.mean(charges**2)) * 1e15,
+        "input_charge_largest_fc": np.max(np.abs(charges)) * 1e15,
+    }
+
+
+def modulator_record(folder, vdd):
     bits = read_bits(folder, "bits.txt", MODULATOR_SAMPLES, vdd)
     sndr = sndr_db(bits, SIGNAL_BIN, OSR)
 
@@ -178,8 +209,8 @@ def loops(folder, vdd):
     return figures
 
 
-BENCHES = {"accuracy": accuracy, "modulator": modulator, "dc": dc, "settling": settling, "startup": startup, "loops": loops}
-NEEDS_SUPPLY = {"accuracy", "modulator", "dc", "settling", "startup"}
+BENCHES = {"accuracy": accuracy, "modulator": modulator, "modulator_record": modulator_record, "dc": dc, "settling": settling, "startup": startup, "loops": loops}
+NEEDS_SUPPLY = {"accuracy", "modulator", "modulator_record", "dc", "settling", "startup"}
 
 
 def parameter(name):

@@ -43,6 +43,35 @@ def toggles_per_period(t, clock, signal, level, after, rising=True):
     return np.histogram(toggles, bins=edges)[0]
 
 
+def clock_to_output_delays(t, clock, output, level):
+    """Delay of every crossing of ``output`` from the last rising ``clock`` edge before it.
+
+    Crossings before the first rising clock edge are left out, because their
+    edge lies outside the data.
+    """
+    edges = crossing_times(t, clock, level, rising=True)
+    if edges.size == 0:
+        raise ValueError(f"no rising clock edge through {level:.4g}")
+    changes = crossing_times(t, output, level, rising=None)
+    changes = changes[changes > edges[0]]
+    launch = edges[np.searchsorted(edges, changes, side="right") - 1]
+    return changes - launch
+
+
+def charge_per_cycle(t, current, edges):
+    """Charge of ``current`` over each interval between neighbouring ``edges``."""
+    t, current = _waveform(t, current)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be two or more increasing times")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError(f"edges {edges[0]:.6g} to {edges[-1]:.6g} s not inside the data ({t[0]:.6g} to {t[-1]:.6g} s)")
+
+    # integrate, then read the integral at each edge
+    total = np.r_[0.0, np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)]
+    return np.diff(np.interp(edges, t, total))
+
+
 def settling_time(t, v, t_start, t_stop, tolerance=5e-4):
     """Time from t_start until v stays within tolerance of its final value.
 

@@ -52,10 +52,10 @@ def run_post(folder, bench, monkeypatch, capsys, vdd=VDD):
     return code, figures, output.err
 
 
-def test_modulator_bench(tmp_path, monkeypatch, capsys):
+def test_modulator_record_bench(tmp_path, monkeypatch, capsys):
     inputs = 0.5 * np.sin(2 * np.pi * 5 * np.arange(-256, 4096) / 4096)
     write_bits(tmp_path / "bits.txt", inputs)
-    code, figures, _ = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    code, figures, _ = run_post(tmp_path, "modulator_record", monkeypatch, capsys)
     assert code == 0
 
     # compare with a direct measurement of the same bits
@@ -69,17 +69,17 @@ def test_modulator_bench(tmp_path, monkeypatch, capsys):
     assert spectrum[5, 1] == pytest.approx(-6.0, abs=0.3)
 
 
-def test_modulator_bench_checks_the_record(tmp_path, monkeypatch, capsys):
+def test_modulator_record_bench_checks_the_record(tmp_path, monkeypatch, capsys):
     inputs = 0.5 * np.sin(2 * np.pi * 5 * np.arange(-256, 4000) / 4096)
     write_bits(tmp_path / "bits.txt", inputs)
-    code, _, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    code, _, error = run_post(tmp_path, "modulator_record", monkeypatch, capsys)
     assert code == 1 and "4000 samples" in error
 
     # sample twice per clock cycle
     bits = modulate(np.zeros(4096))
     time = np.arange(4096) * PERIOD / 2
     write_wrdata(tmp_path / "bits.txt", ("time", time), {"v(dout)": VDD / 2 + VDD / 2 * bits})
-    code, _, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    code, _, error = run_post(tmp_path, "modulator_record", monkeypatch, capsys)
     assert code == 1 and "clock period" in error
 
 
@@ -179,13 +179,13 @@ def test_loops_bench_needs_complex_data(tmp_path, monkeypatch, capsys):
 def test_bad_input_file_fails(tmp_path, monkeypatch, capsys, text, message):
     if text is not None:
         (tmp_path / "bits.txt").write_text(text)
-    code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    code, figures, error = run_post(tmp_path, "modulator_record", monkeypatch, capsys)
     assert code == 1 and message in error and not figures
 
 
 def test_command_line(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    command = [sys.executable, "-m", "measure.post", "modulator"]
+    command = [sys.executable, "-m", "measure.post", "modulator_record"]
 
     # fail without SIGNOFF_DIR
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -244,3 +244,59 @@ def test_accuracy_bench_needs_a_long_record(tmp_path, monkeypatch, capsys):
     code, _, error = run_post(tmp_path, "accuracy", monkeypatch, capsys)
     assert code == 1
     assert "fewer than 12" in error
+
+
+def write_wave(path, delays, charge=(40e-15, -25e-15), cycles=40, drop=None):
+    # clk rises at 20 ns into each period; dout toggles once a cycle after its delay, cycling through delays
+    time = np.arange(0, cycles * PERIOD, 1e-9)
+    phase = (time - 20e-9) / PERIOD
+    clk = np.where((phase >= 0) & (phase % 1 < 0.5), VDD, 0.0)
+    cycle = np.floor(phase).astype(int)
+    delay = np.asarray(delays)[np.maximum(cycle, 0) % len(delays)]
+    dout = np.where((phase >= 0) & (np.floor(phase - delay / PERIOD) % 2 == 1), VDD, 0.0)
+
+    # each pin takes its charge in a 100 ns pulse after p1 rises, alternating in sign
+    pulse = (phase % 1 > 0.1) & (phase % 1 < 0.1 + 100e-9 / PERIOD)
+    sign = np.where(cycle % 2 == 0, 1.0, -1.0)
+    columns = {"v(clk)": clk, "v(dout)": dout, "y1": 0.1 * np.sin(phase), "y2": 0.2 * np.cos(phase),
+               "iinp": pulse * sign * charge[0] / 100e-9, "iinn": pulse * sign * charge[1] / 100e-9}
+    if drop:
+        del columns[drop]
+    write_wrdata(path, ("time", time), columns)
+
+
+def test_modulator_bench(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path / "wave.txt", [35e-9, 52e-9, 41e-9])
+    code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 0, error
+    # edges fall between the 1 ns samples, which blurs each by up to 1 ns
+    assert figures["clk_to_dout_least_ns"] == pytest.approx(35, abs=1)
+    assert figures["clk_to_dout_largest_ns"] == pytest.approx(52, abs=1)
+    assert figures["dout_transitions"] == 40
+    # charges of 40 fC and 25 fC in every cycle, of either sign
+    assert figures["input_charge_largest_fc"] == pytest.approx(40, rel=0.01)
+    assert figures["input_charge_rms_fc"] == pytest.approx(math.sqrt((40**2 + 25**2) / 2), rel=0.01)
+
+
+def test_modulator_bench_measures_from_the_rising_edge(tmp_path, monkeypatch, capsys):
+    # a transition 1.2 us after the rising edge lies 0.22 us after the falling one
+    write_wave(tmp_path / "wave.txt", [1.2e-6])
+    code, figures, _ = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 0
+    assert figures["clk_to_dout_least_ns"] == pytest.approx(1200, abs=1)
+
+
+@pytest.mark.parametrize("drop, message", [("v(dout)", "no vector 'dout'"), ("iinn", "no vector 'iinn'")])
+def test_modulator_bench_needs_every_vector(tmp_path, monkeypatch, capsys, drop, message):
+    write_wave(tmp_path / "wave.txt", [40e-9], drop=drop)
+    code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 1 and message in error and not figures
+
+
+def test_modulator_bench_needs_transitions(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path / "wave.txt", [40e-9], cycles=6)
+    code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 1 and "fewer than 8" in error and not figures
+    (tmp_path / "wave.txt").unlink()
+    code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 1 and "no such file" in error and not figures

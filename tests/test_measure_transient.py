@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import edge_time, settling_time
-from measure.transient import crossing_times, time_to_band, toggles_per_period
+from measure.transient import charge_per_cycle, clock_to_output_delays, crossing_times, time_to_band, toggles_per_period
 
 
 def test_edge_times_of_a_pulse():
@@ -131,3 +131,26 @@ def test_toggles_needs_two_clock_edges():
     t = np.arange(0, 100) * 1e-9
     with pytest.raises(ValueError, match="fewer than two"):
         toggles_per_period(t, square(t, 100e-9, 0), square(t, 200e-9, 60e-9), 0.6, after=0)
+
+
+def test_clock_to_output_delays():
+    # clock rises at 10.25, 30.25 and 50.25 ns, output toggles at 5.25 (before any edge), 14.25, 37.25 and 59.25 ns
+    t = np.arange(0, 70.5, 0.5) * 1e-9
+    clock = np.where(((t - 10.25e-9) % 20e-9 < 10e-9) & (t > 10.25e-9), 1.0, 0.0)
+    output = np.zeros_like(t)
+    for toggle in (5.25e-9, 14.25e-9, 37.25e-9, 59.25e-9):
+        output = np.where(t > toggle, 1.0 - output, output)
+    delays = clock_to_output_delays(t, clock, output, 0.5)
+    assert delays == pytest.approx([4e-9, 7e-9, 9e-9], abs=0.3e-9)
+    with pytest.raises(ValueError, match="no rising clock edge"):
+        clock_to_output_delays(t, np.zeros_like(t), output, 0.5)
+
+
+def test_charge_per_cycle():
+    t = np.linspace(0, 4e-6, 4001)
+    current = np.where(t < 2e-6, 1e-6, -3e-6)
+    assert charge_per_cycle(t, current, [0, 1e-6, 2e-6, 4e-6]) == pytest.approx([1e-12, 1e-12, -6e-12], rel=1e-3)
+    with pytest.raises(ValueError, match="not inside"):
+        charge_per_cycle(t, current, [0, 5e-6])
+    with pytest.raises(ValueError, match="increasing"):
+        charge_per_cycle(t, current, [2e-6, 1e-6])
