@@ -9,7 +9,7 @@ CONFIG := signoff/mimcapdelta.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps cells rtl test modulator modulator-resume clean
+.PHONY: all deps cells rtl test modulator modulator-record modulator-record-resume doc-figures clean
 
 all: deps cells rtl layout-views
 
@@ -34,18 +34,49 @@ build/testctl.vvp: rtl/testctl.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s testctl -o $@ $<
 
-# modulator at tt over the 4096-cycle record: SNDR and the spectrum plot (hours of one core)
-RECORD := build/signoff/mimcapdelta.sim.modulator_record/spec/modulator_record/tt
+# run named in plot titles, and the source of transistor figures
+COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+TRANSISTORS := schematic, integrator 1 and OTA 1 extracted
 
-modulator: all
-	signoff sim $(CONFIG) modulator_record --corner tt | tee build/modulator_record_tt.log
-	$(PYTHON) scripts/plot_spectrum.py $(RECORD)/spectrum.csv doc/spectrum_tt.png
+# transistor modulator at tt over 64 cycles beside the model at tt (minutes)
+MODULATOR_RUN := build/modulator_tt
+MODULATOR_DIR := $(MODULATOR_RUN)/spec/modulator/tt
+
+modulator: all model-spectrum
+	signoff sim $(CONFIG) modulator --corner tt -j 1 --out $(MODULATOR_RUN) | tee build/modulator_tt.log
+	$(PYTHON) -m scripts.plot_waveform $(MODULATOR_DIR)/wave.txt $(MODULATOR_RUN)/waveform_tt.png \
+		"modulator bench at tt, 64 cycles after 32 of start-up, $(TRANSISTORS), $(COMMIT)"
+	@echo "transistor modulator at tt ($(TRANSISTORS)), plot in $(MODULATOR_RUN)/waveform_tt.png:"
+	@grep '^modulator tt:' build/modulator_tt.log
+	@echo "model at tt, spectrum in build/model_spectrum_tt.png:"
+	@grep '^row sndr' build/model_tt.log
+
+# transistor modulator at tt over the 4096-cycle record: SNDR and spectrum (hours of one core)
+RECORD_RUN := build/modulator_record
+RECORD := $(RECORD_RUN)/spec/modulator_record/tt
+RECORD_TITLE := "modulator_record at tt, 4096 cycles, $(TRANSISTORS), $(COMMIT)"
+
+modulator-record: all
+	signoff sim $(CONFIG) modulator_record --corner tt -j 1 --out $(RECORD_RUN) | tee build/modulator_record_tt.log
+	$(PYTHON) scripts/plot_spectrum.py $(RECORD)/spectrum.csv $(RECORD_RUN)/spectrum_tt.png $(RECORD_TITLE)
 
 # continue a record that was stopped, from its last snapshot
-modulator-resume: all
+modulator-record-resume: all
 	PYTHONPATH=. $(PYTHON) scripts/record.py $(RECORD)
-	SIGNOFF_DIR=$(RECORD) SIGNOFF_VDD=1.2 $(PYTHON) -m measure.post modulator | tee build/modulator_record_tt_resumed.log
-	$(PYTHON) scripts/plot_spectrum.py $(RECORD)/spectrum.csv doc/spectrum_tt.png
+	SIGNOFF_DIR=$(RECORD) SIGNOFF_VDD=1.2 $(PYTHON) -m measure.post modulator_record | tee build/modulator_record_tt_resumed.log
+	$(PYTHON) scripts/plot_spectrum.py $(RECORD)/spectrum.csv $(RECORD_RUN)/spectrum_tt.png $(RECORD_TITLE)
+
+# copy chosen build outputs into doc/, each made first by the target named beside it
+DOC_FIGURES = build/model_spectrum_tt.png:doc/spectrum_model_tt.png:model-spectrum \
+	build/model_sweep/sndr_vs_level.png:doc/sndr_vs_level.png:model-sweep \
+	$(LAYOUT_OUT)/integrator1_layout.png:doc/integrator1_layout.png:layout-png
+
+doc-figures:
+	@for entry in $(DOC_FIGURES); do \
+		source=$${entry%%:*}; rest=$${entry#*:}; target=$${rest%%:*}; maker=$${rest#*:}; \
+		test -s $$source || { echo "doc-figures: $$source is missing, run make $$maker first"; exit 1; }; \
+		cp $$source $$target && echo "doc-figures: $$source to $$target"; \
+	done
 
 # unit tests, then the whole sign-off
 test: all
@@ -96,14 +127,15 @@ MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/model_parameters.txt
 .PHONY: model-parameters model-sweep model-osr256 model-spectrum
 
 model-parameters: all
-	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) | tee build/model_tt.log
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_RUN) | tee build/model_tt.log
 	@test -s $(MODEL_PARAMETERS)
 
 # SNDR against input level at OSR 128, and its plot
 model-sweep: model-parameters
 	$(PYTHON) -m model.sweep $(MODEL_PARAMETERS) build/model_sweep/sndr_vs_level.csv > build/model_sweep.log
 	@cat build/model_sweep.log
-	$(PYTHON) -m model.plot_sweep build/model_sweep/sndr_vs_level.csv doc/sndr_vs_level.png "model at tt, OSR 128, eight records of 65536 cycles a level"
+	$(PYTHON) -m model.plot_sweep build/model_sweep/sndr_vs_level.csv build/model_sweep/sndr_vs_level.png \
+		"model at tt, OSR 128, eight records of 65536 cycles a level, blocks from the $(TRANSISTORS), $(COMMIT)"
 
 # the model with the clock doubled to OSR 256 over the same 2 kHz band
 model-osr256: model-parameters
@@ -113,7 +145,8 @@ model-osr256: model-parameters
 # spectrum of the model's first record at tt, for the datasheet
 model-spectrum: model-parameters
 	$(PYTHON) -m scripts.spectrum_from_bits $(MODEL_RUN)/spec/model/tt/bits.txt build/model_spectrum_tt.csv
-	$(PYTHON) scripts/plot_spectrum.py build/model_spectrum_tt.csv doc/spectrum_model_tt.png
+	$(PYTHON) scripts/plot_spectrum.py build/model_spectrum_tt.csv build/model_spectrum_tt.png \
+		"model at tt, first of eight records of 65536 cycles, blocks from the $(TRANSISTORS), $(COMMIT)"
 
 # integrator 1 in Magic: draw, DRC, extraction and netgen LVS of OTA 1 and the top
 LAYOUT_OUT ?= build/layout
@@ -141,7 +174,7 @@ layout: layout-views
 
 # picture of the drawn top cell for the documentation
 layout-png: layout
-	$(PYTHON) -m scripts.layout_png $(LAYOUT_OUT)/integrator1.gds doc/integrator1_layout.png --size 800 \
+	$(PYTHON) -m scripts.layout_png $(LAYOUT_OUT)/integrator1.gds $(LAYOUT_OUT)/integrator1_layout.png --size 800 \
 		--layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # block benches at the crossing corners, one run at a time (outside CI, about 75 minutes of one core)

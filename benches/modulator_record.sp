@@ -10,10 +10,8 @@ mimcapdelta modulator, -6 dBFS sine, 4096-cycle record
 .save v(dout)
 
 .control
-* The record runs alone, outside CI: four threads share the loading of the PSP
-* devices. A 40 us window took the same 14078 points and 46480 iterations on one
-* thread and on four, in 94 s and 50 s (two threads 65 s, eight 60 s).
-set num_threads=4
+* keep to one thread, also when run by hand
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 

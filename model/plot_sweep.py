@@ -1,6 +1,7 @@
 """Plot of the model's SNDR against input level"""
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -15,6 +16,8 @@ LEVEL_DBFS = -6
 
 def main(source, target, title):
     source, target = Path(source), Path(target)
+    if not title.strip():
+        sys.exit("plot_sweep: the plot needs a title naming its run and source")
     if not source.is_file():
         sys.exit(f"plot_sweep: no sweep at {source}")
     data = np.loadtxt(source, delimiter=",", skiprows=1, ndmin=2)
@@ -28,7 +31,7 @@ def main(source, target, title):
     axes.plot([LEVEL_DBFS], [LIMIT_DB], marker="x", color="red", linestyle="none", label="limit at -6 dBFS")
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR over 2 kHz (dB)")
-    axes.set_title(title, fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(title, 75)), fontsize=8)
     axes.legend(fontsize=7, loc="upper left")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -2,6 +2,7 @@
 """Spectrum plot of a modulator record"""
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -13,8 +14,10 @@ import numpy as np
 BAND_HZ = 2e3
 
 
-def main(source, target):
+def main(source, target, title):
     source, target = Path(source), Path(target)
+    if not title.strip():
+        sys.exit("plot_spectrum: the plot needs a title naming its run and source")
     if not source.is_file():
         sys.exit(f"plot_spectrum: no spectrum at {source}")
     data = np.loadtxt(source, delimiter=",", skiprows=1)
@@ -30,6 +33,7 @@ def main(source, target):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("level (dBFS, Hann window)")
     axes.set_ylim(-160, 5)
+    axes.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -38,6 +42,6 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_spectrum.py SPECTRUM_CSV PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_spectrum.py SPECTRUM_CSV PNG TITLE")
+    main(*sys.argv[1:])

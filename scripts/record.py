@@ -39,7 +39,7 @@ def resume_commands(part):
     """ngspice commands that load the snapshot after `part` and run the rest of the record."""
     bits = f"bits_from_{part}.txt"
     lines = [
-        "set num_threads=4",
+        "set num_threads=1",
         "snload resume.sp record.snap",
         "set wr_vecnames",
         "set wr_singlescale",

@@ -52,7 +52,7 @@ def test_sndr_of_sine_in_white_noise(osr, records, tolerance):
 
 
 def test_sndr_of_ideal_modulator():
-    # A single 4096-sample record scatters from 81 to 87 dB with the tone
+    # A single 4096-sample record scatters from 81 to 86 dB with the tone
     # phase, because only 11.5 bins carry the noise. The mean over eight
     # phases is near 83.5 dB.
     start = 256

@@ -33,7 +33,7 @@ def test_part_written_refuses_bad_files(tmp_path, text):
 
 def test_resume_commands_run_the_remaining_parts():
     commands = record.resume_commands(5)
-    assert commands.startswith("set num_threads=4\nsnload resume.sp record.snap\n")
+    assert commands.startswith("set num_threads=1\nsnload resume.sp record.snap\n")
     assert commands.count("stop when time >") == 2
     assert "bits_from_5.txt" in commands and "bits_from_0.txt" not in commands
     assert commands.rstrip().endswith("quit")

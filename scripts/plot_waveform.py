@@ -1,0 +1,46 @@
+"""Waveform plot of a modulator run"""
+
+import sys
+import textwrap
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from measure.wrdata import read_wrdata, vector
+
+TRACES = [("dout", "dout (V)"), ("y1", "y1 (V, differential)"), ("y2", "y2 (V, differential)")]
+
+
+def main(source, target, title):
+    source, target = Path(source), Path(target)
+    if not title.strip():
+        sys.exit("plot_waveform: the plot needs a title naming its run and source")
+    try:
+        table = read_wrdata(source)
+        time = next(iter(table.values()))
+        traces = [(vector(table, name, source), label) for name, label in TRACES]
+    except ValueError as error:
+        sys.exit(f"plot_waveform: {error}")
+    print(f"plot_waveform: {time.size} points from {source}", file=sys.stderr)
+
+    # stack the bitstream over both integrator outputs
+    figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(7, 5.5), dpi=100)
+    for axis, (values, label) in zip(axes, traces):
+        axis.plot(time * 1e6, values, linewidth=0.6)
+        axis.set_ylabel(label, fontsize=8)
+        axis.grid(True, linewidth=0.3)
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title("\n".join(textwrap.wrap(title, 100)), fontsize=8)
+    figure.tight_layout()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    print(f"plot_waveform: wrote {target}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 -m scripts.plot_waveform WAVE_TXT PNG TITLE")
+    main(*sys.argv[1:])

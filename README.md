@@ -74,13 +74,29 @@ A rising edge on test_start runs three steps, with short high in all of them. Ea
 
 The project needs these tools, all present on a machine of this kind: ngspice 45 with the kit's OSDI models, xschem, Magic and Netgen, Icarus Verilog, Python 3 with numpy and matplotlib, OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout for the test controller's flow, tclsh, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `make test` runs signoff/integrator1.toml and then signoff/mimcapdelta.toml, so its last line is the modulator's verdict, and it fails if either run fails. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
-You run the main job, the modulator at tt over its 4096-cycle record with the SNDR, the power and the spectrum plot, with:
+You run the main job, the transistor modulator at tt beside the model at tt, with:
 
 ```
 make modulator
 ```
 
-It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. Note that this record takes about seven hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-resume`.
+It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about a minute) and the modulator bench at tt, 64 cycles after 32 of start-up (about 15 minutes of one core). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
+
+| target | runs | writes |
+|---|---|---|
+| `make modulator` | model bench and modulator bench at tt | build/modulator_tt/waveform_tt.png (dout, y1 and y2 against time), build/model_spectrum_tt.png, build/modulator_tt.log, build/model_tt.log |
+| `make model-parameters` | model bench at tt | build/model_tt/ with the block parameters, build/model_tt.log |
+| `make model-spectrum` | the model's first record at tt | build/model_spectrum_tt.csv and .png |
+| `make model-sweep` | the model over input levels at tt | build/model_sweep/sndr_vs_level.csv and .png |
+| `make model-osr256` | the model at OSR 256 | build/model_osr256/ |
+| `make modulator-record` | 4096-cycle transistor record at tt (hours) | build/modulator_record/, with spectrum_tt.png and the SNDR in build/modulator_record_tt.log |
+| `make modulator-record-resume` | the rest of a stopped record | the same folder, and build/modulator_record_tt_resumed.log |
+| `make layout`, `make layout-png` | integrator 1 in Magic, DRC and LVS | build/layout/, with integrator1_layout.png |
+| `make doc-figures` | nothing | copies build/model_spectrum_tt.png, build/model_sweep/sndr_vs_level.png and build/layout/integrator1_layout.png into doc/ |
+
+Every plot carries a title with the bench, the corner, the source (model, or the schematic with integrator 1 and OTA 1 extracted) and the commit it was made on. The pictures in doc/ change only through `make doc-figures`, which fails and names the target to run when one of its sources is missing.
+
+The 4096-cycle record gives the transistor SNDR. It takes about seven hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-record-resume`.
 
 You run the unit tests and the whole sign-off with:
 
@@ -96,7 +112,7 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 
 | bench | circuit | figures |
 |---|---|---|
-| modulator | whole modulator from a supply ramp, -6 dBFS sine, 64 cycles after 32 of start-up | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak |
+| modulator | whole modulator from a supply ramp, -6 dBFS sine, 64 cycles after 32 of start-up, at every corner | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak, vrefp_current_na, vrefn_current_na, vcm_current_na and their charge per cycle, vinp_current_na, vinn_current_na, input_charge_rms_fc, input_charge_largest_fc, clk_to_dout_least_ns, clk_to_dout_largest_ns |
 | modulator_record | the same over 4096 cycles in eight parts with snapshots, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
 | dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 128 cycles each, sinc2-weighted density | error_pct, y1_peak |
 | testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins, then the model's self-test with block parameters of the same corner (command) | count_short, count_low, count_high, pass, model_diff |
@@ -111,11 +127,11 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 | beta (signoff/integrator1.toml) | the drawn integrator 1 alone, extracted, held in p2 with OTA 1 unbiased, both outputs driven | beta: OTA 1's feedback factor through the drawn wiring |
 | flow | testctl through the kit's stock OpenROAD flow with fill, timed at slow and fast with a 5% derate (command, no corners, doc/notes/testctl-flow.md) | setup_slack_ns, hold_slack_ns, violations |
 
-The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `measure/README.md`. Benches feed every input through 1 kOhm and the references through 100 Ohm with 20 pF of decoupling, with 2 ns clock edges.
+The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge bin at half weight, signal in three bins, DC in two) is in `measure/README.md`. Benches feed every input through 1 kOhm and the references through 100 Ohm with 20 pF of decoupling, with 2 ns clock edges.
 
 ## Run time
 
-With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator`, not a CI bench. It runs on four threads, about 30 to 40 minutes of wall time for each of its eight parts. On trtol 2 it stopped with "timestep too small" in the third part; on trtol 1 it has run its first part and was then stopped to free the cores (signoff/pending).
+With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator-record`, not a CI bench. It runs on one thread like every other run, about 50 minutes for each of its eight parts. Four threads took 30 to 40 minutes of wall time a part for the same CPU time, and are no longer used, because the machine is shared. On trtol 2 it stopped with "timestep too small" in the third part; on trtol 1 it has run its first part and was then stopped to free the cores (signoff/pending).
 
 The sign-off run of d7e3d68 on a clean clone took about 148 minutes on a machine of this kind with 8 cores, one of which ran `make crossings` beside it the whole time, which is past CI's two hours. The offset and modulator benches were then shortened (doc/notes/ci-time.md), which takes about 230 minutes of one core off the run; no whole run has been timed since. The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on trtol 2. The testmode bench now also runs the model's self-test, the model bench takes about 70 s a corner and the flow about 100 s. That run of d66d855 took 5180 s (86 minutes) on the same machine while other simulations shared it. On a machine with 2 cores the whole run will not fit within 2 hours.
 

@@ -24,11 +24,11 @@ With the accurate settings about two thirds of the time points fall while a dela
 
 ## What follows
 
-The 4096-cycle record (4384 cycles with its start-up) takes about 6.9 hours of one core on the project settings. It cannot run in CI, whose whole run must end within 2 hours, so sndr_transistor stays in signoff/pending. The record runs as `make modulator` in eight parts of 512 cycles. After each part the deck writes the bits so far and an ngspice snapshot (snsave), and `make modulator-resume` loads the last snapshot (snload) and runs the remaining parts, so that the record can be finished over more than one working session. A snapshot resumed in a five-inverter ring oscillator ended within 0.06 mV of the continuous run.
+The 4096-cycle record (4384 cycles with its start-up) takes about 6.9 hours of one core on the project settings. It cannot run in CI, whose whole run must end within 2 hours, so sndr_transistor stays in signoff/pending. The record runs as `make modulator-record` in eight parts of 512 cycles. After each part the deck writes the bits so far and an ngspice snapshot (snsave), and `make modulator-record-resume` loads the last snapshot (snload) and runs the remaining parts, so that the record can be finished over more than one working session. A snapshot resumed in a five-inverter ring oscillator ended within 0.06 mV of the continuous run.
 
 ## Threads for the record
 
-ngspice here is built with OpenMP, and the loading of the PSP devices runs on as many threads as num_threads gives. signoff sets one thread for every bench, and every bench in CI keeps it. The 4096-cycle record runs alone outside CI, so its deck sets four threads. On the first 40 us of the record's deck at tt (project settings), one, two, four and eight threads took 94 s, 65 s, 50 s and 60 s, each with the same 14078 time points and 46480 iterations. A 12 us run wrote y1p and dout with no difference at all between one thread and four. Four threads cut the record's wall time by about half and leave its CPU time as it was, so the budget above is still missed. The first parts of the record took 40 and 29 minutes of wall time for 544 and 512 cycles, the first while the machine was shared with other runs.
+ngspice here is built with OpenMP, and the loading of the PSP devices runs on as many threads as num_threads gives. signoff sets one thread for every bench, and every bench in CI keeps it. The 4096-cycle record ran outside CI on four threads at first. On the first 40 us of the record's deck at tt (project settings), one, two, four and eight threads took 94 s, 65 s, 50 s and 60 s, each with the same 14078 time points and 46480 iterations. A 12 us run wrote y1p and dout with no difference at all between one thread and four. Four threads cut the record's wall time by about half and leave its CPU time as it was, so the budget above is still missed. The record and its resume now run on one thread like every other run, because the machine is shared with other runs. The first parts of the record took 40 and 29 minutes of wall time for 544 and 512 cycles, the first while the machine was shared with other runs.
 
 The record on four threads stopped with "timestep too small" in its third part (doc/notes/transient-convergence.md). The snapshot keeps the options of the run that wrote it: a resume whose netlist carried trtol 1 still listed trtol 2 after snload, so a stopped record cannot be carried past its stop on other settings from its snapshot.
 
