@@ -1,14 +1,16 @@
-"""Results table of the datasheet"""
+"""Results tables of the datasheet"""
 
 import argparse
 import csv
+import json
+import math
 import re
 import sys
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
-BEGIN = "<!-- results table, written by scripts/results_table.py -->"
-END = "<!-- end of results table -->"
+RESULTS = ("<!-- results table, written by scripts/results_table.py -->", "<!-- end of results table -->")
+MODULATOR = ("<!-- modulator table, written by scripts/results_table.py -->", "<!-- end of modulator table -->")
 
 # rows whose figure is not a plain transient or .ac of the schematic
 SOURCES = {
@@ -22,6 +24,29 @@ SOURCES = {
     "flow_hold": "routed logic",
     "flow_violations": "routed logic",
 }
+
+# sources that no transistor netlist lies under
+LOGIC_SOURCES = {"RTL", "routed logic"}
+
+# modulator bench figures: name, quantity, unit, and which value is the worst
+MODULATOR_FIGURES = [
+    ("power_uw", "supply power, vdd and vddd", "uW", "largest"),
+    ("clock_power_uw", "clock generator and drivers (vddd)", "uW", "largest"),
+    ("vrefp_current_na", "current drawn from vrefp", "nA", "largest"),
+    ("vrefn_current_na", "current drawn from vrefn", "nA", "largest"),
+    ("vcm_current_na", "current drawn from vcm", "nA", "largest"),
+    ("vrefp_charge_fc", "charge from vrefp per clock cycle", "fC", "largest"),
+    ("vrefn_charge_fc", "charge from vrefn per clock cycle", "fC", "largest"),
+    ("vcm_charge_fc", "charge from vcm per clock cycle", "fC", "largest"),
+    ("vinp_current_na", "average current into vinp", "nA", "largest"),
+    ("vinn_current_na", "average current into vinn", "nA", "largest"),
+    ("input_charge_rms_fc", "charge into an input pin per cycle, rms", "fC", "largest"),
+    ("input_charge_largest_fc", "charge into an input pin per cycle, largest", "fC", "largest"),
+    ("clk_to_dout_least_ns", "clk to dout, least delay", "ns", "least"),
+    ("clk_to_dout_largest_ns", "clk to dout, largest delay", "ns", "largest"),
+]
+
+STATUSES = {"pass": "met", "fail": "missed"}
 
 
 def progress(message):
@@ -45,16 +70,46 @@ def read_values(path):
             raise ValueError(f"{path}: no column {', '.join(sorted(missing))}")
         values = {}
         for record in reader:
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise ValueError(f"{path}: row {record['row']} at {record['where']} has no number: {record['value']!r}")
+            value = number(record["value"], f"{path}: row {record['row']} at {record['where']}")
             corner = corner_of(record["where"])
             values.setdefault(record["row"], {"unit": record["unit"], "netlist": record.get("netlist", "")})
             values[record["row"]].setdefault(corner, []).append(value)
     if not values:
         raise ValueError(f"{path}: no figures")
     return values
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"{where} has no number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where} is not finite: {text!r}")
+    return value
+
+
+def read_statuses(path):
+    """Status of every row from signoff's report.json: met, missed, pending or stretch."""
+    try:
+        report = json.loads(Path(path).read_text())
+        spec = report["checks"]["spec"]
+        items, notes = spec["items"], spec["notes"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no spec check with items and notes ({error})") from None
+
+    # rows that gate, then the stretch rows, which signoff lists among its notes
+    statuses = {}
+    for item in items:
+        name, status = item.get("name"), item.get("status")
+        if not name or status not in STATUSES:
+            raise ValueError(f"{path}: spec item {item!r} has no name or an unknown status")
+        statuses[name] = "pending" if status == "fail" and item.get("pending") else STATUSES[status]
+    for note in notes:
+        match = re.match(r"stretch row (\w+),", note)
+        if match:
+            statuses[match.group(1)] = "stretch"
+    return statuses, report.get("verdict", "")
 
 
 def cell(figures):
@@ -67,19 +122,73 @@ def cell(figures):
     return f"{low:.4g} to {high:.4g}"
 
 
-# sources that no transistor netlist lies under
-LOGIC_SOURCES = {"RTL", "routed logic"}
-
-
-def table(values, limits, extracted=""):
-    """The Markdown table; extracted names the drawn blocks that the transistor rows simulate as their extraction."""
-    lines = ["| row | limit | unit | source | " + " | ".join(CORNERS) + " |", "|---" * (4 + len(CORNERS)) + "|"]
-    for row, figures in values.items():
+def table(values, limits, statuses, extracted=""):
+    """The results table; extracted names the drawn blocks that the transistor rows simulate as their extraction."""
+    unknown = sorted(set(values) - set(statuses))
+    if unknown:
+        raise ValueError(f"rows with figures but no status in the report: {', '.join(unknown)}")
+    lines = ["| row | limit | unit | source | " + " | ".join(CORNERS) + " | status |", "|---" * (5 + len(CORNERS)) + "|"]
+    rows = list(values) + [row for row in statuses if row not in values]
+    for row in rows:
+        figures = values.get(row, {"unit": "", "netlist": ""})
         source = SOURCES.get(row, figures["netlist"] or "schematic")
         if extracted and source not in LOGIC_SOURCES:
             source = f"{source}, {extracted} extracted"
         corners = [cell(figures.get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {row} | {limits.get(row, '')} | {figures['unit']} | {source} | " + " | ".join(corners) + " |")
+        lines.append(f"| {row} | {limits.get(row, '')} | {figures['unit']} | {source} | " + " | ".join(corners)
+                     + f" | {statuses[row]} |")
+    return "\n".join(lines)
+
+
+def read_bench_figures(folder):
+    """Modulator bench figures by corner from the deck's run.log and the post script's post.log.
+
+    A corner without a run folder did not run the bench, and a figure that
+    neither log prints is left out, while a figure printed without a number fails.
+    """
+    names = {name for name, *_ in MODULATOR_FIGURES}
+    figures = {}
+    for corner in CORNERS:
+        run = Path(folder) / corner
+        if not run.is_dir():
+            continue
+        if not (run / "run.log").is_file():
+            raise ValueError(f"{run / 'run.log'}: no such file")
+        printed = {}
+        for log in (run / "run.log", run / "post.log"):
+            if not log.is_file():
+                continue
+            for line in log.read_text(errors="replace").splitlines():
+                match = re.match(r"\s*(\w+)\s*=\s*(\S*)", line)
+                if match and match.group(1) in names:
+                    printed[match.group(1)] = number(match.group(2), f"{log}: {match.group(1)}")
+        figures[corner] = printed
+    if not figures:
+        raise ValueError(f"{folder}: the modulator bench ran at no corner")
+    return figures
+
+
+def worst(values, rule):
+    if rule == "least":
+        return min(values)
+    return max(values, key=abs)
+
+
+def modulator_table(figures):
+    """Power, loads and clk-to-dout delay of the modulator bench at every corner, with the worst of them."""
+    lines = ["| figure | unit | " + " | ".join(CORNERS) + " | worst |", "|---" * (3 + len(CORNERS)) + "|"]
+    for name, quantity, unit, rule in MODULATOR_FIGURES:
+        found = [figures[corner][name] for corner in CORNERS if name in figures.get(corner, {})]
+        corners = []
+        for corner in CORNERS:
+            if corner not in figures:
+                corners.append("not run")
+            elif name not in figures[corner]:
+                corners.append("no figure")
+            else:
+                corners.append(f"{figures[corner][name]:.4g}")
+        extreme = f"{worst(found, rule):.4g}" if found else "none"
+        lines.append(f"| {quantity} | {unit} | " + " | ".join(corners) + f" | {extreme} |")
     return "\n".join(lines)
 
 
@@ -99,26 +208,40 @@ def read_limits(path):
     return limits
 
 
+def replace(text, markers, body, document):
+    begin, end = markers
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ValueError(f"{document}: the markers {begin} and {end} are missing or out of order")
+    head, rest = text.split(begin)
+    return head + f"{begin}\n{body}\n{end}" + rest.split(end)[1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/results_table.py", description=__doc__)
-    parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
+    parser.add_argument("report", type=Path, help="report.json of a signoff run, with spec/values.csv and the modulator runs in spec/modulator beside it")
     parser.add_argument("limits", type=Path, nargs="+", help="the limits file and the configuration with the project rows")
-    parser.add_argument("--document", type=Path, required=True, help="Markdown file with the table's markers")
-    parser.add_argument("--run", required=True, help="words naming the run, written above the table")
+    parser.add_argument("--document", type=Path, required=True, help="Markdown file with the tables' markers")
+    parser.add_argument("--run", required=True, help="words naming the run, written above the tables")
     parser.add_argument("--extracted", default="", help="the drawn blocks that the benches simulate as their extraction")
     arguments = parser.parse_args(argv)
     try:
-        values = read_values(arguments.values)
+        statuses, verdict = read_statuses(arguments.report)
+        values = read_values(arguments.report.parent / "spec" / "values.csv")
+        limits = {name: limit for path in arguments.limits for name, limit in read_limits(path).items()}
+        bench = read_bench_figures(arguments.report.parent / "spec" / "modulator")
+        ended = f", which ended SIGNOFF {verdict}" if verdict else ""
+
+        # write both tables between their markers
         text = arguments.document.read_text()
-        if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-            raise ValueError(f"{arguments.document}: the table's two markers are missing or out of order")
-        body = f"{BEGIN}\nFigures from {arguments.run}.\n\n{table(values, {name: limit for path in arguments.limits for name, limit in read_limits(path).items()}, arguments.extracted)}\n{END}"
-        head, rest = text.split(BEGIN)
-        arguments.document.write_text(head + body + rest.split(END)[1])
+        text = replace(text, RESULTS, f"Figures from {arguments.run}{ended}.\n\n"
+                       f"{table(values, limits, statuses, arguments.extracted)}", arguments.document)
+        text = replace(text, MODULATOR, f"Figures of the modulator bench from {arguments.run}.\n\n"
+                       f"{modulator_table(bench)}", arguments.document)
+        arguments.document.write_text(text)
     except (ValueError, OSError) as error:
         progress(f"error: {error}")
         return 1
-    progress(f"wrote {len(values)} rows into {arguments.document}")
+    progress(f"wrote {len(statuses)} rows and the modulator table into {arguments.document}")
     return 0
 
 

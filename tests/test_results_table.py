@@ -1,16 +1,14 @@
 """Datasheet results table"""
 
+import json
+import shutil
+from pathlib import Path
+
 import pytest
 
 from scripts import results_table
 
-VALUES = """row,where,value,unit,netlist
-power,tt,13.95,uW,schematic
-settling,slow_cold,0.669,us,schematic
-settling,tt,0.491,us,schematic
-offset,tt sample 3,0.0673,mV,schematic
-offset,tt sample 1,0.0371,mV,schematic
-"""
+CASE = Path(__file__).resolve().parent / "cases" / "results_report"
 
 LIMITS = """kind = "models"
 
@@ -26,34 +24,106 @@ max = 0.8
 """
 
 
-def write_case(folder, values=VALUES):
-    (folder / "values.csv").write_text(values)
+def write_case(folder):
+    shutil.copytree(CASE, folder / "run")
     (folder / "limits.toml").write_text(LIMITS)
-    (folder / "sheet.md").write_text(f"# Sheet\n\n{results_table.BEGIN}\nprevious table\n{results_table.END}\n\nAfter.\n")
+    (folder / "sheet.md").write_text(
+        f"# Sheet\n\n{results_table.RESULTS[0]}\nprevious table\n{results_table.RESULTS[1]}\n\nBetween.\n\n"
+        f"{results_table.MODULATOR[0]}\nprevious modulator table\n{results_table.MODULATOR[1]}\n\nAfter.\n"
+    )
+    return folder / "run"
 
 
 def run(folder):
-    return results_table.main([str(folder / "values.csv"), str(folder / "limits.toml"), "--document", str(folder / "sheet.md"), "--run", "a test"])
+    print(f"writing the tables from {folder / 'run' / 'report.json'}")
+    return results_table.main([str(folder / "run" / "report.json"), str(folder / "limits.toml"),
+                               "--document", str(folder / "sheet.md"), "--run", "a test"])
 
 
-def test_table_puts_each_figure_under_its_corner(tmp_path):
+def rows(text):
+    return {line.split(" | ")[0].lstrip("| "): line for line in text.splitlines() if line.startswith("| ")}
+
+
+def test_tables_put_each_figure_under_its_corner(tmp_path):
     write_case(tmp_path)
     assert run(tmp_path) == 0
     text = (tmp_path / "sheet.md").read_text()
-    assert "| power | at most 25 | uW | schematic | 13.95 | not run | not run | not run |" in text
-    assert "| settling | at most 0.8 | us | schematic | 0.491 | 0.669 | not run | not run |" in text
-    assert "| offset |  | mV | schematic | 0.0371 to 0.0673 |" in text
-    assert "previous table" not in text and text.endswith("After.\n")
+    assert "Figures from a test, which ended SIGNOFF OPEN." in text
+    assert "| power | at most 25 | uW | schematic | 20.28 | not run | not run | not run | met |" in text
+    assert "| settling | at most 0.8 | us | schematic | 0.525 | 0.711 | not run | not run | met |" in text
+    assert "| offset |  | mV | schematic | 0.037 to 0.612 | not run | not run | not run | missed |" in text
+    assert "previous" not in text and "Between." in text and text.endswith("After.\n")
 
 
-def test_garbled_figure_fails(tmp_path):
-    write_case(tmp_path, VALUES.replace("13.95", "n/a"))
+def test_status_of_every_row(tmp_path):
+    write_case(tmp_path)
+    assert run(tmp_path) == 0
+    table = rows((tmp_path / "sheet.md").read_text())
+    statuses = {row: line.rstrip(" |").rsplit(" | ", 1)[1] for row, line in table.items() if row in
+                {"power", "settling", "startup", "offset", "sndr_stretch", "sndr_transistor"}}
+    assert statuses == {"power": "met", "settling": "met", "startup": "pending", "offset": "missed",
+                        "sndr_stretch": "stretch", "sndr_transistor": "pending"}
+    assert table["sndr_transistor"].startswith("| sndr_transistor |  |  | schematic | not run | not run | not run | not run |")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_modulator_table_picks_the_worst_corner(tmp_path, swap):
+    # the worst must not depend on which corner holds it
+    bench = write_case(tmp_path) / "spec" / "modulator"
+    if swap:
+        (bench / "tt").rename(bench / "swap")
+        (bench / "fast_hot").rename(bench / "tt")
+        (bench / "swap").rename(bench / "fast_hot")
+    assert run(tmp_path) == 0
+    table = rows((tmp_path / "sheet.md").read_text())
+    tt, fast = ("20.28", "24.66") if not swap else ("24.66", "20.28")
+    assert table["supply power, vdd and vddd"].endswith(f" | {tt} | not run | not run | {fast} | 24.66 |")
+    assert table["current drawn from vrefn"].endswith(" | -131 |")
+    assert table["clk to dout, least delay"].endswith(" | 24.75 |")
+    assert table["clk to dout, largest delay"].endswith(" | 48.25 |")
+
+
+def test_modulator_table_marks_missing_corners_and_figures(tmp_path):
+    # a run whose post script did not run has the deck's figures alone
+    bench = write_case(tmp_path) / "spec" / "modulator"
+    log = bench / "fast_hot" / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("vcm_")) + "\n")
+    (bench / "tt" / "post.log").unlink()
+    assert run(tmp_path) == 0
+    table = rows((tmp_path / "sheet.md").read_text())
+    assert table["current drawn from vcm"].endswith(" | -4 | not run | not run | no figure | -4 |")
+    assert table["clk to dout, largest delay"].endswith(" | no figure | not run | not run | 40.5 | 40.5 |")
+
+
+@pytest.mark.parametrize("part, change", [
+    ("spec/values.csv", lambda text: text.replace("20.28", "n/a")),
+    ("spec/modulator/tt/run.log", lambda text: text.replace("power_uw = 2.028000e+01", "power_uw = nan")),
+    ("spec/modulator/tt/post.log", lambda text: text.replace("clk_to_dout_largest_ns = 48.25", "clk_to_dout_largest_ns = ")),
+    ("report.json", lambda text: text.replace('"status": "pass"', '"status": "passed"', 1)),
+    ("report.json", lambda text: text[:200]),
+    ("report.json", lambda text: text.replace('{"name": "power", "status": "pass", "text": "20.28 uW (at most 25) at tt"},', "")),
+])
+def test_garbled_input_fails(tmp_path, part, change):
+    folder = write_case(tmp_path)
+    path = folder / part
+    path.write_text(change(path.read_text()))
+    assert run(tmp_path) == 1
+
+
+@pytest.mark.parametrize("part", ["report.json", "spec/values.csv", "spec/modulator/tt/run.log", "spec/modulator"])
+def test_missing_input_fails(tmp_path, part):
+    folder = write_case(tmp_path)
+    path = folder / part
+    if part == "spec/modulator":
+        shutil.rmtree(path)
+    else:
+        path.unlink()
     assert run(tmp_path) == 1
 
 
 def test_missing_markers_fail(tmp_path):
     write_case(tmp_path)
-    (tmp_path / "sheet.md").write_text("# Sheet\n")
+    (tmp_path / "sheet.md").write_text(f"# Sheet\n\n{results_table.RESULTS[0]}\n{results_table.RESULTS[1]}\n")
     assert run(tmp_path) == 1
 
 
@@ -63,7 +133,13 @@ def test_unknown_corner_fails():
 
 
 def test_extracted_blocks_name_themselves_in_the_source(tmp_path):
-    write_case(tmp_path)
-    values = results_table.read_values(tmp_path / "values.csv")
-    text = results_table.table(values, {}, "integrator 1")
+    folder = write_case(tmp_path)
+    values = results_table.read_values(folder / "spec" / "values.csv")
+    statuses, verdict = results_table.read_statuses(folder / "report.json")
+    assert verdict == "OPEN"
+    text = results_table.table(values, {}, statuses, "integrator 1")
     assert "| power |  | uW | schematic, integrator 1 extracted |" in text
+
+
+def test_case_report_is_json():
+    assert json.loads((CASE / "report.json").read_text())["checks"]["spec"]["items"]
