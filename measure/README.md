@@ -28,7 +28,8 @@ The file then starts with a header line that names the scale and each vector, an
 
 | bench | file | `wrdata` line | content |
 | --- | --- | --- | --- |
-| modulator | `bits.txt` | `wrdata bits.txt v(dout)` | 4096 samples of the comparator output, one per clock period |
+| modulator | `wave.txt` | `wrdata wave.txt v(clk) v(dout) y1 y2 iinp iinn` | clock and comparator output at the pins, both integrator outputs (`let y1 = ...`) and the current into each input pin (`let iinp = ...`), at every time point of the record |
+| modulator_record | `bits.txt` | `wrdata bits.txt v(dout)` | 4096 samples of the comparator output, one per clock period |
 | dc | `bits.txt` | `wrdata bits.txt v(dout)` | 264 samples: 128 at an input of -0.5 FS, 8 while the +0.5 FS input settles, 128 at +0.5 FS |
 | settling | `settle.txt` | `wrdata settle.txt y1 v(p2) v(p2d)` | differential first integrator output (`let y1 = ...`) and the p2 and p2d control lines |
 | loops | `ota1_dm.txt`, `ota1_cm.txt`, `ota2_dm.txt`, `ota2_cm.txt` | `wrdata ota1_dm.txt t` and so on | complex return ratio (`let t = ...`) from an `ac` analysis |
@@ -43,24 +44,38 @@ Each loop file must hold one complex vector, the return ratio T of the broken lo
 
 | bench | figure | unit | definition |
 | --- | --- | --- | --- |
-| modulator | `sndr_db` | dB | SNDR over 2 kHz of the tone in bin 5 (fin = 5 fs / 4096), OSR 128 |
+| modulator | `clk_to_dout_least_ns`, `clk_to_dout_largest_ns` | ns | least and largest delay from a rising clk edge to the next dout transition, both at vdd/2, over every transition of the record |
+| modulator | `dout_transitions` | | number of dout transitions in the record (at least 8, or the script fails) |
+| modulator | `input_charge_rms_fc`, `input_charge_largest_fc` | fC | charge into vinp and into vinn over each whole cycle between rising clk edges, rms and largest magnitude over both pins |
+| modulator_record | `sndr_db` | dB | SNDR over 2 kHz of the tone in bin 5 (fin = 5 fs / 4096), OSR 128 |
 | dc | `error_low_pct`, `error_high_pct` | %FS | 100 times the difference between the sinc2 density and -0.5 or +0.5 |
 | dc | `error_pct` | %FS | the larger of the two errors |
 | settling | `time_us` | us | time from the p2d rise until y1 stays within 0.05% of its step, judged 5 ns before p2 falls, when the top plates let go |
 | loops | `ota1_pm_deg`, `ota1_cm_pm_deg`, `ota2_pm_deg`, `ota2_cm_pm_deg` | deg | 180 plus the unwrapped phase of T at the first crossing of \|T\| = 1 |
 | loops | `ota1_ugf_mhz`, `ota1_cm_ugf_mhz`, `ota2_ugf_mhz`, `ota2_cm_ugf_mhz` | MHz | frequency of that crossing, interpolated in log frequency |
 
-The modulator bench also writes `spectrum.csv` (frequency in Hz, level in dBFS) beside `bits.txt` for plotting. A full-scale sine reads 0 dBFS in its centre bin.
+The modulator_record bench also writes `spectrum.csv` (frequency in Hz, level in dBFS) beside `bits.txt` for plotting. A full-scale sine reads 0 dBFS in its centre bin.
 
 ## SNDR method
 
-The record is weighted with a periodic Hann window, which spreads a coherent tone over exactly three bins. Bins 0 and 1 are excluded as DC, bins 4 to 6 hold the signal, and the sum of the remaining bins up to the band edge (bins 2, 3 and 7 to 16) is the noise and distortion power. This is the customary rule for delta-sigma spectra. The excluded bins are not extrapolated, which costs well under 0.1 dB for shaped quantisation noise but reads white noise low by the 5 of 17 bins left out.
+The record is weighted with a periodic Hann window, which spreads a coherent tone over exactly three bins. Bin k is centred on k times 125 Hz at 4096 points, so the band from 0 to 2 kHz is 16 bins wide and ends in the middle of bin 16. The bins are counted as follows:
 
-Because only twelve bins carry the noise, a single record scatters by several dB with the tone phase and start-up state. An ideal second-order modulator with integrator gains of one half measures 81 to 86 dB at -6 dBFS over eight tone phases, about 83 dB on average, which agrees with a 65536-sample record of the same modulator.
+| bins | share of the band | use |
+| --- | --- | --- |
+| 0 and 1 | 1.5 bins (bin 0 is half inside) | DC spread by the window, left out |
+| 4 to 6 | 3 bins | signal |
+| 2, 3 and 7 to 15 | 11 bins | noise and distortion |
+| 16 | 0.5 bin, its power counted with weight one half | noise and distortion |
+
+The noise and distortion power is therefore 11.5 of the 16 bins of the band. For another length or OSR the same rule holds with the edge bin at N/(2 OSR), and the signal must lie at least two bins below it. The excluded bins are not extrapolated, which costs well under 0.1 dB for shaped quantisation noise but reads white noise low by the 4.5 of 16 bins left out. `measure.bitstream.noise_bins` gives the counted width, and a test pins it at 11.5.
+
+Because only 11.5 bins carry the noise, a single record scatters by several dB with the tone phase and start-up state. An ideal second-order modulator with integrator gains of one half measures 81 to 86 dB at -6 dBFS over eight tone phases, 83.6 dB on average (tests/test_measure_bitstream.py).
 
 ## Noise estimate
 
-`noise_estimate` gives the in-band input-referred noise of the first integrator in uVrms. The switch term is 4kT/(Cs OSR) and the OTA term is S (pi/2) f_u / OSR, with S the white input-referred density of the OTA and f_u the unity-gain frequency of the integrator loop in p2. At 70 C with Cs = 1 pF and OSR 128, the switch term is 12.2 uVrms.
+`noise_estimate` gives the in-band input-referred noise of the first integrator in uVrms. The switch term is 4kT/(Cs OSR) and the OTA term is S (pi/2) f_u / OSR, with S the input-referred density of the OTA and f_u the unity-gain frequency of the integrator loop in p2. At 70 C with Cs = 1 pF and OSR 128, the switch term is 12.2 uVrms.
+
+The chopper runs at fs/2 (256 kHz), so the OTA noise that lands in the band is its density at the odd multiples k fs/2, weighted by the power of the square wave's harmonics, 8/(pi^2 k^2), which sum to one. `chopped_density` forms S that way from the .noise sweep. It interpolates the power density in log frequency at each odd multiple up to the top of the sweep, and gives the weight of the harmonics beyond it the density at the top. The sweep must reach the 99th harmonic (25.3 MHz), so that this remainder stays below 0.4%. In `signoff sim` of the noise bench at tt and 70 C, with OTA 1 extracted, the density is 46.6 nV/rtHz at fs/2 and S is 45.9 nV/rtHz, against 41.6 nV/rtHz at the least point of the sweep (2 MHz).
 
 ## Tests
 
