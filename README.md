@@ -40,9 +40,10 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | settling | at most 0.8 us | 0.525, 0.711, 0.674, 0.531 us | met |
 | phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.6, 93.7, 88.4, 89.6 deg | met |
 | offset | at most 0.5 mV, worst of 20 samples at tt | 0.612 mV worst in that run; 0.269 mV worst and 0.030 mV least with the chopper drawn in two rows (signoff sim, 32 cycles, doc/notes/chopper-injection.md) | met after the fix |
-| noise (estimate) | at most 20 uVrms at 70 C | 15.25, 15.00, 15.00, 16.06 uVrms | met |
+| noise (estimate) | at most 20 uVrms at 70 C | 15.25, 15.00, 15.00, 16.06 uVrms; 15.81, 15.57, 15.57, 16.60 uVrms with OTA 1's density taken over the chopper's odd harmonics (signoff sim, doc/notes/noise-chopper-harmonics.md) | met |
 | startup | at most 15.6 us | 0, 0, 0, 38.95 us: at fast_hot both output common modes sit 16 to 23 mV above vcm | missed at fast_hot (doc/notes/startup-fast-hot.md) |
 | accuracy_delay (project) | at most 2% | 0.035, 0.185, 0.653, 0.022% | met |
+| clk_to_dout (project) | at most 781 ns, 40% of the period | not in that run; 27.68 ns at tt, 25.63 ns least (signoff sim of the modulator bench on 6708258, which read 20.31 uW) | met at tt, other corners not run |
 | beta (signoff/integrator1.toml, extraction) | at least 0.7 | 0.762, 0.770, 0.769, 0.753; 0.760, 0.768, 0.767, 0.751 with the chopper in two rows | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (RTL) | met |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (routed and filled, slow and fast, 5% derate) | met |
@@ -80,7 +81,7 @@ You run the main job, the transistor modulator at tt beside the model at tt, wit
 make modulator
 ```
 
-It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about a minute) and the modulator bench at tt, 64 cycles after 32 of start-up (about 15 minutes of one core). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
+It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about two minutes) and the modulator bench at tt, 64 cycles after 32 of start-up (10 to 20 minutes of one core, 17.5 minutes on a shared machine). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
 
 | target | runs | writes |
 |---|---|---|

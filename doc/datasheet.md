@@ -36,7 +36,7 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 
 ## Results
 
-Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
+Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise density at the chopper's odd harmonics and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations). The status column reads met, missed, pending (missed and listed in signoff/pending) or stretch (printed, gating nothing) from the run's report.
 
 <!-- results table, written by scripts/results_table.py -->
 Figures from the sign-off run of .ci/run on a clean clone of commit d7e3d68 (SIGNOFF FAIL: offset missed at tt, startup missed at fast_hot, one planted case not applied, and the record row had no figure); the offset row was then met by the chopper drawn in two rows (doc/notes/chopper-injection.md).
@@ -70,7 +70,34 @@ Figures from the sign-off run of .ci/run on a clean clone of commit d7e3d68 (SIG
 | accuracy_chop | at most 0 |  | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 |
 <!-- end of results table -->
 
-The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/spec/values.csv signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml --document doc/datasheet.md --run "..."` from the spec/values.csv that `signoff run` leaves.
+The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/report.json signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml --document doc/datasheet.md --run "..." --extracted "integrator 1 and OTA 1"` from the report.json and spec/values.csv that `signoff run` leaves. The table above was written before the status column was added, and the next sign-off run rewrites it.
+
+## Loads and timing
+
+The modulator bench runs the whole modulator at every corner with the -6 dBFS sine and reads its supplies, references and input over 64 cycles after 32 of start-up. A current drawn from a pin is positive when it flows out of the source into the modulator, so a negative figure is current that the modulator returns to that source, and the charge per clock cycle is that current times 1.953 us. The input charge is taken over each whole cycle between rising clk edges, separately for vinp and vinn. The clk-to-dout delays run from the rising clk edge to each dout transition, both at vdd/2, over every transition of the record. The dout transitions follow the comparator's decision at the rise of p1, so dout is valid for a decimator or the test controller from this delay after the rising clk edge until the same delay after the next one. The project row clk_to_dout limits the largest delay to 781 ns, 40% of the period, because the clock generator takes dout into its DAC latch only while p1 is high.
+
+The worst column is the largest magnitude, and the least value for the least delay. The source of every figure is the schematic, with integrator 1 and OTA 1 as their extraction.
+
+<!-- modulator table, written by scripts/results_table.py -->
+Figures of the modulator bench from `signoff sim signoff/mimcapdelta.toml modulator --corner tt -j 1` on commit 6708258; the other corners have not been run yet.
+
+| figure | unit | tt | slow_cold | slow_hot | fast_hot | worst |
+|---|---|---|---|---|---|---|
+| supply power, vdd and vddd | uW | 20.31 | not run | not run | not run | 20.31 |
+| clock generator and drivers (vddd) | uW | 1.137 | not run | not run | not run | 1.137 |
+| current drawn from vrefp | nA | 204.9 | not run | not run | not run | 204.9 |
+| current drawn from vrefn | nA | -205.2 | not run | not run | not run | -205.2 |
+| current drawn from vcm | nA | -0.7374 | not run | not run | not run | -0.7374 |
+| charge from vrefp per clock cycle | fC | 400.2 | not run | not run | not run | 400.2 |
+| charge from vrefn per clock cycle | fC | -400.8 | not run | not run | not run | -400.8 |
+| charge from vcm per clock cycle | fC | -1.44 | not run | not run | not run | -1.44 |
+| average current into vinp | nA | 3.377 | not run | not run | not run | 3.377 |
+| average current into vinn | nA | -2.926 | not run | not run | not run | -2.926 |
+| charge into an input pin per cycle, rms | fC | 342.5 | not run | not run | not run | 342.5 |
+| charge into an input pin per cycle, largest | fC | 469.7 | not run | not run | not run | 469.7 |
+| clk to dout, least delay | ns | 25.63 | not run | not run | not run | 25.63 |
+| clk to dout, largest delay | ns | 27.68 | not run | not run | not run | 27.68 |
+<!-- end of modulator table -->
 
 ## Spectrum and SNDR against level
 
@@ -80,7 +107,7 @@ The spectrum above is the first of the model bench's eight 65536-cycle records a
 
 ![SNDR against input level, model at tt](sndr_vs_level.png)
 
-SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.9 dB at -6 dBFS and falls steeply above -2 dBFS, where integrator 2 clips. With the clock doubled to OSR 256 over the same band the model gives 86.7 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock. Both come from commit d7e3d68, with integrator 1 and OTA 1 extracted.
+SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.9 dB at -6 dBFS and falls steeply above -2 dBFS, where the single-bit quantiser overloads. With the clock doubled to OSR 256 over the same band the model gives 86.7 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock. Both come from commit d7e3d68, with integrator 1 and OTA 1 extracted.
 
 ## Self-test
 
@@ -109,4 +136,5 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 - At fast_hot the output common modes settle 16 to 23 mV above vcm after reset, past the startup bench's 20 mV window (doc/notes/startup-fast-hot.md).
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
 - The table above comes from a run made before the offset bench was shortened to 32 cycles and the modulator bench to 64 cycles (doc/notes/ci-time.md); no whole sign-off run has been made since.
+- The loads and timing table holds tt only. The modulator bench runs at every corner from commit 6708258 on, and the next sign-off run fills the other corners.
 - signoff/pending lists every open item with its best figure.

@@ -18,3 +18,7 @@ Two benches were shortened where their figure does not need the length:
 That takes about 230 minutes of one core off the run. The dc bench keeps its records of 128 cycles a level, because a shorter sinc2-weighted record resolves the error more coarsely, nearer the row's 1 %FS.
 
 The check of both changes is one `signoff sim` run of each at tt on the commit that shortened them, given below. No whole `.ci/run` of the shortened benches fitted in the working session; the next landing run is the first.
+
+## Modulator bench at every corner
+
+The project row clk_to_dout has no corner list, so the modulator bench runs at all four corners, where it ran at tt alone for the power row. `signoff sim` of the bench at tt took 17.5 minutes of one core on commit 6708258 while the machine ran other simulations, against about 9 minutes that 5.65 s a cycle over its 96 cycles gives. The three other corners therefore add roughly 30 to 55 minutes of one core to a CI run. The slow corners have not been timed.
