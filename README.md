@@ -31,7 +31,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | row | limit | result | status |
 |---|---|---|---|
 | power | at most 25 uW at tt | 20.28 uW (analog 19.17 uW, clock generator and drivers 1.11 uW) | met |
-| sndr (model) | at least 78 dB | 80.91, 80.65, 80.59, 80.41 dB | met |
+| sndr (model) | at least 78 dB | 80.91, 80.65, 80.59, 80.41 dB; 80.68 dB at tt on 6ea3f53 with the chopper-weighted noise density and the band-edge bin at half weight (model bench, other corners not rerun) | met |
 | sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record has not run to its end | open (simulator) |
 | dc_accuracy | at most 1 %FS | 0.098, 0.146, 0.049, 0.195 %FS | met |
 | dc_input_cm | at most 1 %FS at slow_cold | 0.098 and 0.195 %FS at 0.5 V and 0.7 V | met |

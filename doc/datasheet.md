@@ -103,11 +103,11 @@ Figures of the modulator bench from `signoff sim signoff/mimcapdelta.toml modula
 
 ![Spectrum of the model at tt](spectrum_model_tt.png)
 
-The spectrum above is the first of the model bench's eight 65536-cycle records at tt, at -6 dBFS with the model's seeded input noise (`make model-spectrum`). The transistor record of 4096 cycles has not been completed, so no transistor spectrum is shown.
+The spectrum above is the first of the model bench's eight 65536-cycle records at tt, at -6 dBFS with the model's seeded input noise (`make model-spectrum` on commit a648f7a). The transistor record of 4096 cycles has not been completed, so no transistor spectrum is shown.
 
 ![SNDR against input level, model at tt](sndr_vs_level.png)
 
-SNDR against input level from the model at tt (`make model-sweep`, eight records of 65536 cycles a level) peaks at 80.9 dB at -6 dBFS and falls steeply above -2 dBFS, where the single-bit quantiser overloads. With the clock doubled to OSR 256 over the same band the model gives 86.7 dB at -6 dBFS (`make model-osr256`); the circuit has not been run at that clock. Both come from commit d7e3d68, with integrator 1 and OTA 1 extracted.
+SNDR against input level from the model at tt (`make model-sweep` on commit 6ea3f53, eight records of 65536 cycles a level, integrator 1 and OTA 1 extracted) is 80.7 dB at -6 dBFS and peaks at 81.1 dB at -4 dBFS. Above -3 dBFS it falls steeply, to 75.3 dB at -2 dBFS and 46.2 dB at full scale, because the single-bit quantiser overloads. An ideal second-order modulator with no swing limit at all falls the same way (79.8, 75.4, 68.2 and 42.9 dB at -3, -2, -1 and 0 dBFS), while integrator 2 of the model reaches its swing of 0.53 V only from -1 dBFS on. With the clock doubled to OSR 256 over the same band the model gave 86.7 dB at -6 dBFS on commit d7e3d68 (`make model-osr256`); the circuit has not been run at that clock.
 
 ## Self-test
 

@@ -63,7 +63,9 @@ The testmode bench (`python3 -m model.testmode`) runs the model's parameter extr
 
 ## Sweeps
 
-`make model-sweep` runs the model bench at tt, then the model alone over input levels from -100 dBFS to 0 dBFS with eight records a level, and plots `doc/sndr_vs_level.png` with `model/plot_sweep.py`. The plot in the tree was made by this target on commit d7e3d68 (integrator 1 and OTA 1 extracted, bias 1.25 times the plan's). SNDR peaks at 80.91 dB at -6 dBFS, falls to 79.45 dB at -3 dBFS, 68.32 dB at -1 dBFS and 46.25 dB at full scale. SNDR crosses 0 dB near -87 dBFS.
+`make model-sweep` runs the model bench at tt, then the model alone over input levels from -100 dBFS to 0 dBFS with eight records a level, and plots build/model_sweep/sndr_vs_level.png with `model/plot_sweep.py`; `make doc-figures` copies it to doc/. On commit d7e3d68 (integrator 1 and OTA 1 extracted, bias 1.25 times the plan's) SNDR peaked at 80.91 dB at -6 dBFS and fell to 79.45 dB at -3 dBFS, 68.32 dB at -1 dBFS and 46.25 dB at full scale. SNDR crosses 0 dB near -87 dBFS.
+
+On commit 6ea3f53, with OTA 1's noise density taken over the chopper's odd harmonics (doc/notes/noise-chopper-harmonics.md) and the band-edge bin at half weight, the sweep reads 80.68 dB at -6 dBFS, a peak of 81.13 dB at -4 dBFS, 79.21 dB at -3 dBFS, 68.31 dB at -1 dBFS and 46.23 dB at full scale; the doc/ plot comes from this run. The fall above -3 dBFS is the single-bit quantiser overloading, not a clipping integrator. The ideal second-order modulator of tests/ideal_modulator.py, which has no swing limit, gives 79.75, 75.35, 68.19 and 42.91 dB at -3, -2, -1 and 0 dBFS (four tone phases of 65536 samples, bin 79), and integrator 2 of the model stays below its swing of 0.53 V up to -2 dBFS (0.44 V peak there) and reaches it only at -1 dBFS.
 
 `make model-osr256` doubles the clock to 1.024 MHz over the same 2 kHz band (OSR 256) with the same per-sample noise and half the p2 time. On the same commit it gives 86.69 dB at -6 dBFS with the parameters of tt, so the model reaches the stretch figure at twice the clock. The circuit has not been simulated at that clock, and its power there has not been estimated.
 
