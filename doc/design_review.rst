@@ -20,7 +20,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R2
      - The whole-modulator transient does not fit CI's time at 4096 cycles.
      - serious
-     - Not fixed. With the accurate transient settings a cycle costs 5.65 s of one core (5.0 s over the first 60 us), against 0.35 s in the plan and 3 s allowed later, and no circuit change that keeps the figures lowered it. The 4096-cycle record is the make target modulator, in eight parts with snapshots so that it can be resumed, and the CI bench runs 64 cycles for power and swing (256 until the sign-off run on trtol 1 neared CI's two hours).
+     - Not fixed. With the accurate transient settings a cycle costs 5.65 s of one core (5.0 s over the first 60 us), against 0.35 s in the plan and 3 s allowed later, and no circuit change that keeps the figures lowered it. The 4096-cycle record is the make target modulator-record, in eight parts with snapshots so that it can be resumed, and the CI bench runs 64 cycles for power, loads, swing and the clk-to-dout delay (256 until the sign-off run on trtol 1 neared CI's two hours).
      - timed runs in doc/notes/transient-run-time.md; sndr_transistor stays in signoff/pending.
    * - R3
      - Top-plate switch injection lies outside the chopper and gives a residual offset near 1 mV in the worst of 20 samples.
