@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 
 from .bitstream import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
 from .loop import phase_margin
-from .transient import edge_time, settling_time, time_to_band, toggles_per_period
+from .transient import edge_time, settling_time, time_to_band, times_before_edges, toggles_per_period
 from .wrdata import only_vector, read_wrdata, vector
 
 CLOCK_HZ = 512e3
@@ -23,6 +24,11 @@ DC_LEVELS = {"low": -0.5, "high": 0.5}
 PHASE_END_MARGIN_S = 5e-9
 STARTUP_BAND_V = 0.02
 STARTUP_PHASE_END_S = 30e-9
+STARTUP_LAST_ENDS = 4
+STARTUP_TAIL_BAND = 0.05
+STARTUP_TAILS = {"ota1": ("integrator1", "xdut.xint1"), "ota2": ("ota", "xdut.xint2.xota")}
+# An OTA whose tail ends below a fifth of its 5 uA or 1.25 uA has not started.
+STARTUP_TAIL_LEAST_A = {"ota1": 1e-6, "ota2": 0.25e-6}
 CHOP_FROM_S = 8 / CLOCK_HZ
 CHOP_PERIODS_LEAST = 12
 LOOPS = {"ota1": "ota1_dm", "ota1_cm": "ota1_cm", "ota2": "ota2_dm", "ota2_cm": "ota2_cm"}
@@ -111,42 +117,123 @@ def settling(folder, vdd):
 
 
 def startup(folder, vdd):
-    """Output common modes at the end of every phase, judged from the release of rst_n.
+    """Start-up from the release of rst_n: output common modes and tail currents at every phase end.
 
-    Each common mode is read STARTUP_PHASE_END_S before every clock edge, where the
-    switch transients of the phase have died away.
+    Each figure is read STARTUP_PHASE_END_S before every clock edge, where the switch
+    transients of the phase have died away. Start-up is complete once both output common
+    modes stay within STARTUP_BAND_V of vcm and both tail currents stay within
+    STARTUP_TAIL_BAND of their final values, the mean of the last two phase ends.
     """
     path, table = load(folder, "startup.txt")
     time = next(iter(table.values()))
     release = edge_time(time, vector(table, "rst_n", path), vdd / 2, rising=True)
     clock = vector(table, "clk", path)
     progress(f"rst_n rises at {release * 1e6:.4f} us")
-
-    # find the phase ends after the release
-    ends = []
-    for rising in (True, False):
-        after = release
-        while True:
-            try:
-                edge = edge_time(time, clock, vdd / 2, rising=rising, after=after)
-            except ValueError:
-                break
-            ends.append(edge - STARTUP_PHASE_END_S)
-            after = edge + STARTUP_PHASE_END_S
-    ends = np.array(sorted(end for end in ends if end > release))
-    if ends.size < 4:
+    ends = times_before_edges(time, clock, vdd / 2, STARTUP_PHASE_END_S, release)
+    if ends.size < 2 * STARTUP_LAST_ENDS:
         raise ValueError(f"{path}: only {ends.size} phase ends after rst_n rises")
+    record = time[-1] - release
+    target = parameter("VCM")
+    delays = {}
 
     # judge both output common modes against vcm
-    target = parameter("VCM")
-    settle = 0.0
+    error = 0.0
     for name in ("cm1", "cm2"):
         samples = np.interp(ends, time, vector(table, name, path))
-        delay = time_to_band(np.r_[release, ends], np.r_[samples[0], samples], target, STARTUP_BAND_V, release)
-        worst = np.max(np.abs(samples[-4:] - target))
-        progress(f"{name} within {STARTUP_BAND_V * 1e3:g} mV of {target:g} V at phase ends after {delay * 1e6:.4f} us, last four within {worst * 1e3:.1f} mV")
-        settle = max(settle, delay)
-    return {"time_us": settle * 1e6}
+        delays[name] = settled_after(ends, samples, target, STARTUP_BAND_V, release)
+        worst = np.max(np.abs(samples[-STARTUP_LAST_ENDS:] - target))
+        error = max(error, worst)
+        progress(f"{name} within {STARTUP_BAND_V * 1e3:g} mV of {target:g} V at phase ends after {describe(delays[name])}, last {STARTUP_LAST_ENDS} within {worst * 1e3:.2f} mV")
+
+    # judge both tail currents against their final values
+    cells = Path(folder) / "cells.spice"
+    figures = {}
+    for ota, (subcircuit, prefix) in STARTUP_TAILS.items():
+        name, device = tail_vector(table, prefix, path)
+        check_tail_device(cells, subcircuit, device)
+        samples = np.interp(ends, time, table[name])
+        final = float(np.mean(samples[-2:]))
+        figures[f"{ota}_tail_ua"] = final * 1e6
+        if final < STARTUP_TAIL_LEAST_A[ota]:
+            progress(f"{ota} tail ({device}) ends at {final * 1e6:.4g} uA, below {STARTUP_TAIL_LEAST_A[ota] * 1e6:g} uA: it has not started")
+            delays[ota] = None
+            continue
+        delays[ota] = settled_after(ends, samples, final, STARTUP_TAIL_BAND * final, release)
+        progress(f"{ota} tail ({device}) within {STARTUP_TAIL_BAND:.0%} of {final * 1e6:.4g} uA at phase ends after {describe(delays[ota])}")
+
+    # report a start-up that did not finish as the whole record
+    if any(delay is None for delay in delays.values()):
+        progress(f"start-up not complete within the record; time_us is the record's {record * 1e6:.4g} us after rst_n rises, a lower bound")
+        settle = record
+    else:
+        settle = max(delays.values())
+    return {"time_us": settle * 1e6, "cm_error_mv": error * 1e3, **figures}
+
+
+def settled_after(ends, samples, target, band, release):
+    """Time from release until the samples stay within band of target, or None if the last is outside."""
+    if abs(samples[-1] - target) > band:
+        return None
+    return time_to_band(np.r_[release, ends], np.r_[samples[0], samples], target, band, release)
+
+
+def describe(delay):
+    return "never within the record" if delay is None else f"{delay * 1e6:.4f} us"
+
+
+def tail_vector(table, prefix, path):
+    """The saved drain current of one tail device, and that device's name."""
+    pattern = re.compile(rf"^@n\.{re.escape(prefix)}\.(x[^.]+)\.nsg13_lv_nmos\[ids\]$")
+    found = [(name, match.group(1)) for name in table if (match := pattern.match(name))]
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one saved drain current under {prefix}, found {len(found)}")
+    return found[0]
+
+
+def check_tail_device(cells, subcircuit, device):
+    """Fail unless ``device`` of ``subcircuit`` in the netlist is an NMOS from a tail net to vss, gated by vbn.
+
+    The extraction numbers its devices afresh whenever the layout changes, so the name
+    that the deck saves must be checked against the netlist that was simulated.
+    """
+    if not cells.is_file():
+        raise ValueError(f"{cells}: no such file")
+    devices = subcircuit_devices(cells.read_text(), subcircuit)
+    if devices is None:
+        raise ValueError(f"{cells}: no subcircuit {subcircuit}")
+    tails = sorted(name for name, fields in devices.items() if is_tail(fields))
+    if device not in devices or not is_tail(devices[device]):
+        raise ValueError(f"{cells}: {device} of {subcircuit} is not its tail device, which is {' or '.join(tails) or 'missing'}")
+    progress(f"{device} of {subcircuit} is its tail device")
+
+
+def subcircuit_devices(text, subcircuit):
+    """Map lower-case instance names to their fields, with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = None
+    for line in lines:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == subcircuit:
+            devices = {}
+        elif devices is not None and fields[0] == ".ends":
+            return devices
+        elif devices is not None and fields[0].startswith("x"):
+            devices[fields[0]] = fields[1:]
+    return devices
+
+
+def is_tail(fields):
+    if len(fields) < 5 or fields[4] != "sg13_lv_nmos":
+        return False
+    drain, gate, source, _ = fields[:4]
+    return gate == "vbn" and {drain, source} in ({"vss", "tail"}, {"vss", "xota_tail"})
 
 
 def accuracy(folder, vdd):

@@ -32,6 +32,13 @@ def edge_time(t, v, level, rising=True, after=None):
     return float(times[0])
 
 
+def times_before_edges(t, clock, level, lead, after):
+    """Times ``lead`` before every edge of ``clock``, both directions, that fall after ``after``."""
+    edges = np.sort(crossing_times(t, clock, level, rising=None))
+    times = edges - lead
+    return times[times > after]
+
+
 def toggles_per_period(t, clock, signal, level, after, rising=True):
     """Crossings of ``signal`` between each pair of ``clock`` edges of one direction after ``after``."""
     edges = crossing_times(t, clock, level, rising=rising)

@@ -28,7 +28,7 @@ def write_wrdata(path, scale, columns):
         else:
             names.append(name)
             data.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + "".join(f"{name:<17}" if len(name) < 17 else f"{name} " for name in names)]
     for row in np.column_stack(data):
         lines.append("".join(f"{value: .8e} " for value in row))
     path.write_text("\n".join(lines) + "\n")
@@ -119,28 +119,131 @@ def test_settling_bench(tmp_path, monkeypatch, capsys):
     assert figures["time_us"] == pytest.approx(expected * 1e6, rel=5e-3)
 
 
-def test_startup_bench(tmp_path, monkeypatch, capsys):
-    # rst_n rises at 20 us and phases end 30 ns before every edge of a 2 us clock
-    time = np.linspace(0, 40e-6, 40001)
-    reset = np.where(time < 20e-6, 0.0, VDD)
-    clock = np.where((time // 1e-6) % 2 == 0, VDD, 0.0)
+STARTUP_CELLS = """* two subcircuits as the deck's netlist holds them
+.subckt integrator1 vinp vinn y1p y1n vbn vss
+X83 xota_fn oinp xota_tail vss sg13_lv_nmos ad=1.36p w=4u l=1u M=2
+X84 vss vbn xota_tail vss sg13_lv_nmos ad=0.38p w=2u l=2u M=4
+.ends
+.subckt ota inp inn outp outn vbn vss
+X4 vss vbn tail vss sg13_lv_nmos ad=0.38p pd=2.38u
++ w=2u l=2u m=4
+X11 fn inp tail vss sg13_lv_nmos w=4u l=1u m=2
+.ends
+"""
+TAIL1 = "@n.xdut.xint1.x84.nsg13_lv_nmos[ids]"
+TAIL2 = "@n.xdut.xint2.xota.x4.nsg13_lv_nmos[ids]"
 
-    # cm1 ramps into 20 mV by 22.4 us; cm2 leaves it from 25 to 26 us, with a switching spike at 30 us
-    cm1 = 0.6 + 0.1 * np.clip((23e-6 - time) / 3e-6, 0, None) + 0.02 * (time < 20e-6)
-    cm2 = 0.6 - np.where((time > 25e-6) & (time < 26e-6), 0.05, 0.0)
-    cm2 += np.where(np.abs(time - 30.3e-6) < 0.1e-6, 0.2, 0.0)
-    write_wrdata(tmp_path / "startup.txt", ("time", time), {"cm1": cm1, "cm2": cm2, "v(rst_n)": reset, "v(clk)": clock})
+
+def startup_record(slow_tail="ota1", offset_on="cm2", started=True):
+    """rst_n rises at 10 us and the clock toggles every whole microsecond up to 34 us.
+
+    The phase ends fall 30 ns before each edge. One output common mode decays from
+    50 mV above vcm with 2 us, the other sits 12 mV below vcm with a spike between
+    phase ends. One tail current rises with 2.5 us from the release, the other holds.
+    """
+    time = np.linspace(0, 34e-6, 34001)
+    reset = np.where(time < 10e-6, 0.0, VDD)
+    clock = np.where(np.floor(time / 1e-6 + 1e-9) % 2 == 0, VDD, 0.0)
+    after = np.clip(time - 10e-6, 0, None)
+    decay = 0.6 + 0.05 * np.exp(-after / 2e-6)
+    offset = 0.588 + np.where(np.abs(time - 20.3e-6) < 0.1e-6, 0.2, 0.0)
+    common = {"cm1": decay, "cm2": offset} if offset_on == "cm2" else {"cm1": offset, "cm2": decay}
+    rising = 1 - np.exp(-after / 2.5e-6)
+    scale = 1.0 if started else 1e-6
+    held = np.ones_like(time)
+    tails = {TAIL1: 5e-6 * scale * (rising if slow_tail == "ota1" else held),
+             TAIL2: 1.25e-6 * scale * (rising if slow_tail == "ota2" else held)}
+    return time, {**common, "v(rst_n)": reset, "v(clk)": clock, **tails}
+
+
+def write_startup(folder, columns, cells=STARTUP_CELLS):
+    time = columns.pop("time")
+    write_wrdata(folder / "startup.txt", ("time", time), columns)
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+
+
+def band_entry(error, band):
+    """Entry into the band, interpolated between the phase ends 1 us apart, in us after the release."""
+    ends = np.arange(1, 25) - 0.03
+    values = error(ends)
+    last = np.flatnonzero(values > band)[-1]
+    return ends[last] + (values[last] - band) / (values[last] - values[last + 1])
+
+
+@pytest.mark.parametrize("slow_tail, offset_on", [("ota1", "cm2"), ("ota2", "cm1")])
+def test_startup_bench(tmp_path, monkeypatch, capsys, slow_tail, offset_on):
+    time, columns = startup_record(slow_tail, offset_on)
+    write_startup(tmp_path, {"time": time, **columns})
     monkeypatch.setenv("SIGNOFF_VCM", "0.6")
-    code, figures, _ = run_post(tmp_path, "startup", monkeypatch, capsys)
-    assert code == 0
-
-    # the cm2 sample at 25.97 us is the last outside, and the band is crossed 60% of the way to 26.97 us
-    assert figures["time_us"] == pytest.approx(6.57, abs=0.01)
-
-    # the same bench without vcm cannot run
-    monkeypatch.delenv("SIGNOFF_VCM")
     code, figures, error = run_post(tmp_path, "startup", monkeypatch, capsys)
-    assert code == 1 and not figures and "SIGNOFF_VCM" in error
+    assert code == 0, error
+
+    # the decaying common mode enters 20 mV near 1.9 us, the rising tail 5% of its final value near 7.6 us
+    common = band_entry(lambda x: 0.05 * np.exp(-x / 2), 0.02)
+    final = 1 - np.mean(np.exp(-np.array([22.97, 23.97]) / 2.5))
+    tail = band_entry(lambda x: final - (1 - np.exp(-x / 2.5)), 0.05 * final)
+    print(f"common mode {common:.4f} us, tail {tail:.4f} us")
+    assert 1.5 < common < 2.5 and 7.0 < tail < 8.0
+    assert figures["time_us"] == pytest.approx(tail, abs=1e-3)
+
+    # the offset common mode sets the static error, and the spike between phase ends is left out
+    assert figures["cm_error_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert figures["ota1_tail_ua"] == pytest.approx(5.0 * (final if slow_tail == "ota1" else 1), rel=1e-5)
+    assert figures["ota2_tail_ua"] == pytest.approx(1.25 * (final if slow_tail == "ota2" else 1), rel=1e-5)
+
+
+def test_startup_without_bias(tmp_path, monkeypatch, capsys):
+    # tails of a few pA never start, so the figure is the whole record after the release
+    time, columns = startup_record(started=False)
+    write_startup(tmp_path, {"time": time, **columns})
+    monkeypatch.setenv("SIGNOFF_VCM", "0.6")
+    code, figures, error = run_post(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0, error
+    assert figures["time_us"] == pytest.approx(24.0, abs=1e-3)
+    assert "has not started" in error and "lower bound" in error
+
+
+def test_startup_common_mode_outside_at_the_end(tmp_path, monkeypatch, capsys):
+    time, columns = startup_record()
+    columns["cm2"] = columns["cm2"] + 0.04 * (time > 30e-6)
+    write_startup(tmp_path, {"time": time, **columns})
+    monkeypatch.setenv("SIGNOFF_VCM", "0.6")
+    code, figures, error = run_post(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0, error
+    assert figures["time_us"] == pytest.approx(24.0, abs=1e-3)
+    assert figures["cm_error_mv"] == pytest.approx(28.0, abs=1e-3)
+
+
+def test_startup_rejects_a_wrong_device(tmp_path, monkeypatch, capsys):
+    # the deck saved an input device, as after a renumbering of the layout
+    time, columns = startup_record()
+    columns["@n.xdut.xint1.x83.nsg13_lv_nmos[ids]"] = columns.pop(TAIL1)
+    write_startup(tmp_path, {"time": time, **columns})
+    monkeypatch.setenv("SIGNOFF_VCM", "0.6")
+    code, figures, error = run_post(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 1 and not figures
+    assert "x83 of integrator1 is not its tail device, which is x84" in error
+
+
+@pytest.mark.parametrize("damage", ["no tail", "no cells", "no vcm", "no tail subcircuit"])
+def test_startup_rejects_missing_inputs(tmp_path, monkeypatch, capsys, damage):
+    time, columns = startup_record()
+    cells = STARTUP_CELLS
+    if damage == "no tail":
+        del columns[TAIL2]
+    if damage == "no cells":
+        cells = None
+    if damage == "no tail subcircuit":
+        cells = STARTUP_CELLS.replace(".subckt ota ", ".subckt ota_copy ")
+    write_startup(tmp_path, {"time": time, **columns}, cells)
+    if damage != "no vcm":
+        monkeypatch.setenv("SIGNOFF_VCM", "0.6")
+    code, figures, error = run_post(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 1 and not figures
+    expected = {"no tail": "one saved drain current", "no cells": "cells.spice: no such file",
+                "no vcm": "SIGNOFF_VCM", "no tail subcircuit": "no subcircuit ota"}[damage]
+    assert expected in error
 
 
 def test_loops_bench(tmp_path, monkeypatch, capsys):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import edge_time, settling_time
-from measure.transient import crossing_times, time_to_band, toggles_per_period
+from measure.transient import crossing_times, time_to_band, times_before_edges, toggles_per_period
 
 
 def test_edge_times_of_a_pulse():
@@ -131,3 +131,13 @@ def test_toggles_needs_two_clock_edges():
     t = np.arange(0, 100) * 1e-9
     with pytest.raises(ValueError, match="fewer than two"):
         toggles_per_period(t, square(t, 100e-9, 0), square(t, 200e-9, 60e-9), 0.6, after=0)
+
+
+def test_times_before_edges_of_both_directions():
+    # a square wave sampled every 1 ns that toggles at each whole microsecond, so its
+    # edges are interpolated half a sample early
+    t = np.linspace(0, 5e-6, 5001)
+    clock = np.where(np.floor(t / 1e-6 + 1e-9) % 2 == 1, 1.0, 0.0)
+    times = times_before_edges(t, clock, 0.5, 30e-9, 1.5e-6)
+    assert times == pytest.approx(np.array([2, 3, 4, 5]) * 1e-6 - 30.5e-9, abs=1e-12)
+    assert times_before_edges(t, 1 - clock, 0.5, 30e-9, 0).size == 5
