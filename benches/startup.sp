@@ -49,7 +49,7 @@ cout dout 0 50f
 * renumbers its devices.
 .save v(rst_n) v(clk) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .save v(xdut.xint1.cm) v(xdut.xint2.cm) v(xdut.vbcm1) v(xdut.vbcm2)
-.save @n.xdut.xint1.x84.nsg13_lv_nmos[ids] @n.xdut.xint2.xota.x4.nsg13_lv_nmos[ids]
+.save @n.xdut.xint1.x92.nsg13_lv_nmos[ids] @n.xdut.xint2.xota.x12.nsg13_lv_nmos[ids]
 
 * Run 24 us past the release, well beyond the row's 15.6 us, so that the record's end
 * gives the final tail currents and the static common-mode error.
@@ -61,6 +61,6 @@ let cm1 = (v(xdut.y1p) + v(xdut.y1n)) / 2
 let cm2 = (v(xdut.y2p) + v(xdut.y2n)) / 2
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt cm1 cm2 v(rst_n) v(clk) @n.xdut.xint1.x84.nsg13_lv_nmos[ids] @n.xdut.xint2.xota.x4.nsg13_lv_nmos[ids] v(xdut.xint1.cm) v(xdut.xint2.cm) v(xdut.vbcm1) v(xdut.vbcm2)
+wrdata startup.txt cm1 cm2 v(rst_n) v(clk) @n.xdut.xint1.x92.nsg13_lv_nmos[ids] @n.xdut.xint2.xota.x12.nsg13_lv_nmos[ids] v(xdut.xint1.cm) v(xdut.xint2.cm) v(xdut.vbcm1) v(xdut.vbcm2)
 .endc
 .end

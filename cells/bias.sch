@@ -53,13 +53,13 @@ C {lab_pin.sym} 440 230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 440 200 0 1 {name=l32 lab=vss}
 T {OTA 2 tail is 8 x, a quarter of OTA 1} 480 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MN3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 170 0 1 {name=l33 lab=vbcm1}
+C {lab_pin.sym} 860 170 0 1 {name=l33 lab=rep1s}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=vbcm1}
 C {lab_pin.sym} 860 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 860 200 0 1 {name=l36 lab=vss}
 T {sink replica, takes what the source leaves, 1.25 uA} 900 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=MN4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 170 0 1 {name=l37 lab=vbcm2}
+C {lab_pin.sym} 1280 170 0 1 {name=l37 lab=rep2s}
 C {lab_pin.sym} 1240 200 0 0 {name=l38 lab=vbcm2}
 C {lab_pin.sym} 1280 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1280 200 0 1 {name=l40 lab=vss}
@@ -144,6 +144,18 @@ C {lab_pin.sym} 820 800 0 0 {name=l101 lab=vcm}
 C {lab_pin.sym} 860 830 0 1 {name=l102 lab=rept2}
 C {lab_pin.sym} 860 800 0 1 {name=l103 lab=vss}
 T {input finger at vcm} 900 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MK1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l104 lab=vbcm1}
+C {lab_pin.sym} -20 1000 0 0 {name=l105 lab=vbnc}
+C {lab_pin.sym} 20 1030 0 1 {name=l106 lab=rep1s}
+C {lab_pin.sym} 20 1000 0 1 {name=l107 lab=vss}
+T {sink cascode as in OTA 1 at half width, so the sink replica sees the sink's drain voltage} 60 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=MK2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 1 {name=l108 lab=vbcm2}
+C {lab_pin.sym} 820 1000 0 0 {name=l109 lab=vbnc}
+C {lab_pin.sym} 860 1030 0 1 {name=l110 lab=rep2s}
+C {lab_pin.sym} 860 1000 0 1 {name=l111 lab=vss}
+T {sink cascode as in OTA 2} 900 1040 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=ibias}
 C {opin.sym} -300 40 0 0 {name=p2 lab=vbn1}
 C {opin.sym} -300 80 0 0 {name=p3 lab=vbcm1}

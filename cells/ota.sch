@@ -180,6 +180,12 @@ C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
 C {opin.sym} -300 120 0 0 {name=p4 lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=MD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 1 {name=l121 lab=cms}
+C {lab_pin.sym} 820 1000 0 0 {name=l122 lab=p1b}
+C {lab_pin.sym} 860 1030 0 1 {name=l123 lab=cms}
+C {lab_pin.sym} 860 1000 0 1 {name=l124 lab=vss}
+T {dummy as large as one of MS5 and MS6, takes back the half channel that each leaves on cms as p1 falls} 900 1040 0 0 0.2 0.2 {}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=cms}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=cmg}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=vcm}

@@ -5,7 +5,7 @@ namespace eval ota {
     variable nmos {
         {0.13 0.3 {rtp outp} {p1}}
         {0.13 0.3 {rtp vcm rtn} {p2 p2}}
-        {0.13 0.3 {rbp cms rbn} {p1 p1}}
+        {0.13 0.3 {rbp cms cms rbn} {p1 p1b p1}}
         {0.13 0.3 {outp vcm outn} {prst prst}}
         {0.5 2.0 {outp sp} {vbnc}}
         {2.0 1.0 {sp vss sn vss sp} {cmg cmg cmg cmg}}
