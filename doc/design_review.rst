@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - The switched-capacitor CMFB cannot start within 8 cycles from empty capacitors.
      - serious
      - While rst_n is low the clocks run, the outputs are tied to vcm and the CMFB node to its bias.
-     - startup bench at every corner, which runs to its end with the project settings: met at tt (2.77 us). At the other corners the common mode settles outside the 20 mV window (R12). The run at fast_hot with rst_n held low for 1 ms was not made.
+     - startup bench at every corner, timed from the release of rst_n at the end of the supply ramp until both common modes are within 20 mV of vcm and both tail currents within 5% of their final values (R20), and the planted case without bias current, which the startup row must catch. The run at fast_hot with rst_n held low for 1 ms was not made.
    * - R6
      - OTA 1's output swing is tightest at 1.08 V and 70 C, which no corner covered.
      - serious
@@ -110,5 +110,5 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R20
      - At fast_hot, with the extracted integrator and the higher bias, both output common modes settle 16 to 23 mV above vcm after reset, past the startup bench's 20 mV window (38.95 us).
      - moderate
-     - Not fixed. Mirroring OTA 1's output tracks did not move it (39.29 us), nor did the plan's bias (39.16 us), so the extracted wiring or trtol 1 is the cause, not separated yet (doc/notes/startup-fast-hot.md).
-     - startup bench at every corner; listed in signoff/pending.
+     - The bench measured the reset preset, not a start-up, and now times from the release at the end of the ramp with the tail currents too. The error had two parts: the sink replica ran at VDS = VGS while the OTA's sink sits under the vbnc cascode (+10.3 mV of gate offset for OTA 1), and MS5 and MS6 left charge on cms as p1 fell. Each replica now has a cascode on vbnc, and a dummy on cms driven by p1b is drawn between MS5 and MS6 (doc/notes/startup-fast-hot.md).
+     - startup bench at every corner on the extraction: 0, 2.19, 1.81 and 0 us with static errors of 5.5, 7.0, 7.8 and 11.9 mV at tt, slow_cold, slow_hot and fast_hot (signoff sim), and the planted case tests/faults/startup_no_bias.patch.

@@ -100,7 +100,7 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 | modulator_record | the same over 4096 cycles in eight parts with snapshots, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
 | dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 128 cycles each, sinc2-weighted density | error_pct, y1_peak |
 | testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins, then the model's self-test with block parameters of the same corner (command) | count_short, count_low, count_high, pass, model_diff |
-| startup | 10 us supply ramp with the references, rst_n released at 20 us | time_us until both output common modes stay within 20 mV of vcm at every phase end |
+| startup | 10 us supply ramp with the references and the bias, rst_n released as the ramp ends, 24 us recorded after it; both OTAs extracted | time_us from the release until, at every later phase end, both output common modes lie within 20 mV of vcm and both tail currents within 5% of their final values; cm_error_mv (static common-mode error over the last four phase ends), ota1_tail_ua, ota2_tail_ua |
 | settling | integrator 1 with integrator 2 and the clocked comparator as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1, from the slope across its nominal 5 pF) |
 | loops | both OTAs with their p2 loads and the comparator precharged, loops broken in the testbench; OTA 1 is its extracted cell, in a network with the drawn integrator's extracted wiring | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
 | offset | integrator 1 with integrator 2, input shorted, DAC off, drift over 32 cycles, 20 mismatch samples | vos_mv |

@@ -106,7 +106,7 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 ## Limitations
 
 - The transistor SNDR at tt (4096-cycle record) has no figure. On trtol 2 the record stopped with ngspice's "timestep too small" in its third part; on trtol 1 it has run its first part only.
-- At fast_hot the output common modes settle 16 to 23 mV above vcm after reset, past the startup bench's 20 mV window (doc/notes/startup-fast-hot.md).
+- The startup row in the table was missed at fast_hot, where both output common modes settled 16 to 23 mV above vcm. The bench now times the start-up from the release of rst_n at the end of the supply ramp, with both tail currents, and the sink replicas and the CMFB switches were mended. `signoff sim` then read the row met at every corner, 0 to 2.19 us with a static error of at most 11.9 mV on the extraction (doc/notes/startup-fast-hot.md), but no sign-off run has been made since.
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
 - The table above comes from a run made before the offset bench was shortened to 32 cycles and the modulator bench to 64 cycles (doc/notes/ci-time.md); no whole sign-off run has been made since.
 - signoff/pending lists every open item with its best figure.

@@ -55,3 +55,5 @@ These are the loops bench's offsets (`signoff sim signoff/mimcapdelta.toml loops
 ## Status
 
 The startup row is met at every corner on the schematic. The copies follow the OTA's input common mode only as far as it stays at vcm, so an input common mode of 0.5 V or 0.7 V leaves a larger error, and mismatch between a copy and its OTA adds to it; neither has been run against the 20 mV window.
+
+The sink copies later gained a cascode on vbnc each, because the diode ran at VDS = VGS while the OTA's sink sits under its own cascode, which left +10.3 mV at fast_hot on the extraction (doc/notes/startup-fast-hot.md).
