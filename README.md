@@ -41,13 +41,15 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.6, 93.7, 88.4, 89.6 deg | met |
 | offset | at most 0.5 mV, worst of 20 samples at tt | 0.612 mV worst in that run; 0.269 mV worst and 0.030 mV least with the chopper drawn in two rows (signoff sim, 32 cycles, doc/notes/chopper-injection.md) | met after the fix |
 | noise (estimate) | at most 20 uVrms at 70 C | 15.25, 15.00, 15.00, 16.06 uVrms | met |
-| startup | at most 15.6 us | 0, 0, 0, 38.95 us: at fast_hot both output common modes sit 16 to 23 mV above vcm | missed at fast_hot (doc/notes/startup-fast-hot.md) |
+| startup | at most 15.6 us | 0, 0, 0, 38.95 us in that run, which timed from a preset; 0, 2.19, 1.81, 0 us with static errors of 5.5, 7.0, 7.8 and 11.9 mV on the redefined bench after the common-mode fix (signoff sim, doc/notes/startup-fast-hot.md) | met after the fix |
 | accuracy_delay (project) | at most 2% | 0.035, 0.185, 0.653, 0.022% | met |
 | beta (signoff/integrator1.toml, extraction) | at least 0.7 | 0.762, 0.770, 0.769, 0.753; 0.760, 0.768, 0.767, 0.751 with the chopper in two rows | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (RTL) | met |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (routed and filled, slow and fast, 5% derate) | met |
 
 After the chopper went to two rows (commit ee13c4b), `signoff run signoff/integrator1.toml` ended SIGNOFF PASS, and `signoff sim` of the settling and loops benches at the four corners read settling 0.530 to 0.715 us and phase margins of at least 93.5, 93.7, 88.4 and 89.6 deg, all on the extraction. The other rows were not run again on that commit.
+
+After the start-up fix (a cascode in each sink replica and a dummy on OTA 1's common-mode node, doc/notes/startup-fast-hot.md), `signoff run signoff/integrator1.toml` ended SIGNOFF PASS with beta 0.751 to 0.768, and `signoff sim` on the extraction read startup 0 to 2.19 us at the four corners with static common-mode errors of at most 11.9 mV, settling 0.530 to 0.715 us, phase margins of at least 93.5, 93.8, 88.4 and 89.6 deg, and an offset of 0.057 to 0.174 mV over four samples at tt. The other rows and a whole sign-off run were not run on that commit.
 
 ## Ports
 

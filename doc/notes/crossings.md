@@ -153,4 +153,4 @@ With trtol 1 the error falls below 0.2% at both corners, and the settling figure
 
 ## What was not run
 
-The whole-modulator benches (modulator, dc, testmode, startup, offset) were not run at the crossings, because each takes 20 to 90 minutes. The offset bench's 20 mismatch samples were not run at any crossing. The noise figure is an estimate from .noise and computed kT/C, as the specification asks.
+The whole-modulator benches (modulator, dc, testmode, offset) were not run at the crossings, because each takes 20 to 90 minutes. The startup bench, which records 24 us after the release of rst_n, was run once at the four crossing corners after its common-mode fix, and met its row at each of them with a static error of at most 9.6 mV (doc/notes/startup-fast-hot.md). The offset bench's 20 mismatch samples were not run at any crossing. The noise figure is an estimate from .noise and computed kT/C, as the specification asks.

@@ -50,4 +50,25 @@ The startup bench on the extraction of the final circuit, with the figures that 
 
 Both tail currents were within 5% of their final values at the release at every corner, because the bias starts during the supply ramp. At slow_cold and slow_hot the common modes leave the window just after the release and come back within about 2 us.
 
+The startup bench was also run once at the crossing corners of benches/crossings.toml (`signoff sim benches/crossings.toml startup`, extracted):
+
+| corner | time_us | cm_error_mv | cm1 over the last four phase ends | cm2 over the last four phase ends |
+|---|---|---|---|---|
+| slow_cold_high | 0 | 5.31 | -5.3 to +0.7 mV | -4.5 to +1.6 mV |
+| fast_hot_low | 0 | 9.62 | -9.6 to -3.4 mV | -1.2 to +3.3 mV |
+| slow_cold_bcs | 2.08 | 7.47 | -5.1 to +0.5 mV | -7.5 to -0.4 mV |
+| fast_hot_wcs | 0 | 9.52 | -9.5 to -4.0 mV | -2.0 to +2.1 mV |
+
+## Other rows after the fix
+
+Each bench below was run with `signoff sim` on the extraction of the final circuit:
+
+| bench | corners | result | limit |
+|---|---|---|---|
+| settling | tt, slow_cold, slow_hot, fast_hot | 0.530, 0.715, 0.679, 0.540 us | at most 0.8 us |
+| loops | tt, slow_cold, slow_hot, fast_hot | lowest phase margins 93.5 (OTA 1), 93.8 (OTA 1 CM), 88.4 (OTA 2), 89.6 deg (OTA 2 CM); beta 0.783 to 0.792 | at least 60 deg |
+| offset | tt, 4 mismatch samples | 0.057 to 0.174 mV | at most 0.5 mV |
+
+The offset row's 20 samples were not run. `signoff run signoff/integrator1.toml` ended SIGNOFF PASS with beta 0.751 to 0.768 after the OTA cell was redrawn with the dummy.
+
 The two cascodes add no current, since each carries its replica's sink current. The dummy adds 0.04 um2 of gate on p1b per OTA.
