@@ -4,7 +4,7 @@
 
 The startup bench used to release rst_n 10 us after the supply ramp ended, and while rst_n is low both OTA outputs are preset to vcm. It therefore measured the preset: with the bias current at 0 A it still read 0 us. At fast_hot, with integrator 1 and OTA 1 extracted, it read 38.95 us in the sign-off run of d7e3d68, which was the last time a static error of 16 to 23 mV crossed the 20 mV window rather than a slow start.
 
-The bench now releases rst_n as the supply ramp ends (10 us) and records 24 us after it. The figure time_us is the time from the release until, at every later phase end, both output common modes lie within 20 mV of vcm and both tail currents lie within 5% of their final values (the mean of the last two phase ends). The static error cm_error_mv is the largest distance of either common mode from vcm over the last four phase ends. A start-up that does not finish within the record, or a tail that ends below a fifth of its nominal current, gives the record's 24 us as a lower bound, which fails the 15.6 us row. The planted case tests/faults/startup_no_bias.patch sets the bias current to 0 A, and read 24.0 us and 100.7 mV at tt on a copy.
+The bench now releases rst_n as the supply ramp ends (10 us) and records 24 us after it. The figure time_us is the time from the release until, at every later phase end, both output common modes lie within 20 mV of vcm and both tail currents lie within 5% of their final values (the mean of the last two phase ends). The static error cm_error_mv is the largest distance of either common mode from vcm over the last four phase ends. A start-up that does not finish within the record, or a tail that ends below a fifth of its nominal current, gives the record's 24 us as a lower bound, which fails the 15.6 us row. The planted case tests/faults/startup_no_bias.patch sets the bias current to 0 A, and read 24.0 us and 100.7 mV at tt on a copy of the circuit before the fix, and 24.0 us and 191.0 mV at fast_hot on a copy of the final circuit.
 
 The tail currents are the drain currents of the tail devices (`ids` of the PSP instance), saved by their extracted names. The extraction numbers its devices afresh after any change of the layout, so the measurement checks in the simulated netlist that each saved name is an NMOS from the tail net to vss gated by vbn, and names the device that is when it is not. In a run at tt each reading equalled the sum of its input pair's drain currents to four digits (5.1159 uA and 1.6857 uA).
 
