@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from measure import edge_time, settling_time
-from measure.transient import charge_per_cycle, clock_to_output_delays, crossing_times, time_to_band, toggles_per_period
+from measure.transient import (charge_per_cycle, clock_to_output_delays, crossing_times, time_to_band,
+                               times_before_edges, toggles_per_period)
 
 
 def test_edge_times_of_a_pulse():
@@ -154,3 +155,13 @@ def test_charge_per_cycle():
         charge_per_cycle(t, current, [0, 5e-6])
     with pytest.raises(ValueError, match="increasing"):
         charge_per_cycle(t, current, [2e-6, 1e-6])
+
+
+def test_times_before_edges_of_both_directions():
+    # a square wave sampled every 1 ns that toggles at each whole microsecond, so its
+    # edges are interpolated half a sample early
+    t = np.linspace(0, 5e-6, 5001)
+    clock = np.where(np.floor(t / 1e-6 + 1e-9) % 2 == 1, 1.0, 0.0)
+    times = times_before_edges(t, clock, 0.5, 30e-9, 1.5e-6)
+    assert times == pytest.approx(np.array([2, 3, 4, 5]) * 1e-6 - 30.5e-9, abs=1e-12)
+    assert times_before_edges(t, 1 - clock, 0.5, 30e-9, 0).size == 5

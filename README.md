@@ -41,7 +41,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.6, 93.7, 88.4, 89.6 deg | met |
 | offset | at most 0.5 mV, worst of 20 samples at tt | 0.612 mV worst in that run; 0.269 mV worst and 0.030 mV least with the chopper drawn in two rows (signoff sim, 32 cycles, doc/notes/chopper-injection.md) | met after the fix |
 | noise (estimate) | at most 20 uVrms at 70 C | 15.25, 15.00, 15.00, 16.06 uVrms; 15.81, 15.57, 15.57, 16.60 uVrms with OTA 1's density taken over the chopper's odd harmonics (signoff sim, doc/notes/noise-chopper-harmonics.md) | met |
-| startup | at most 15.6 us | 0, 0, 0, 38.95 us: at fast_hot both output common modes sit 16 to 23 mV above vcm | missed at fast_hot (doc/notes/startup-fast-hot.md) |
+| startup | at most 15.6 us | 0, 0, 0, 38.95 us in that run, which timed from a preset; 0, 2.19, 1.81, 0 us with static errors of 5.5, 7.0, 7.8 and 11.9 mV on the redefined bench after the common-mode fix (signoff sim, doc/notes/startup-fast-hot.md) | met after the fix |
 | accuracy_delay (project) | at most 2% | 0.035, 0.185, 0.653, 0.022% | met |
 | clk_to_dout (project) | at most 781 ns, 40% of the period | not in that run; 27.68 ns at tt, 25.63 ns least (signoff sim of the modulator bench on 6708258, which read 20.31 uW) | met at tt, other corners not run |
 | beta (signoff/integrator1.toml, extraction) | at least 0.7 | 0.762, 0.770, 0.769, 0.753; 0.760, 0.768, 0.767, 0.751 with the chopper in two rows | met |
@@ -49,6 +49,8 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (routed and filled, slow and fast, 5% derate) | met |
 
 After the chopper went to two rows (commit ee13c4b), `signoff run signoff/integrator1.toml` ended SIGNOFF PASS, and `signoff sim` of the settling and loops benches at the four corners read settling 0.530 to 0.715 us and phase margins of at least 93.5, 93.7, 88.4 and 89.6 deg, all on the extraction. The other rows were not run again on that commit.
+
+After the start-up fix (a cascode in each sink replica and a dummy on OTA 1's common-mode node, doc/notes/startup-fast-hot.md), `signoff run signoff/integrator1.toml` ended SIGNOFF PASS with beta 0.751 to 0.768, and `signoff sim` on the extraction read startup 0 to 2.19 us at the four corners with static common-mode errors of at most 11.9 mV, settling 0.530 to 0.715 us, phase margins of at least 93.5, 93.8, 88.4 and 89.6 deg, and an offset of 0.057 to 0.174 mV over four samples at tt. The other rows and a whole sign-off run were not run on that commit.
 
 ## Ports
 
@@ -117,7 +119,7 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 | modulator_record | the same over 4096 cycles in eight parts with snapshots, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
 | dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 128 cycles each, sinc2-weighted density | error_pct, y1_peak |
 | testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins, then the model's self-test with block parameters of the same corner (command) | count_short, count_low, count_high, pass, model_diff |
-| startup | 10 us supply ramp with the references, rst_n released at 20 us | time_us until both output common modes stay within 20 mV of vcm at every phase end |
+| startup | 10 us supply ramp with the references and the bias, rst_n released as the ramp ends, 24 us recorded after it; both OTAs extracted | time_us from the release until, at every later phase end, both output common modes lie within 20 mV of vcm and both tail currents within 5% of their final values; cm_error_mv (static common-mode error over the last four phase ends), ota1_tail_ua, ota2_tail_ua |
 | settling | integrator 1 with integrator 2 and the clocked comparator as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1, from the slope across its nominal 5 pF) |
 | loops | both OTAs with their p2 loads and the comparator precharged, loops broken in the testbench; OTA 1 is its extracted cell, in a network with the drawn integrator's extracted wiring | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
 | offset | integrator 1 with integrator 2, input shorted, DAC off, drift over 32 cycles, 20 mismatch samples | vos_mv |
