@@ -129,6 +129,11 @@ layout-views: cells
 	@grep '^layout:' $(LAYOUT_OUT)/draw.log
 	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/extract.tcl < /dev/null > $(LAYOUT_OUT)/extract.log 2>&1 || { tail -20 $(LAYOUT_OUT)/extract.log; exit 1; }
 	@grep '^layout:' $(LAYOUT_OUT)/extract.log
+	@# give each merged device its fingers' junctions, then check every net against the fingers
+	for cell in ota integrator1; do \
+		$(PYTHON) -m scripts.junctions fit $(LAYOUT_OUT)/$${cell}_merged.spice $(LAYOUT_OUT)/$${cell}_unmerged.spice $(LAYOUT_OUT)/$${cell}_extracted.spice && \
+		$(PYTHON) -m scripts.junctions check $(LAYOUT_OUT)/$${cell}_extracted.spice $(LAYOUT_OUT)/$${cell}_unmerged.spice || exit 1; \
+	done
 	$(PYTHON) -m scripts.network_wires $(LAYOUT_OUT)/integrator1_extracted.spice $(LAYOUT_OUT)/ota_extracted.spice $(LAYOUT_OUT)/integrator1_wires.inc
 
 # then Magic's DRC count and netgen's LVS of both cells, failing on any error or mismatch

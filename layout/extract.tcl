@@ -30,6 +30,7 @@ if {[catch {
 
         # devices only for LVS
         ext2spice lvs
+        ext2spice merge none
         ext2spice -o $out/${cell}_lvs.spice
 
         # flat, with every capacitance, for simulation; the fingers of a device are
@@ -37,10 +38,17 @@ if {[catch {
         # PSP devices as the schematic does rather than one per finger
         ext2spice hierarchy off
         ext2spice subcircuit top on
-        ext2spice merge conservative
         ext2spice cthresh 0
-        ext2spice -o $out/${cell}_extracted.spice
-        tidy_netlist $out/${cell}_extracted.spice
+        ext2spice merge conservative
+        ext2spice -o $out/${cell}_merged.spice
+        tidy_netlist $out/${cell}_merged.spice
+
+        # The merged netlist carries one finger's junctions times m, so the same
+        # extraction is also written per finger, and scripts/junctions.py takes the
+        # junctions of each merged device from its fingers.
+        ext2spice merge none
+        ext2spice -o $out/${cell}_unmerged.spice
+        tidy_netlist $out/${cell}_unmerged.spice
         puts "layout: $cell extracted"
     }
 } message]} {

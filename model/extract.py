@@ -34,21 +34,28 @@ def spice_number(text):
     return float(Decimal(found[1]).scaleb(PREFIX[found[2].lower() if found[2] else None]))
 
 
-def instances(text, device):
-    """(nodes, keys) of every instance of a two-terminal subcircuit in a SPICE text."""
+def instance_lines(text, device, terminals=2):
+    """(line index, name, nodes, keys) of every instance of a subcircuit in a SPICE text."""
     found = []
-    for line in text.splitlines():
+    for index, line in enumerate(text.splitlines()):
         fields = line.split()
-        if len(fields) < 4 or not fields[0].lower().startswith("x") or fields[3].lower() != device:
+        if (len(fields) < terminals + 2 or not fields[0].lower().startswith("x")
+                or fields[terminals + 1].lower() != device):
             continue
         keys = {}
-        for field in fields[4:]:
+        for field in fields[terminals + 2:]:
             name, _, value = field.partition("=")
             if not value:
                 raise ValueError(f"cannot read '{field}' in '{line.strip()}'")
             keys[name.lower()] = spice_number(value)
-        found.append(((fields[1].lower(), fields[2].lower()), keys))
+        nodes = tuple(node.lower() for node in fields[1:terminals + 1])
+        found.append((index, fields[0], nodes, keys))
     return found
+
+
+def instances(text, device):
+    """(nodes, keys) of every instance of a two-terminal subcircuit in a SPICE text."""
+    return [(nodes, keys) for _, _, nodes, keys in instance_lines(text, device)]
 
 
 def capacitor_sizes(first_text, second_text):
