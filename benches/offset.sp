@@ -49,16 +49,16 @@ xint2 y1p y1n vrefp vrefn vcm y2p y2n vbp2 vbpc vbn2 vbnc vbcm2
 cy2p y2p 0 10f
 cy2n y2n 0 10f
 
-* drift over 32 cycles, read 40 ns before the end of p1 in cycles 9 and 41
+* drift over 64 cycles, read 40 ns before the end of p1 in cycles 9 and 73
 .save v(y1p) v(y1n)
-.tran 20n {42*period} 0 20n
+.tran 20n {74*period} 0 20n
 .control
 run
 let y1 = v(y1p) - v(y1n)
 meas tran y1_start find y1 at=18.5146875u
-meas tran y1_end find y1 at=81.0146875u
+meas tran y1_end find y1 at=143.5146875u
 let drift_uv = (y1_end - y1_start) * 1e6
-let vos_mv = abs(y1_end - y1_start) / (32 * 0.2) * 1e3
+let vos_mv = abs(y1_end - y1_start) / (64 * 0.2) * 1e3
 echo "drift_uv = $&drift_uv"
 echo "vos_mv = $&vos_mv"
 .endc
