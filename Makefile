@@ -102,7 +102,7 @@ planted: all
 	cp -r build/cells build/testctl.vvp $(PLANTED)/build/
 	cd $(PLANTED) && patch -p1 < ../../tests/planted/ota1_offset_5mv.patch
 	@echo "running the offset bench at tt without mismatch"
-	cd $(PLANTED) && signoff sim $(CONFIG) offset --corner tt --samples 0 | tee ../planted_offset.log
+	cd $(PLANTED) && signoff sim $(CONFIG) offset --corner tt --samples 0 --schematic | tee ../planted_offset.log
 	@# the chopper must take the planted 5 mV down to under 1% of itself
 	@awk 'match($$0, /vos_mv=[-+0-9.eE]+/) { n++; if (substr($$0, RSTART + 7, RLENGTH - 7) + 0 >= 0.05) bad++ } END { if (n == 0 || bad) { print "planted offset: chopper check FAILED"; exit 1 } print "planted offset: chopper check passed" }' build/planted_offset.log
 
