@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, and R16 to R20 in the runs on the extraction of the drawn integrator 1. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 and R22 in a later review of that extraction and of the offset bench. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,13 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - moderate
      - Not fixed. Mirroring OTA 1's output tracks did not move it (39.29 us), nor did the plan's bias (39.16 us), so the extracted wiring or trtol 1 is the cause, not separated yet (doc/notes/startup-fast-hot.md).
      - startup bench at every corner; listed in signoff/pending.
+   * - R21
+     - The extraction merged each device's fingers into one instance with one finger's junction areas and perimeters, which the model multiplied by the finger count. Junction totals per net then differed from the drawing: 4.24 um2 of NMOS junction on oinn and 3.04 um2 on oinp against 3.34 um2 drawn on each, and 6.45 um2 of PMOS junction on y1n and 4.77 um2 on y1p against 5.19 um2 drawn, about 1.4 fF and 1.9 fF of imbalance at zero bias.
+     - serious
+     - Each merged device takes the sum of its fingers' values from an unmerged extraction, divided by the finger count, with each finger's drain and source orientation (doc/notes/extraction-junctions.md).
+     - the junction check of make layout-views, which fails unless every net's totals equal the unmerged extraction, and its unit test; signoff/integrator1.toml (SIGNOFF PASS) and the offset row over 20 samples at tt on the corrected extraction.
+   * - R22
+     - The offset bench read the drift over 32 cycles to save CI time, where the specification defines the offset from the drift over 64 cycles.
+     - moderate
+     - The bench reads the drift over 64 cycles again, at the same point of p1.
+     - offset row over 20 samples at tt on the extraction with the junctions of the drawn fingers: 0.024 to 0.271 mV, met (doc/notes/offset.md).

@@ -39,7 +39,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | model_agreement | at most 2 counts | 0 at every corner | met |
 | settling | at most 0.8 us | 0.525, 0.711, 0.674, 0.531 us | met |
 | phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.6, 93.7, 88.4, 89.6 deg | met |
-| offset | at most 0.5 mV, worst of 20 samples at tt | 0.612 mV worst in that run; 0.269 mV worst and 0.030 mV least with the chopper drawn in two rows (signoff sim, 32 cycles, doc/notes/chopper-injection.md) | met after the fix |
+| offset | at most 0.5 mV, worst of 20 samples at tt | 0.612 mV worst in that run; 0.271 mV worst and 0.024 mV least with the chopper drawn in two rows and the junctions of the drawn fingers (signoff sim of commit efc2b22, 64 cycles, doc/notes/offset.md) | met after the fix |
 | noise (estimate) | at most 20 uVrms at 70 C | 15.25, 15.00, 15.00, 16.06 uVrms | met |
 | startup | at most 15.6 us | 0, 0, 0, 38.95 us: at fast_hot both output common modes sit 16 to 23 mV above vcm | missed at fast_hot (doc/notes/startup-fast-hot.md) |
 | accuracy_delay (project) | at most 2% | 0.035, 0.185, 0.653, 0.022% | met |
@@ -48,6 +48,8 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (routed and filled, slow and fast, 5% derate) | met |
 
 After the chopper went to two rows (commit ee13c4b), `signoff run signoff/integrator1.toml` ended SIGNOFF PASS, and `signoff sim` of the settling and loops benches at the four corners read settling 0.530 to 0.715 us and phase margins of at least 93.5, 93.7, 88.4 and 89.6 deg, all on the extraction. The other rows were not run again on that commit.
+
+Since commit bb4b56c each merged device of the extraction carries the junction areas and perimeters of its own drawn fingers, where Magic had written one finger's values times the finger count (doc/notes/extraction-junctions.md). On that extraction `signoff run signoff/integrator1.toml` ended SIGNOFF PASS (beta 0.751 to 0.768), and the offset row over 64 cycles read 0.271 mV worst and 0.024 mV least over its 20 samples at tt. No other row has been run on it.
 
 ## Ports
 
@@ -103,7 +105,7 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 | startup | 10 us supply ramp with the references, rst_n released at 20 us | time_us until both output common modes stay within 20 mV of vcm at every phase end |
 | settling | integrator 1 with integrator 2 and the clocked comparator as its load, largest -6 dBFS step (vinp 0.45 V, d selecting vrefp) | time_us to 0.05%, peak_output_ua (current through Cint1, from the slope across its nominal 5 pF) |
 | loops | both OTAs with their p2 loads and the comparator precharged, loops broken in the testbench; OTA 1 is its extracted cell, in a network with the drawn integrator's extracted wiring | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, beta, ota1_load_pf |
-| offset | integrator 1 with integrator 2, input shorted, DAC off, drift over 32 cycles, 20 mismatch samples | vos_mv |
+| offset | integrator 1 with integrator 2, input shorted, DAC off, drift over 64 cycles, 20 mismatch samples | vos_mv |
 | noise | .noise and .ac of OTA 1 with its p2 load at 70 C (command) | vn_uvrms, switch_uvrms, ota_uvrms (estimate) |
 | accuracy | whole modulator over 24 cycles beside six minimum inverters on their own supply | delay_error_pct against 2 ps steps, chop_faults (periods without exactly one chop toggle) |
 | model | block benches of the OTAs, the comparator and the capacitors at the corner, then the real-number model over eight seeded records of 65536 cycles and its self-test (command, doc/notes/model.md) | sndr_db, the model's counts and parameters |
@@ -117,7 +119,7 @@ The SNDR rule (periodic Hann window, signal in three bins, DC in two) is in `mea
 
 With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator`, not a CI bench. It runs on four threads, about 30 to 40 minutes of wall time for each of its eight parts. On trtol 2 it stopped with "timestep too small" in the third part; on trtol 1 it has run its first part and was then stopped to free the cores (signoff/pending).
 
-The sign-off run of d7e3d68 on a clean clone took about 148 minutes on a machine of this kind with 8 cores, one of which ran `make crossings` beside it the whole time, which is past CI's two hours. The offset and modulator benches were then shortened (doc/notes/ci-time.md), which takes about 230 minutes of one core off the run; no whole run has been timed since. The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on trtol 2. The testmode bench now also runs the model's self-test, the model bench takes about 70 s a corner and the flow about 100 s. That run of d66d855 took 5180 s (86 minutes) on the same machine while other simulations shared it. On a machine with 2 cores the whole run will not fit within 2 hours.
+The sign-off run of d7e3d68 on a clean clone took about 148 minutes on a machine of this kind with 8 cores, one of which ran `make crossings` beside it the whole time, which is past CI's two hours. The offset and modulator benches were then shortened (doc/notes/ci-time.md), which took about 230 minutes of one core off the run. The offset bench is back at 64 cycles, as the specification defines the offset, which adds about 105 of those minutes again (634 s of one core a sample); no whole run has been timed since. The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on trtol 2. The testmode bench now also runs the model's self-test, the model bench takes about 70 s a corner and the flow about 100 s. That run of d66d855 took 5180 s (86 minutes) on the same machine while other simulations shared it. On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

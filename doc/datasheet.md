@@ -36,7 +36,7 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 
 ## Results
 
-Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
+Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance and the junctions of the drawn fingers, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
 
 <!-- results table, written by scripts/results_table.py -->
 Figures from the sign-off run of .ci/run on a clean clone of commit d7e3d68 (SIGNOFF FAIL: offset missed at tt, startup missed at fast_hot, one planted case not applied, and the record row had no figure); the offset row was then met by the chopper drawn in two rows (doc/notes/chopper-injection.md).
@@ -108,5 +108,5 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 - The transistor SNDR at tt (4096-cycle record) has no figure. On trtol 2 the record stopped with ngspice's "timestep too small" in its third part; on trtol 1 it has run its first part only.
 - At fast_hot the output common modes settle 16 to 23 mV above vcm after reset, past the startup bench's 20 mV window (doc/notes/startup-fast-hot.md).
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
-- The table above comes from a run made before the offset bench was shortened to 32 cycles and the modulator bench to 64 cycles (doc/notes/ci-time.md); no whole sign-off run has been made since.
+- The table above comes from a run made before the modulator bench was shortened to 64 cycles (doc/notes/ci-time.md) and before each merged device of the extraction took the junctions of its own fingers (doc/notes/extraction-junctions.md); no whole sign-off run has been made since. With both choppers in two rows and the corrected junctions, the offset row reads 0.024 to 0.271 mV over its 20 samples at tt, over 64 cycles (signoff sim, doc/notes/offset.md).
 - signoff/pending lists every open item with its best figure.

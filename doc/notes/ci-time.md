@@ -18,3 +18,7 @@ Two benches were shortened where their figure does not need the length:
 That takes about 230 minutes of one core off the run. The dc bench keeps its records of 128 cycles a level, because a shorter sinc2-weighted record resolves the error more coarsely, nearer the row's 1 %FS.
 
 The check of both changes is one `signoff sim` run of each at tt on the commit that shortened them, given below. No whole `.ci/run` of the shortened benches fitted in the working session; the next landing run is the first.
+
+## Offset back to 64 cycles
+
+The specification defines the offset from the output drift over 64 cycles, so the offset bench reads it over 64 cycles again (commit efc2b22), at the same point of p1 as before. Over its 20 samples at tt each sample took 552 s to 704 s of one core, 634 s on average, with two samples at a time on a machine that other simulations shared (note "Residual offset of the chopped first integrator"). The row therefore costs about 211 minutes of one core, about 105 minutes more than over 32 cycles, or about 13 minutes of wall time on eight cores, which gives back close to half of the 230 minutes that the shortening of both benches saved. No whole `.ci/run` has been timed with the offset bench at 64 cycles.

@@ -44,12 +44,14 @@ These figures come from `make layout-png`, which runs `make layout` first (Magic
 ```
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/draw.tcl
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl
+python3 -m scripts.junctions fit build/layout/CELL_merged.spice build/layout/CELL_unmerged.spice build/layout/CELL_extracted.spice
+python3 -m scripts.junctions check build/layout/CELL_extracted.spice build/layout/CELL_unmerged.spice
 LVS_CELL=ota netgen -batch source layout/lvs.tcl
 LVS_CELL=integrator1 netgen -batch source layout/lvs.tcl
 tclsh layout/check.tcl build/layout
 ```
 
-The target fails unless both cells are DRC clean and match. `area.txt` gives the size of every cell in the table above. The two-finger choppers of the first cut still matched in topology after the schematic went to eight fingers, and only the property check caught them, as the note "Drawn choppers behind the schematic" describes. In the LVS of the top cell, netgen flattens the schematic's tgate, dacsw and chopper instances and the layout's switch and array cells, and compares OTA 1 as a cell of its own. The schematic's cparasitic wire loads are dropped, because the kit's netgen setup ignores that class, so the drawn block is compared without them. The dummy units are a cell of their own (dummycap), which layout/lvs_setup.tcl tells netgen to ignore, because the schematic has no dummies. The 48 units merge in parallel into the six capacitors of the schematic, and their areas agree.
+The junction steps run for both cells, as the note "Junctions of merged devices in the extraction" describes. The target fails unless both cells are DRC clean and match and the junction totals of every net agree. `area.txt` gives the size of every cell in the table above. The two-finger choppers of the first cut still matched in topology after the schematic went to eight fingers, and only the property check caught them, as the note "Drawn choppers behind the schematic" describes. In the LVS of the top cell, netgen flattens the schematic's tgate, dacsw and chopper instances and the layout's switch and array cells, and compares OTA 1 as a cell of its own. The schematic's cparasitic wire loads are dropped, because the kit's netgen setup ignores that class, so the drawn block is compared without them. The dummy units are a cell of their own (dummycap), which layout/lvs_setup.tcl tells netgen to ignore, because the schematic has no dummies. The 48 units merge in parallel into the six capacitors of the schematic, and their areas agree.
 
 The extracted netlists with capacitance (`ota_extracted.spice`, `integrator1_extracted.spice`, no resistance) are what every bench simulates since commit 88904cf: both cells have their `layout` and `extracted` keys in signoff/mimcapdelta.toml, and signoff/integrator1.toml (kind analog) runs the kit's KLayout DRC, signoff's LVS and its extraction check on them, with one row on the block alone (OTA 1's feedback factor in p2) and the planted layout fault tests/faults/cint1_unit_unconnected.patch, which its LVS catches.
 

@@ -4,9 +4,26 @@
 
 OTA 1 sits between an input and an output chopper, which are clocked by chop at fs/2. The chop divider changes state at the start of p1, so chop holds for the whole of a cycle and takes the other value in the next one. An offset of OTA 1 is therefore integrated with alternating sign in successive p2 phases and cancels over every pair of cycles. What is left comes from the parts outside the choppers, chiefly the charge that the top-plate switches (xtcp, xtcn, xtgp, xtgn in `spice/integrator1.spice`) inject, and from unequal injection of the choppers themselves.
 
-The offset bench (`benches/offset.sp`) runs integrator 1 with integrator 2 as its load, with the input shorted and the DAC off. It reads the drift of y1 over 32 cycles and refers it to the input through the gain of 0.2 per cycle (vos_mv). The drift was read over 64 cycles until commit 318816c; it went to 32 when the sign-off run on trtol 1 neared CI's two hours, in which the 20 samples had taken about 30 minutes of the machine's eight cores. A residual offset of 0.18 mV still moves y1 by about 1.2 mV over 32 cycles, far above the simulator's error. The row asks for at most 0.5 mV in the worst of 20 mismatch samples at tt.
+The offset bench (`benches/offset.sp`) runs integrator 1 with integrator 2 as its load, with the input shorted and the DAC off. It reads the drift of y1 over 64 cycles, 40 ns before the end of p1 in cycles 9 and 73, and refers it to the input through the gain of 0.2 per cycle (vos_mv), as the specification defines the offset. Between commits ee13c4b and efc2b22 the drift was read over 32 cycles to save CI time, which departs from the specification. The row asks for at most 0.5 mV in the worst of 20 mismatch samples at tt.
 
 ## Results
+
+The row was run on commit efc2b22 with `signoff sim signoff/mimcapdelta.toml offset --corner tt -j 2`, with integrator 1 and OTA 1 from their extraction, in which each merged device has the junctions of its own fingers (note "Junctions of merged devices in the extraction"), and every other block from its schematic. All 20 samples ran to their end. The worst is 0.271 mV (sample 11) and the least 0.024 mV (sample 14), with a mean of 0.169 mV and a sigma of 0.066 mV, so the row is met with about half of its limit left. The drift over 64 cycles was positive in 19 samples, 2.13 mV on average, so most of the figure is a systematic offset of about 0.17 mV rather than mismatch. Each sample took 552 s to 704 s (634 s on average) of one core, with two samples at a time on a shared machine, and the 20 samples took 106 minutes.
+
+| sample | vos_mv (mV) | sample | vos_mv (mV) |
+|---|---|---|---|
+| 1 | 0.1365 | 11 | 0.2714 |
+| 2 | 0.0830 | 12 | 0.2488 |
+| 3 | 0.2490 | 13 | 0.1465 |
+| 4 | 0.1548 | 14 | 0.0237 |
+| 5 | 0.0976 | 15 | 0.1819 |
+| 6 | 0.1441 | 16 | 0.2586 |
+| 7 | 0.1009 | 17 | 0.2273 |
+| 8 | 0.2188 | 18 | 0.1337 |
+| 9 | 0.1740 | 19 | 0.1746 |
+| 10 | 0.1364 | 20 | 0.2190 |
+
+The figures that follow come from earlier designs and benches.
 
 The sign-off run on a clean clone of commit d66d855 (trapezoidal steps, eight-finger chopper, sink-gate references from half-circuit copies) ran all 20 samples to their end. The worst is 0.179 mV (sample 15), then 0.122 mV (sample 4) and 0.104 mV (sample 11), and the least 0.002 mV (sample 2), all from the schematic, so the row is met with about a third of its limit. The wider chopper roughly doubled the spread, as its injection grew with its gate area. The tables below are the earlier runs.
 
