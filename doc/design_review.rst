@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, and R16 to R20 in the runs on the extraction of the drawn integrator 1. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 and R22 in a later review of that extraction and of the offset bench. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,13 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - moderate
      - The bench measured the reset preset, not a start-up, and now times from the release at the end of the ramp with the tail currents too. The error had two parts: the sink replica ran at VDS = VGS while the OTA's sink sits under the vbnc cascode (+10.3 mV of gate offset for OTA 1), and MS5 and MS6 left charge on cms as p1 fell. Each replica now has a cascode on vbnc, and a dummy on cms driven by p1b is drawn between MS5 and MS6 (doc/notes/startup-fast-hot.md).
      - startup bench at every corner on the extraction: 0, 2.19, 1.81 and 0 us with static errors of 5.5, 7.0, 7.8 and 11.9 mV at tt, slow_cold, slow_hot and fast_hot (signoff sim), and the planted case tests/faults/startup_no_bias.patch.
+   * - R21
+     - The extraction merged each device's fingers into one instance with one finger's junction areas and perimeters, which the model multiplied by the finger count. Junction totals per net then differed from the drawing: 4.24 um2 of NMOS junction on oinn and 3.04 um2 on oinp against 3.34 um2 drawn on each, and 6.45 um2 of PMOS junction on y1n and 4.77 um2 on y1p against 5.19 um2 drawn, about 1.4 fF and 1.9 fF of imbalance at zero bias.
+     - serious
+     - Each merged device takes the sum of its fingers' values from an unmerged extraction, divided by the finger count, with each finger's drain and source orientation (doc/notes/extraction-junctions.md).
+     - the junction check of make layout-views, which fails unless every net's totals equal the unmerged extraction, and its unit test; signoff/integrator1.toml (SIGNOFF PASS) and the offset row over 20 samples at tt on the corrected extraction.
+   * - R22
+     - The offset bench read the drift over 32 cycles to save CI time, where the specification defines the offset from the drift over 64 cycles.
+     - moderate
+     - The bench reads the drift over 64 cycles again, at the same point of p1.
+     - offset row over 20 samples at tt on the extraction with the junctions of the drawn fingers: 0.024 to 0.271 mV, met (doc/notes/offset.md).

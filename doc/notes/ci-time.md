@@ -22,3 +22,7 @@ The check of both changes is one `signoff sim` run of each at tt on the commit t
 ## Modulator bench at every corner
 
 The project row clk_to_dout has no corner list, so the modulator bench runs at all four corners, where it ran at tt alone for the power row. `signoff sim` of the bench at tt took 17.5 minutes of one core on commit 6708258 while the machine ran other simulations, against about 9 minutes that 5.65 s a cycle over its 96 cycles gives. The three other corners therefore add roughly 30 to 55 minutes of one core to a CI run. The slow corners have not been timed.
+
+## Offset back to 64 cycles
+
+The specification defines the offset from the output drift over 64 cycles, so the offset bench reads it over 64 cycles again (commit efc2b22), at the same point of p1 as before. Over its 20 samples at tt each sample took 552 s to 704 s of one core, 634 s on average, with two samples at a time on a machine that other simulations shared (note "Residual offset of the chopped first integrator"). The row therefore costs about 211 minutes of one core, about 105 minutes more than over 32 cycles, or about 13 minutes of wall time on eight cores, which gives back close to half of the 230 minutes that the shortening of both benches saved. No whole `.ci/run` has been timed with the offset bench at 64 cycles.
