@@ -1,10 +1,12 @@
 # mimcapdelta build
 
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/mimcapdelta.toml
+INPUT_CM_CONFIG := signoff/input_cm.toml
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
@@ -83,8 +85,19 @@ test: all
 	$(PYTHON) -m pytest -v tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@# both configurations, the drawn block first, failing after both have run
-	status=0; signoff run signoff/integrator1.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	@# The input common-mode rows start first on two cores of their own, because
+	@# signoff would queue their long dc runs after every locked row of $(CONFIG).
+	@# The drawn block and the modulator follow, and the modulator's verdict is
+	@# printed last. Every configuration runs before the target fails.
+	@mkdir -p build
+	status=0; \
+	signoff run $(INPUT_CM_CONFIG) -j 2 > build/input_cm.log 2>&1 & input_cm=$$!; \
+	signoff run signoff/integrator1.toml || status=1; \
+	signoff run $(CONFIG) | tee build/mimcapdelta.log; [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	wait $$input_cm || status=1; \
+	cat build/input_cm.log; \
+	tail -n 1 build/mimcapdelta.log; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -33,3 +33,32 @@ ngspice here is built with OpenMP, and the loading of the PSP devices runs on as
 The record on four threads stopped with "timestep too small" in its third part (doc/notes/transient-convergence.md). The snapshot keeps the options of the run that wrote it: a resume whose netlist carried trtol 1 still listed trtol 2 after snload, so a stopped record cannot be carried past its stop on other settings from its snapshot.
 
 On trtol 1 (commit 8d6d17d) the record was started once more. Part 1, 544 cycles to 1.064 ms, took 40 minutes of wall time on four threads while the machine ran other benches, and the run was stopped 50 minutes into part 2 to free the cores for a sign-off run, so whether trtol 1 carries it past the earlier stop at 2.27 ms is not known yet.
+
+## Clock edges in one burst
+
+A histogram of the time points of the modulator deck at tt against the clock phase showed that 77% of them fell in four short windows of each cycle: the clock edge with the gates behind it, and the end of each non-overlap delay, where p1 or p2 rises with the chopper, the comparator strobe and the delayed phases. Each clock edge passed through eleven or twelve gates in turn (the input buffer, a NOR core, two drivers, two long-channel delay inverters for p1d and p2d, two more drivers, two long-channel inverters for the gap and the gated mux and DAC lines), and every gate that switched after the previous one had finished added its own group of short steps.
+
+The clock generator was redrawn so that each edge passes through as few gates as it can:
+
+- Each phase core is a NAND of the clock and the other phase's gap node, so p1b and p2b come straight from the core.
+- One long-channel inverter with 10 fF a side sets the gap, in place of two, and the gap is about 10 ns at tt and 8.4 ns at ff, 1.32 V and 70 C, against the 5 ns that the cell bench requires.
+- p1d and p2d lag p1 and p2 by two inverters of 0.5 um and 0.3 um channel (about 1 ns at tt and 0.76 ns at ff, 1.32 V and 70 C, against the 0.5 ns required), not by two long-channel stages of about 4.5 ns.
+- The input mux and DAC lines are one NOR of p1db or p2db with their selects, then an inverter, so they switch together with p1d and p2d.
+- The reset lines take two gates fewer. The generator holds 144 transistors, down from 166.
+
+Faster drivers on the same gates did not help: doubling or tripling the phase drivers left the count of points as it was or raised it, and two minimum inverters that sharpened the gap node's edge raised it by 18%.
+
+| modulator deck at tt, 0 to 50 us | accepted points per cycle (30 to 50 us) | iterations | iterations per attempted point | rejected points |
+|---|---|---|---|---|
+| clock generator before | 1013 | 85700 | 3.11 | 28% |
+| redrawn clock generator | 736 | 60787 | 3.09 | 26% |
+
+The two runs above ran side by side on the same machine and took 352 s and 263 s, so a cycle costs about 25% less. Alone on the machine, the old deck had taken 326 s for the same window stretched to 80 us, 9.3 s of one core a cycle.
+
+## Sparse solver
+
+ngspice here uses Sparse 1.3 unless told otherwise, and factoring took 14% of a run. With `klu` in the option line the same deck took 11% less time (170 s against 191 s, side by side, with 60899 against 60787 iterations and the same power to six digits), because KLU factors the extracted netlist's matrix in less than half the time. The project's options carry `klu`. The noise bench keeps `.options sparse` in its own deck, because KLU breaks .noise here, and its log confirms that Sparse 1.3 ran.
+
+## What remains
+
+A cycle of the whole modulator still costs about 6 s of one core at tt alone, and about 9 s when eight runs share the machine, against the 3.3 s that would let the 4096-cycle record (4384 cycles with its start-up) end within one working session. Tried and not kept: raising itl4 to 40 or vntol to 10 uV (neither changed the iteration count), and a comparator without its isolation buffers (6.6% fewer iterations, not kept, because the buffers keep the latch's state off lp and ln).
