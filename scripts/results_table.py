@@ -223,10 +223,22 @@ def main(argv=None):
     parser.add_argument("--document", type=Path, required=True, help="Markdown file with the tables' markers")
     parser.add_argument("--run", required=True, help="words naming the run, written above the tables")
     parser.add_argument("--extracted", default="", help="the drawn blocks that the benches simulate as their extraction")
+    parser.add_argument("--also", type=Path, action="append", default=[],
+                        help="report.json of another configuration whose rows join the results table")
     arguments = parser.parse_args(argv)
     try:
         statuses, verdict = read_statuses(arguments.report)
         values = read_values(arguments.report.parent / "spec" / "values.csv")
+
+        # add the rows of the other configurations, which must not repeat a row
+        for report in arguments.also:
+            more_statuses, more_verdict = read_statuses(report)
+            repeated = sorted(set(more_statuses) & set(statuses))
+            if repeated:
+                raise ValueError(f"{report}: rows already in {arguments.report}: {', '.join(repeated)}")
+            statuses |= more_statuses
+            values |= read_values(report.parent / "spec" / "values.csv")
+            verdict += f", and {report.parent.name} ended SIGNOFF {more_verdict}"
         limits = {name: limit for path in arguments.limits for name, limit in read_limits(path).items()}
         bench = read_bench_figures(arguments.report.parent / "spec" / "modulator")
         ended = f", which ended SIGNOFF {verdict}" if verdict else ""

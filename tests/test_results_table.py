@@ -143,3 +143,34 @@ def test_extracted_blocks_name_themselves_in_the_source(tmp_path):
 
 def test_case_report_is_json():
     assert json.loads((CASE / "report.json").read_text())["checks"]["spec"]["items"]
+
+
+def write_other_report(folder, rows):
+    other = folder / "other"
+    (other / "spec").mkdir(parents=True)
+    items = [{"name": name, "status": "pass", "text": "met"} for name in rows]
+    (other / "report.json").write_text(json.dumps(
+        {"verdict": "PASS", "checks": {"spec": {"items": items, "notes": []}}}))
+    (other / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f"{name},slow_cold vincm=0.5,0.15,%FS,schematic\n" for name in rows))
+    return other / "report.json"
+
+
+def test_other_configuration_joins_the_table(tmp_path):
+    write_case(tmp_path)
+    other = write_other_report(tmp_path, ["dc_input_cm"])
+    arguments = [str(tmp_path / "run" / "report.json"), str(tmp_path / "limits.toml"), "--document",
+                 str(tmp_path / "sheet.md"), "--run", "a test", "--also", str(other)]
+    assert results_table.main(arguments) == 0
+    text = (tmp_path / "sheet.md").read_text()
+    line = rows(text)["dc_input_cm"]
+    assert "| 0.15 |" in line and line.endswith("| met |")
+    assert "and other ended SIGNOFF PASS" in text
+
+
+def test_other_configuration_may_not_repeat_a_row(tmp_path):
+    write_case(tmp_path)
+    other = write_other_report(tmp_path, ["power"])
+    arguments = [str(tmp_path / "run" / "report.json"), str(tmp_path / "limits.toml"), "--document",
+                 str(tmp_path / "sheet.md"), "--run", "a test", "--also", str(other)]
+    assert results_table.main(arguments) != 0
