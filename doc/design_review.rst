@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 and R22 in a later review of that extraction and of the offset bench. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 to R28 in a review of the landed design, its run time and its documents. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,33 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - moderate
      - The bench reads the drift over 64 cycles again, at the same point of p1.
      - offset row over 20 samples at tt on the extraction with the junctions of the drawn fingers: 0.024 to 0.271 mV, met (doc/notes/offset.md).
+   * - R23
+     - The start-up row timed the reset preset, not a start-up. rst_n was released 10 us after the supply ramp, and rst_n low presets both OTA outputs to vcm, so with the bias current at 0 A the bench still read 0 us.
+     - serious
+     - rst_n is released at the end of the supply ramp, and the figure is the time until both output common modes stay within 20 mV of vcm and both tail currents within 5% of their final values. The static common-mode error is printed as cm_error_mv (doc/notes/startup-fast-hot.md). The common-mode error itself is R20.
+     - startup bench at every corner and the planted case tests/faults/startup_no_bias.patch, which reads the record's length (24 us) as a lower bound and fails the row. Figures in the results table of the datasheet.
+   * - R24
+     - The modulator deck at tt took about 1,006 time points a clock cycle, 77% of them in 1.7% of the cycle around the clock edges, about 9.3 s of one core a cycle. The 4096-cycle record needed about seven hours of one core and CI about 100 minutes on 8 cores.
+     - serious
+     - The clock generator was redrawn so that every phase edge passes through as few gates as it can (NAND phase cores, one slow gap stage a side, p1d and p2d two gates behind p1 and p2, mux and DAC lines one gate from p1db and p2db), with 144 transistors instead of 166, and the project's options carry klu. Points a cycle fell from 1013 to 736 and iterations by 29% over the same window, and a cycle costs about a third less (doc/notes/transient-run-time.md). The aim of 3.3 s a cycle is not reached.
+     - the cost runs in doc/notes/transient-run-time.md, the clock generator's cell bench (gap 10.2 ns at tt and 8.4 ns at ff, 1.32 V and 70 C, lag of p1d and p2d 0.98 ns and 0.76 ns), the accuracy bench at every corner, and the timed CI run in the README.
+   * - R25
+     - CI was at its limit: the spec group alone took 104.6 minutes of the 120 allowed, and the input common-mode runs of the dc bench were queued after every locked row, so they ended the run.
+     - serious
+     - The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml.
+     - the timed clean-clone run of .ci/run recorded in the README (Run time).
+   * - R26
+     - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.
+     - serious
+     - Not fixed. The pending row now gives run time as its reason. On the redrawn clock generator the record (4384 cycles with its start-up) needs about seven hours of one core at tt, more than one working session, so it has not run to its end. It runs on one thread (make modulator-record) and can be resumed from its last snapshot.
+     - signoff/pending (sndr_transistor); the model's SNDR at every corner stands in.
+   * - R27
+     - The README's main job took hours and had never finished, the datasheet's table came from an older failing run with no status column and gave no reference or input load, no clk-to-dout timing and no power at other corners, the plots carried no title or source, and make targets rewrote tracked files in doc/.
+     - moderate
+     - make modulator runs the model at tt and the 64-cycle transistor bench at tt in minutes and plots dout, y1 and y2, the long record is make modulator-record, every target writes into build/, and only make doc-figures copies pictures into doc/. The modulator bench prints the reference and input charges per cycle and the clk-to-dout delay, and runs at every corner through the clk_to_dout row. scripts/results_table.py writes the status column and the loads table from a sign-off report, and the plots name their run.
+     - tests/test_results_table.py and tests/test_plots.py, and the datasheet written from the timed CI run.
+   * - R28
+     - The noise bench took the least density of OTA 1 (41.6 nV/rtHz at 2 MHz) as the white floor, where the chopper moves the density at the odd multiples of fs/2 into the band. The SNDR rule counted 12 of the 16 band bins with the band-edge bin at full weight, against its description. The fall of SNDR above -3 dBFS was put down to integrator 2 clipping.
+     - minor
+     - The noise estimate weights the density at the odd multiples of fs/2 by 8/(pi^2 k^2) (15.81 uVrms at tt in place of 15.22, doc/notes/noise-chopper-harmonics.md). The SNDR rule counts 11.5 bins, with the band-edge bin at half weight, and measure/README.md says so. The fall above -3 dBFS is named as the quantiser's overload, which an ideal modulator shows too.
+     - tests/test_measure_noise.py and tests/test_measure_bitstream.py (a test pins 11.5 bins), and the noise row at every corner.
