@@ -60,13 +60,13 @@ RECORD_TITLE := "modulator_record at tt, 4096 cycles, $(TRANSISTORS), $(COMMIT)"
 
 modulator-record: all
 	signoff sim $(CONFIG) modulator_record --corner tt -j 1 --out $(RECORD_RUN) | tee build/modulator_record_tt.log
-	$(PYTHON) scripts/plot_spectrum.py $(RECORD)/spectrum.csv $(RECORD_RUN)/spectrum_tt.png $(RECORD_TITLE)
+	$(PYTHON) -m scripts.plot_spectrum $(RECORD)/spectrum.csv $(RECORD_RUN)/spectrum_tt.png $(RECORD_TITLE)
 
 # continue a record that was stopped, from its last snapshot
 modulator-record-resume: all
 	PYTHONPATH=. $(PYTHON) scripts/record.py $(RECORD)
 	SIGNOFF_DIR=$(RECORD) SIGNOFF_VDD=1.2 $(PYTHON) -m measure.post modulator_record | tee build/modulator_record_tt_resumed.log
-	$(PYTHON) scripts/plot_spectrum.py $(RECORD)/spectrum.csv $(RECORD_RUN)/spectrum_tt.png $(RECORD_TITLE)
+	$(PYTHON) -m scripts.plot_spectrum $(RECORD)/spectrum.csv $(RECORD_RUN)/spectrum_tt.png $(RECORD_TITLE)
 
 # copy chosen build outputs into doc/, each made first by the target named beside it
 DOC_FIGURES = build/model_spectrum_tt.png:doc/spectrum_model_tt.png:model-spectrum \
@@ -158,7 +158,7 @@ model-osr256: model-parameters
 # spectrum of the model's first record at tt, for the datasheet
 model-spectrum: model-parameters
 	$(PYTHON) -m scripts.spectrum_from_bits $(MODEL_RUN)/spec/model/tt/bits.txt build/model_spectrum_tt.csv
-	$(PYTHON) scripts/plot_spectrum.py build/model_spectrum_tt.csv build/model_spectrum_tt.png \
+	$(PYTHON) -m scripts.plot_spectrum build/model_spectrum_tt.csv build/model_spectrum_tt.png \
 		"model at tt, first of eight records of 65536 cycles, blocks from the $(TRANSISTORS), $(COMMIT)"
 
 # integrator 1 in Magic: draw, DRC, extraction and netgen LVS of OTA 1 and the top

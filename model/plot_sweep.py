@@ -1,7 +1,6 @@
 """Plot of the model's SNDR against input level"""
 
 import sys
-import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -9,6 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+
+from scripts.plots import save
 
 LIMIT_DB = 78
 LEVEL_DBFS = -6
@@ -31,13 +32,9 @@ def main(source, target, title):
     axes.plot([LEVEL_DBFS], [LIMIT_DB], marker="x", color="red", linestyle="none", label="limit at -6 dBFS")
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR over 2 kHz (dB)")
-    axes.set_title("\n".join(textwrap.wrap(title, 75)), fontsize=8)
     axes.legend(fontsize=7, loc="upper left")
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    print(f"plot_sweep: wrote {target}", file=sys.stderr)
+    save(figure, axes, title, target, 75, "plot_sweep")
 
 
 if __name__ == "__main__":

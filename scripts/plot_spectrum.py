@@ -1,8 +1,6 @@
-#!/usr/bin/env python3
 """Spectrum plot of a modulator record"""
 
 import sys
-import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -10,6 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+
+from scripts.plots import save
 
 BAND_HZ = 2e3
 
@@ -33,15 +33,11 @@ def main(source, target, title):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("level (dBFS, Hann window)")
     axes.set_ylim(-160, 5)
-    axes.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    print(f"plot_spectrum: wrote {target}", file=sys.stderr)
+    save(figure, axes, title, target, 90, "plot_spectrum")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit("usage: plot_spectrum.py SPECTRUM_CSV PNG TITLE")
+        sys.exit("usage: python3 -m scripts.plot_spectrum SPECTRUM_CSV PNG TITLE")
     main(*sys.argv[1:])

@@ -1,7 +1,6 @@
 """Waveform plot of a modulator run"""
 
 import sys
-import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -10,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from measure.wrdata import read_wrdata, vector
+from scripts.plots import save
 
 TRACES = [("dout", "dout (V)"), ("y1", "y1 (V, differential)"), ("y2", "y2 (V, differential)")]
 
@@ -33,11 +33,7 @@ def main(source, target, title):
         axis.set_ylabel(label, fontsize=8)
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time (us)")
-    axes[0].set_title("\n".join(textwrap.wrap(title, 100)), fontsize=8)
-    figure.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    print(f"plot_waveform: wrote {target}", file=sys.stderr)
+    save(figure, axes[0], title, target, 100, "plot_waveform")
 
 
 if __name__ == "__main__":

@@ -51,7 +51,7 @@ def test_waveform_plot_refuses(tmp_path, names, title, message):
 
 def test_spectrum_plot(tmp_path):
     write_spectrum(tmp_path / "spectrum.csv")
-    result = plot(["scripts/plot_spectrum.py", str(tmp_path / "spectrum.csv"), str(tmp_path / "spectrum.png"), TITLE], tmp_path)
+    result = plot(["-m", "scripts.plot_spectrum", str(tmp_path / "spectrum.csv"), str(tmp_path / "spectrum.png"), TITLE], tmp_path)
     assert result.returncode == 0, result.stderr
     assert Image.open(tmp_path / "spectrum.png").size == (600, 350)
 
@@ -60,6 +60,6 @@ def test_spectrum_plot(tmp_path):
 def test_spectrum_plot_refuses(tmp_path, missing, title, message):
     if not missing:
         write_spectrum(tmp_path / "spectrum.csv")
-    result = plot(["scripts/plot_spectrum.py", str(tmp_path / "spectrum.csv"), str(tmp_path / "spectrum.png"), title], tmp_path)
+    result = plot(["-m", "scripts.plot_spectrum", str(tmp_path / "spectrum.csv"), str(tmp_path / "spectrum.png"), title], tmp_path)
     assert result.returncode != 0 and message in result.stderr
     assert not (tmp_path / "spectrum.png").exists()
