@@ -77,7 +77,7 @@ A rising edge on test_start runs three steps, with short high in all of them. Ea
 
 ## Running it
 
-The project needs these tools, all present on a machine of this kind: ngspice 45 with the kit's OSDI models, xschem, Magic and Netgen, Icarus Verilog, Python 3 with numpy and matplotlib, OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout for the test controller's flow, tclsh, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `make test` runs signoff/integrator1.toml and then signoff/mimcapdelta.toml, so its last line is the modulator's verdict, and it fails if either run fails. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+The project needs these tools, all present on a machine of this kind: ngspice 45 with the kit's OSDI models, xschem, Magic and Netgen, Icarus Verilog, Python 3 with numpy and matplotlib, OpenROAD-flow-scripts with Yosys, OpenROAD and KLayout for the test controller's flow, tclsh, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `make test` starts signoff/input_cm.toml on two cores, then runs signoff/integrator1.toml and signoff/mimcapdelta.toml beside it, prints the input common-mode run's report and repeats the modulator's verdict as its last line. It fails if any of the three runs fails. signoff/input_cm.toml holds only the input common-mode rows, which share the benches and cells of signoff/benches.toml with the modulator's configuration; it runs on its own so that its two long dc runs start at once instead of after every locked row. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 You run the main job, the transistor modulator at tt beside the model at tt, with:
 
@@ -85,7 +85,7 @@ You run the main job, the transistor modulator at tt beside the model at tt, wit
 make modulator
 ```
 
-It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about two minutes) and the modulator bench at tt, 64 cycles after 32 of start-up (10 to 20 minutes of one core, 17.5 minutes on a shared machine). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
+It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about two minutes) and the modulator bench at tt, 64 cycles after 32 of start-up (12 minutes in the timed CI run, with nine other simulations on eight cores). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
 
 | target | runs | writes |
 |---|---|---|
