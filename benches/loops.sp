@@ -1,9 +1,6 @@
 mimcapdelta OTA loops with their integrating loads in p2
 
 .options reltol=1e-4
-* Solve with Sparse 1.3: with the project's klu the operating point and the DC sweeps
-* of these loops fail at slow_cold (singular matrix at a broken loop's node).
-.options sparse
 
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .csparam vcmc={vcm}

@@ -2,10 +2,6 @@ mimcapdelta passive corners and mismatch
 
 .param vdd=1.2
 
-* Solve with Sparse 1.3: with the project's klu the operating point and the DC sweeps
-* of these loops fail at slow_cold (singular matrix at a broken loop's node).
-.options sparse
-
 * capacitors at the sizes the design uses, two Cs1 units side by side for mismatch
 vca ca 0 dc 0 ac 1
 vcb cb 0 dc 0 ac 1

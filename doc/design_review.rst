@@ -130,12 +130,12 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R24
      - The modulator deck at tt took about 1,006 time points a clock cycle, 77% of them in 1.7% of the cycle around the clock edges, about 9.3 s of one core a cycle. The 4096-cycle record needed about seven hours of one core and CI about 100 minutes on 8 cores.
      - serious
-     - The clock generator was redrawn so that every phase edge passes through as few gates as it can (NAND phase cores, one slow gap stage a side, p1d and p2d two gates behind p1 and p2, mux and DAC lines one gate from p1db and p2db), with 144 transistors instead of 166, and the project's options carry klu. Points a cycle fell from 1013 to 736 and iterations by 29% over the same window, and a cycle costs about a third less (doc/notes/transient-run-time.md). The aim of 3.3 s a cycle is not reached.
+     - The clock generator was redrawn so that every phase edge passes through as few gates as it can (NAND phase cores, one slow gap stage a side, p1d and p2d two gates behind p1 and p2, mux and DAC lines one gate from p1db and p2db), with 144 transistors instead of 166. Points a cycle fell from 1013 to 736 and iterations by 29% over the same window, and a cycle costs about a quarter less (doc/notes/transient-run-time.md). KLU took another 11% off, but broke the loops bench's operating point at slow_cold and is not used. The aim of 3.3 s a cycle is not reached.
      - the cost runs in doc/notes/transient-run-time.md, the clock generator's cell bench (gap 10.2 ns at tt and 8.4 ns at ff, 1.32 V and 70 C, lag of p1d and p2d 0.98 ns and 0.76 ns), the accuracy bench at every corner, and the timed CI run in the README.
    * - R25
      - CI was at its limit: the spec group alone took 104.6 minutes of the 120 allowed, and the input common-mode runs of the dc bench were queued after every locked row, so they ended the run.
      - serious
-     - The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml.
+     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml.
      - the timed clean-clone run of .ci/run recorded in the README (Run time).
    * - R26
      - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.

@@ -3,10 +3,6 @@ mimcapdelta model parameters of both OTAs with their p2 loads
 .include ../ota1_p2.inc
 .include ota2_p2.inc
 
-* Solve with Sparse 1.3: with the project's klu the operating point and the DC sweeps
-* of these loops fail at slow_cold (singular matrix at a broken loop's node).
-.options sparse
-
 * supplies, references, bias
 vdd vdd 0 {vdd}
 vss vss 0 0

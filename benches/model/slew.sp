@@ -1,9 +1,5 @@
 mimcapdelta model parameters: slew and swing of both OTAs into their p2 loads
 
-* Solve with Sparse 1.3: with the project's klu the operating point and the DC sweeps
-* of these loops fail at slow_cold (singular matrix at a broken loop's node).
-.options sparse
-
 * supplies, references, bias
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -57,8 +57,13 @@ The two runs above ran side by side on the same machine and took 352 s and 263 s
 
 ## Sparse solver
 
-ngspice here uses Sparse 1.3 unless told otherwise, and factoring took 14% of a run. With `klu` in the option line the same deck took 11% less time (170 s against 191 s, side by side, with 60899 against 60787 iterations and the same power to six digits), because KLU factors the extracted netlist's matrix in less than half the time. The project's options carry `klu`. The noise bench keeps `.options sparse` in its own deck, because KLU breaks .noise here, and its log confirms that Sparse 1.3 ran.
+ngspice here uses Sparse 1.3 unless told otherwise, and factoring took 14% of a run. With `klu` in the option line the same deck took 11% less time (170 s against 191 s, side by side, with 60899 against 60787 iterations and the same power to six digits). The project's options carried `klu` for one timed CI run (commit 6d8acdd), and it was taken out again after that run:
+
+- The loops bench at slow_cold failed its operating point (singular matrix at the broken loop's node tp1) and its DC sweeps, fell back to a transient operating point and had not finished after signoff's 30 minutes, so the four phase-margin rows had no value at slow_cold. With Sparse 1.3 the same bench ran in about a minute and read 104.6, 104.6, 104.2 and 96.4 deg.
+- The planted case that raises trtol to 4 stopped with "timestep too small" in the accuracy bench at slow_cold, so the row gave no value there instead of failing, and the case was not caught.
+
+Every bench now runs on Sparse 1.3 again, as in the runs before.
 
 ## What remains
 
-A cycle of the whole modulator still costs about 6 s of one core at tt alone, and about 9 s when eight runs share the machine, against the 3.3 s that would let the 4096-cycle record (4384 cycles with its start-up) end within one working session. Tried and not kept: raising itl4 to 40 or vntol to 10 uV (neither changed the iteration count), and a comparator without its isolation buffers (6.6% fewer iterations, not kept, because the buffers keep the latch's state off lp and ln).
+A cycle of the whole modulator still costs about 7 s of one core at tt alone, and about 9 s when eight runs share the machine, against the 3.3 s that would let the 4096-cycle record (4384 cycles with its start-up) end within one working session. Tried and not kept: raising itl4 to 40 or vntol to 10 uV (neither changed the iteration count), and a comparator without its isolation buffers (6.6% fewer iterations, not kept, because the buffers keep the latch's state off lp and ln).
