@@ -46,7 +46,7 @@ MODULATOR_FIGURES = [
     ("clk_to_dout_largest_ns", "clk to dout, largest delay", "ns", "largest"),
 ]
 
-STATUSES = {"pass": "met", "fail": "missed"}
+STATUSES = {"pass": "met", "fail": "missed", "error": "no value"}
 
 
 def progress(message):

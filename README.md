@@ -26,33 +26,26 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic (doc/notes/integrator1-layout.md). signoff/integrator1.toml signs the drawn block off (DRC, LVS, extraction and one row on the block alone), and every bench of signoff/mimcapdelta.toml simulates the two cells as their extraction, so the figures of benches that hold them are on the extraction of integrator 1 and OTA 1 with every other block from its schematic.
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit d7e3d68 (trtol 1, integrator 1 and OTA 1 extracted, bias 1.25 times the plan's), which ended SIGNOFF FAIL: the offset and startup rows were missed, the planted case ota1_tail_quarter could not be applied (its patch still named the old bias comment; mended since) and the record row had no figure. signoff/integrator1.toml ended SIGNOFF PASS in the same run. The corners are tt, slow_cold, slow_hot and fast_hot in that order, and every transistor figure has integrator 1 and OTA 1 as their extraction and the other blocks from their schematics:
+The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 6d8acdd (integrator 1 and OTA 1 extracted, the redrawn clock generator, the start-up fix and the junctions of the drawn fingers). That run used the KLU solver, which later commits take out again. It ended SIGNOFF FAIL for two reasons, both of the solver: the loops bench at slow_cold did not finish under KLU, and the planted case with trtol 4 stopped there instead of failing its row. signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. On Sparse 1.3, `signoff sim` of the loops and model benches at the four corners met every row, and the trtol 4 case failed the accuracy row at every corner. Every other row was met in the run except sndr_transistor, which is open (signoff/pending):
 
-| row | limit | result | status |
+| row | limit | result at tt, slow_cold, slow_hot, fast_hot | status |
 |---|---|---|---|
-| power | at most 25 uW at tt | 20.28 uW (analog 19.17 uW, clock generator and drivers 1.11 uW) | met |
-| sndr (model) | at least 78 dB | 80.91, 80.65, 80.59, 80.41 dB; 80.68 dB at tt on 6ea3f53 with the chopper-weighted noise density and the band-edge bin at half weight (model bench, other corners not rerun) | met |
-| sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record has not run to its end | open (simulator) |
-| dc_accuracy | at most 1 %FS | 0.098, 0.146, 0.049, 0.195 %FS | met |
-| dc_input_cm | at most 1 %FS at slow_cold | 0.098 and 0.195 %FS at 0.5 V and 0.7 V | met |
-| testmode_short, _low, _high, _pass | 32, 24, 40 within 3, pass | 32/24/40 and pass at every corner | met |
+| power | at most 25 uW at tt | 20.26 uW (clock generator and drivers 1.09 uW); 17.63, 17.86 and 23.51 uW at the other corners | met |
+| sndr (model) | at least 78 dB | 80.65, 80.53, 80.30, 80.04 dB | met |
+| sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record has not run to its end | open (run time) |
+| dc_accuracy | at most 1 %FS | 0.049, 0.146, 0.146, 0.146 %FS | met |
+| dc_input_cm | at most 1 %FS at slow_cold | 0.146 to 0.244 %FS at 0.5 V and 0.7 V | met |
+| testmode counts and pass | 32, 24, 40 within 3, pass | 32/24/40 and pass at every corner | met |
 | model_agreement | at most 2 counts | 0 at every corner | met |
-| settling | at most 0.8 us | 0.525, 0.711, 0.674, 0.531 us | met |
-| phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.6, 93.7, 88.4, 89.6 deg | met |
-| offset | at most 0.5 mV, worst of 20 samples at tt | 0.612 mV worst in that run; 0.271 mV worst and 0.024 mV least with the chopper drawn in two rows and the junctions of the drawn fingers (signoff sim of commit efc2b22, 64 cycles, doc/notes/offset.md) | met after the fix |
-| noise (estimate) | at most 20 uVrms at 70 C | 15.25, 15.00, 15.00, 16.06 uVrms; 15.81, 15.57, 15.57, 16.60 uVrms with OTA 1's density taken over the chopper's odd harmonics (signoff sim, doc/notes/noise-chopper-harmonics.md) | met |
-| startup | at most 15.6 us | 0, 0, 0, 38.95 us in that run, which timed from a preset; 0, 2.19, 1.81, 0 us with static errors of 5.5, 7.0, 7.8 and 11.9 mV on the redefined bench after the common-mode fix (signoff sim, doc/notes/startup-fast-hot.md) | met after the fix |
-| accuracy_delay (project) | at most 2% | 0.035, 0.185, 0.653, 0.022% | met |
-| clk_to_dout (project) | at most 781 ns, 40% of the period | not in that run; 27.68 ns at tt, 25.63 ns least (signoff sim of the modulator bench on 6708258, which read 20.31 uW) | met at tt, other corners not run |
-| beta (signoff/integrator1.toml, extraction) | at least 0.7 | 0.762, 0.770, 0.769, 0.753; 0.760, 0.768, 0.767, 0.751 with the chopper in two rows | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (RTL) | met |
-| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 8.026 ns, 0.193 ns, 0 (routed and filled, slow and fast, 5% derate) | met |
-
-After the chopper went to two rows (commit ee13c4b), `signoff run signoff/integrator1.toml` ended SIGNOFF PASS, and `signoff sim` of the settling and loops benches at the four corners read settling 0.530 to 0.715 us and phase margins of at least 93.5, 93.7, 88.4 and 89.6 deg, all on the extraction. The other rows were not run again on that commit.
-
-After the start-up fix (a cascode in each sink replica and a dummy on OTA 1's common-mode node, doc/notes/startup-fast-hot.md), `signoff run signoff/integrator1.toml` ended SIGNOFF PASS with beta 0.751 to 0.768, and `signoff sim` on the extraction read startup 0 to 2.19 us at the four corners with static common-mode errors of at most 11.9 mV, settling 0.530 to 0.715 us, phase margins of at least 93.5, 93.8, 88.4 and 89.6 deg, and an offset of 0.057 to 0.174 mV over four samples at tt. The other rows and a whole sign-off run were not run on that commit.
-
-Since commit bb4b56c each merged device of the extraction carries the junction areas and perimeters of its own drawn fingers, where Magic had written one finger's values times the finger count (doc/notes/extraction-junctions.md). On that extraction `signoff run signoff/integrator1.toml` ended SIGNOFF PASS (beta 0.751 to 0.768), and the offset row over 64 cycles read 0.271 mV worst and 0.024 mV least over its 20 samples at tt. No other row has been run on it.
+| settling | at most 0.8 us | 0.529, 0.715, 0.679, 0.539 us | met |
+| phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.5, 93.8, 88.4, 89.6 deg (Sparse 1.3, signoff sim) | met |
+| offset | at most 0.5 mV, worst of 20 samples at tt, 64 cycles | 0.012 to 0.303 mV | met |
+| noise (estimate) | at most 20 uVrms at 70 C | 15.81, 15.57, 15.57, 16.60 uVrms | met |
+| startup | at most 15.6 us | 0, 2.17, 1.75, 0 us | met |
+| clk_to_dout (project) | at most 781 ns | largest 16.8, 24.2, 28.4, 13.1 ns | met |
+| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.051, 0.225, 0.097, 0.036%; 0 | met |
+| beta (signoff/integrator1.toml) | at least 0.7 | 0.751 to 0.768 | met |
+| logic and flow | 0 failures, slack at least 0 | 0, 0, 8.026 ns setup, 0.193 ns hold, 0 violations | met |
 
 ## Ports
 
@@ -136,9 +129,9 @@ The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge
 
 ## Run time
 
-With the project's transient settings the whole-modulator transient costs 5.65 s of one core per clock cycle at tt (the modulator bench, 282 cycles in 1594 s), against 2.7 s at ngspice's default settings, which were not accurate. The PSP devices load through OSDI at every Newton iteration, which is about 90% of the time, and no change to the circuit that keeps its figures was found to lower the cost (doc/notes/transient-run-time.md). The 4096-cycle record is therefore the make target `modulator-record`, not a CI bench. It runs on one thread like every other run, about 50 minutes for each of its eight parts. Four threads took 30 to 40 minutes of wall time a part for the same CPU time, and are no longer used, because the machine is shared. On trtol 2 it stopped with "timestep too small" in the third part; on trtol 1 it has run its first part and was then stopped to free the cores (signoff/pending).
+The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4384 cycles with its start-up) therefore still needs about seven hours of one core, more than a working session, and it is the make target `modulator-record`, not a CI bench.
 
-The sign-off run of d7e3d68 on a clean clone took about 148 minutes on a machine of this kind with 8 cores, one of which ran `make crossings` beside it the whole time, which is past CI's two hours. The offset and modulator benches were then shortened (doc/notes/ci-time.md), which took about 230 minutes of one core off the run. The offset bench is back at 64 cycles, as the specification defines the offset, which adds about 105 of those minutes again (634 s of one core a sample); no whole run has been timed since. The CI run of commit 02fe1b0 passed in 4863 s (81 minutes) on trtol 2. The testmode bench now also runs the model's self-test, the model bench takes about 70 s a corner and the flow about 100 s. That run of d66d855 took 5180 s (86 minutes) on the same machine while other simulations shared it. On a machine with 2 cores the whole run will not fit within 2 hours.
+The timed run of `.ci/run` on a clean clone of commit 6d8acdd took 4911 s (82 minutes) on this machine's 8 cores with nothing else running: about 1 minute for the set-up, the tests and signoff/integrator1.toml, 71 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 40 minutes, and 10 minutes for the planted cases. One core of that run was held for 30 minutes by the loops bench at slow_cold, which did not finish under KLU; on Sparse 1.3 it takes about a minute, while every transient takes about 11% longer, so a run of the present commit is expected to take about as long. That is within CI's two hours but not within the 60 minutes that the project keeps to (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

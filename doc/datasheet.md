@@ -39,38 +39,51 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance and the junctions of the drawn fingers, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
 
 <!-- results table, written by scripts/results_table.py -->
-Figures from the sign-off run of .ci/run on a clean clone of commit d7e3d68 (SIGNOFF FAIL: offset missed at tt, startup missed at fast_hot, one planted case not applied, and the record row had no figure); the offset row was then met by the chopper drawn in two rows (doc/notes/chopper-injection.md).
+Figures from the timed run of .ci/run on a clean clone of commit 6d8acdd, with the KLU solver that later commits take out again, which ended SIGNOFF FAIL, and input_cm ended SIGNOFF PASS.
 
-| row | limit | unit | source | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|---|---|
-| power | at most 25 | uW | schematic, integrator 1 and OTA 1 extracted | 20.28 | not run | not run | not run |
-| dc_accuracy | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | 0.09766 | 0.1465 | 0.04883 | 0.1953 |
-| testmode_short | at least 29, at most 35 |  | schematic, integrator 1 and OTA 1 extracted | 32 | 32 | 32 | 32 |
-| testmode_low | at least 21, at most 27 |  | schematic, integrator 1 and OTA 1 extracted | 24 | 24 | 24 | 24 |
-| testmode_high | at least 37, at most 43 |  | schematic, integrator 1 and OTA 1 extracted | 40 | 40 | 40 | 40 |
-| testmode_pass | at least 1 |  | schematic, integrator 1 and OTA 1 extracted | 1 | 1 | 1 | 1 |
-| settling | at most 0.8 | us | schematic, integrator 1 and OTA 1 extracted | 0.5248 | 0.7114 | 0.6743 | 0.5305 |
-| ota1_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 98.38 | 104.6 | 106.9 | 93.58 |
-| offset | at most 0.5 | mV | schematic, integrator 1 and OTA 1 extracted | 0.2896 to 0.6119 | not run | not run | not run |
-| noise | at most 20 | uVrms | estimate, integrator 1 and OTA 1 extracted | 15.25 | 15 | 15 | 16.06 |
-| ota1_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 95.98 | 104.9 | 100.2 | 93.73 |
-| ota2_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.49 | 104.1 | 95.36 | 88.38 |
-| ota2_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.52 | 96.48 | 92.61 | 89.58 |
-| startup | at most 15.6 | us | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 38.95 |
-| sndr | at least 78 | dB | model, integrator 1 and OTA 1 extracted | 80.91 | 80.65 | 80.59 | 80.41 |
-| sndr_stretch | at least 84 | dB | model, integrator 1 and OTA 1 extracted | 80.91 | 80.65 | 80.59 | 80.41 |
-| model_agreement | at most 2 |  | model and schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 |
-| logic_bench | at most 0 |  | RTL | 0 | not run | not run | not run |
-| logic_reset | at most 0 |  | RTL | 0 | not run | not run | not run |
-| flow_setup | at least 0 | ns | routed logic | 8.026 | not run | not run | not run |
-| flow_hold | at least 0 | ns | routed logic | 0.193 | not run | not run | not run |
-| flow_violations | at most 0 |  | routed logic | 0 | not run | not run | not run |
-| dc_input_cm | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | not run | 0.09766 to 0.1953 | not run | not run |
-| accuracy_delay | at most 2 | % | schematic, integrator 1 and OTA 1 extracted | 0.03475 | 0.1851 | 0.6527 | 0.0217 |
-| accuracy_chop | at most 0 |  | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 |
+| row | limit | unit | source | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| power | at most 25 | uW | schematic, integrator 1 and OTA 1 extracted | 20.26 | not run | not run | not run | met |
+| dc_accuracy | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | 0.04883 | 0.1465 | 0.1465 | 0.1465 | met |
+| testmode_short | at least 29, at most 35 |  | schematic, integrator 1 and OTA 1 extracted | 32 | 32 | 32 | 32 | met |
+| testmode_low | at least 21, at most 27 |  | schematic, integrator 1 and OTA 1 extracted | 24 | 24 | 24 | 24 | met |
+| testmode_high | at least 37, at most 43 |  | schematic, integrator 1 and OTA 1 extracted | 40 | 40 | 40 | 40 | met |
+| testmode_pass | at least 1 |  | schematic, integrator 1 and OTA 1 extracted | 1 | 1 | 1 | 1 | met |
+| settling | at most 0.8 | us | schematic, integrator 1 and OTA 1 extracted | 0.5291 | 0.7149 | 0.6788 | 0.5386 | met |
+| offset | at most 0.5 | mV | schematic, integrator 1 and OTA 1 extracted | 0.01218 to 0.3027 | not run | not run | not run | met |
+| noise | at most 20 | uVrms | estimate, integrator 1 and OTA 1 extracted | 15.81 | 15.57 | 15.57 | 16.6 | met |
+| startup | at most 15.6 | us | schematic, integrator 1 and OTA 1 extracted | 0 | 2.172 | 1.746 | 0 | met |
+| sndr | at least 78 | dB | model, integrator 1 and OTA 1 extracted | 80.65 | 80.53 | 80.3 | 80.04 | met |
+| sndr_stretch | at least 84 | dB | model, integrator 1 and OTA 1 extracted | 80.65 | 80.53 | 80.3 | 80.04 | stretch |
+| model_agreement | at most 2 |  | model and schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 | met |
+| logic_bench | at most 0 |  | RTL | 0 | not run | not run | not run | met |
+| logic_reset | at most 0 |  | RTL | 0 | not run | not run | not run | met |
+| flow_setup | at least 0 | ns | routed logic | 8.026 | not run | not run | not run | met |
+| flow_hold | at least 0 | ns | routed logic | 0.193 | not run | not run | not run | met |
+| flow_violations | at most 0 |  | routed logic | 0 | not run | not run | not run | met |
+| clk_to_dout | at most 781 | ns | schematic, integrator 1 and OTA 1 extracted | 16.81 | 24.2 | 28.4 | 13.1 | met |
+| accuracy_delay | at most 2 | % | schematic, integrator 1 and OTA 1 extracted | 0.0508 | 0.2254 | 0.09668 | 0.03559 | met |
+| accuracy_chop | at most 0 |  | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 | met |
+| dc_input_cm | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | not run | 0.1465 to 0.2441 | not run | not run | met |
+| sndr_transistor | at least 78 |  | schematic, integrator 1 and OTA 1 extracted | not run | not run | not run | not run | pending |
+| ota1_phase_margin | at least 60 |  | schematic, integrator 1 and OTA 1 extracted | not run | not run | not run | not run | no value |
+| ota1_cm_phase_margin | at least 60 |  | schematic, integrator 1 and OTA 1 extracted | not run | not run | not run | not run | no value |
+| ota2_phase_margin | at least 60 |  | schematic, integrator 1 and OTA 1 extracted | not run | not run | not run | not run | no value |
+| ota2_cm_phase_margin | at least 60 |  | schematic, integrator 1 and OTA 1 extracted | not run | not run | not run | not run | no value |
 <!-- end of results table -->
 
-The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/report.json signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml --document doc/datasheet.md --run "..." --extracted "integrator 1 and OTA 1"` from the report.json and spec/values.csv that `signoff run` leaves. The table above was written before the status column was added, and the next sign-off run rewrites it.
+The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/report.json signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml signoff/input_cm.toml --also build/signoff/input_cm/report.json --document doc/datasheet.md --run "..." --extracted "integrator 1 and OTA 1"` from the report.json and spec/values.csv that each `signoff run` leaves.
+
+In that run the loops bench at slow_cold did not finish within signoff's 30 minutes, because the KLU solver failed its operating point, so the four phase-margin rows have no value in the table. The same bench read these phase margins on Sparse 1.3 (`signoff sim signoff/mimcapdelta.toml loops model --corner tt,slow_cold,slow_hot,fast_hot` on commit 76c076f, integrator 1 and OTA 1 extracted), all met:
+
+| row | limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| ota1_phase_margin | at least 60 deg | 98.17 | 104.58 | 106.56 | 93.47 |
+| ota1_cm_phase_margin | at least 60 deg | 95.86 | 104.63 | 100.05 | 93.80 |
+| ota2_phase_margin | at least 60 deg | 90.51 | 104.15 | 95.37 | 88.40 |
+| ota2_cm_phase_margin | at least 60 deg | 90.52 | 96.40 | 92.58 | 89.61 |
+
+The model bench of that run on Sparse 1.3 read 80.15 to 80.65 dB for the sndr row. The planted cases of the timed run caught four of five faults. The fifth, trtol raised to 4, stopped with "timestep too small" at slow_cold under KLU and so gave no value there; on Sparse 1.3 the same patch read a delay error of 101, 25.4, 59.6 and 109% at tt, slow_cold, slow_hot and fast_hot, so the row fails at every corner as intended.
 
 ## Loads and timing
 
@@ -79,24 +92,24 @@ The modulator bench runs the whole modulator at every corner with the -6 dBFS si
 The worst column is the largest magnitude, and the least value for the least delay. The source of every figure is the schematic, with integrator 1 and OTA 1 as their extraction.
 
 <!-- modulator table, written by scripts/results_table.py -->
-Figures of the modulator bench from `signoff sim signoff/mimcapdelta.toml modulator --corner tt -j 1` on commit 6708258; the other corners have not been run yet.
+Figures of the modulator bench from the timed run of .ci/run on a clean clone of commit 6d8acdd, with the KLU solver that later commits take out again.
 
 | figure | unit | tt | slow_cold | slow_hot | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| supply power, vdd and vddd | uW | 20.31 | not run | not run | not run | 20.31 |
-| clock generator and drivers (vddd) | uW | 1.137 | not run | not run | not run | 1.137 |
-| current drawn from vrefp | nA | 204.9 | not run | not run | not run | 204.9 |
-| current drawn from vrefn | nA | -205.2 | not run | not run | not run | -205.2 |
-| current drawn from vcm | nA | -0.7374 | not run | not run | not run | -0.7374 |
-| charge from vrefp per clock cycle | fC | 400.2 | not run | not run | not run | 400.2 |
-| charge from vrefn per clock cycle | fC | -400.8 | not run | not run | not run | -400.8 |
-| charge from vcm per clock cycle | fC | -1.44 | not run | not run | not run | -1.44 |
-| average current into vinp | nA | 3.377 | not run | not run | not run | 3.377 |
-| average current into vinn | nA | -2.926 | not run | not run | not run | -2.926 |
-| charge into an input pin per cycle, rms | fC | 342.5 | not run | not run | not run | 342.5 |
-| charge into an input pin per cycle, largest | fC | 469.7 | not run | not run | not run | 469.7 |
-| clk to dout, least delay | ns | 25.63 | not run | not run | not run | 25.63 |
-| clk to dout, largest delay | ns | 27.68 | not run | not run | not run | 27.68 |
+| supply power, vdd and vddd | uW | 20.26 | 17.63 | 17.86 | 23.51 | 23.51 |
+| clock generator and drivers (vddd) | uW | 1.089 | 0.8294 | 0.8481 | 1.65 | 1.65 |
+| current drawn from vrefp | nA | 204.9 | 222.3 | 222.2 | 188.8 | 222.3 |
+| current drawn from vrefn | nA | -205.3 | -223.2 | -223.5 | -189.3 | -223.5 |
+| current drawn from vcm | nA | -1.974 | -0.8314 | -0.655 | -5.219 | -5.219 |
+| charge from vrefp per clock cycle | fC | 400.1 | 434.1 | 433.9 | 368.8 | 434.1 |
+| charge from vrefn per clock cycle | fC | -401 | -436 | -436.4 | -369.7 | -436.4 |
+| charge from vcm per clock cycle | fC | -3.855 | -1.624 | -1.279 | -10.19 | -10.19 |
+| average current into vinp | nA | 3.331 | 3.708 | 3.853 | 3.288 | 3.853 |
+| average current into vinn | nA | -2.497 | -2.932 | -2.756 | -1.931 | -2.932 |
+| charge into an input pin per cycle, rms | fC | 342.1 | 371.5 | 371.6 | 309.7 | 371.6 |
+| charge into an input pin per cycle, largest | fC | 468.5 | 508.5 | 508.5 | 426.8 | 508.5 |
+| clk to dout, least delay | ns | 15.78 | 23.71 | 26.81 | 12.3 | 12.3 |
+| clk to dout, largest delay | ns | 16.81 | 24.2 | 28.4 | 13.1 | 28.4 |
 <!-- end of modulator table -->
 
 ## Spectrum and SNDR against level
@@ -132,9 +145,7 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 
 ## Limitations
 
-- The transistor SNDR at tt (4096-cycle record) has no figure. On trtol 2 the record stopped with ngspice's "timestep too small" in its third part; on trtol 1 it has run its first part only.
-- The startup row in the table was missed at fast_hot, where both output common modes settled 16 to 23 mV above vcm. The bench now times the start-up from the release of rst_n at the end of the supply ramp, with both tail currents, and the sink replicas and the CMFB switches were mended. `signoff sim` then read the row met at every corner, 0 to 2.19 us with a static error of at most 11.9 mV on the extraction (doc/notes/startup-fast-hot.md), but no sign-off run has been made since.
+- The transistor SNDR at tt (4096-cycle record) has no figure. The record needs about seven hours of one core on the present clock generator, more than a working session, and it has not run to its end; the model gives the SNDR at every corner (signoff/pending).
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
-- The table above comes from a run made before the modulator bench was shortened to 64 cycles (doc/notes/ci-time.md) and before each merged device of the extraction took the junctions of its own fingers (doc/notes/extraction-junctions.md); no whole sign-off run has been made since. With both choppers in two rows and the corrected junctions, the offset row reads 0.024 to 0.271 mV over its 20 samples at tt, over 64 cycles (signoff sim, doc/notes/offset.md).
-- The loads and timing table holds tt only. The modulator bench runs at every corner from commit 6708258 on, and the next sign-off run fills the other corners.
+- The tables above come from the timed run of commit 6d8acdd, which used the KLU solver. Later commits go back to Sparse 1.3 and change no circuit, so a run of the present commit can differ from them in the last digits.
 - signoff/pending lists every open item with its best figure.

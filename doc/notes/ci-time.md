@@ -26,3 +26,18 @@ The project row clk_to_dout has no corner list, so the modulator bench runs at a
 ## Offset back to 64 cycles
 
 The specification defines the offset from the output drift over 64 cycles, so the offset bench reads it over 64 cycles again (commit efc2b22), at the same point of p1 as before. Over its 20 samples at tt each sample took 552 s to 704 s of one core, 634 s on average, with two samples at a time on a machine that other simulations shared (note "Residual offset of the chopped first integrator"). The row therefore costs about 211 minutes of one core, about 105 minutes more than over 32 cycles, or about 13 minutes of wall time on eight cores, which gives back close to half of the 230 minutes that the shortening of both benches saved. No whole `.ci/run` has been timed with the offset bench at 64 cycles.
+
+## Timed run after the clock generator was redrawn
+
+The timed run of `.ci/run` on a clean clone of commit 6d8acdd took 4911 s on 8 cores with nothing else running, which is past the project's 60 minutes.
+
+| part | time |
+|---|---|
+| set-up, tests and signoff/integrator1.toml | about 1 minute |
+| modulator rows (signoff/mimcapdelta.toml, spec) | 4256 s |
+| input common-mode rows (signoff/input_cm.toml, beside the above) | 2414 s |
+| planted cases | 612 s |
+
+The dc bench took about 40 minutes a run, the testmode bench about 35 minutes a corner, and each of the 20 offset samples about 7 minutes. signoff queues a configuration's own rows after every locked row, and in the run before this one the two dc runs of dc_input_cm started only after most locked rows and ended the run. They now run as signoff/input_cm.toml, which `make test` starts on two cores at once.
+
+The run used the KLU solver, which broke the loops bench at slow_cold (it held one core for 30 minutes and gave no value) and was taken out again (note "Run time of the whole-modulator transient"). What remains to reach 60 minutes is the cost of a cycle: the dc, testmode and offset benches hold about 80% of the simulated cycles, and their record lengths are what their figures need.
