@@ -174,3 +174,16 @@ def test_other_configuration_may_not_repeat_a_row(tmp_path):
     arguments = [str(tmp_path / "run" / "report.json"), str(tmp_path / "limits.toml"), "--document",
                  str(tmp_path / "sheet.md"), "--run", "a test", "--also", str(other)]
     assert results_table.main(arguments) != 0
+
+
+def test_row_without_value_is_marked(tmp_path):
+    write_case(tmp_path)
+    other = tmp_path / "other"
+    (other / "spec").mkdir(parents=True)
+    (other / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {"spec": {"items": [
+        {"name": "ota1_phase_margin", "status": "error", "text": "1 of 4 runs gave no value"}], "notes": []}}}))
+    (other / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nota1_phase_margin,tt,98.2,deg,schematic\n")
+    arguments = [str(tmp_path / "run" / "report.json"), str(tmp_path / "limits.toml"), "--document",
+                 str(tmp_path / "sheet.md"), "--run", "a test", "--also", str(other / "report.json")]
+    assert results_table.main(arguments) == 0
+    assert rows((tmp_path / "sheet.md").read_text())["ota1_phase_margin"].endswith("| no value |")
