@@ -26,7 +26,7 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic (doc/notes/integrator1-layout.md). signoff/integrator1.toml signs the drawn block off (DRC, LVS, extraction and one row on the block alone), and every bench of signoff/mimcapdelta.toml simulates the two cells as their extraction, so the figures of benches that hold them are on the extraction of integrator 1 and OTA 1 with every other block from its schematic.
 
-The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 6d8acdd (integrator 1 and OTA 1 extracted, the redrawn clock generator, the start-up fix and the junctions of the drawn fingers). That run used the KLU solver, which later commits take out again. It ended SIGNOFF FAIL for two reasons, both of the solver: the loops bench at slow_cold did not finish under KLU, and the planted case with trtol 4 stopped there instead of failing its row. signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. On Sparse 1.3, `signoff sim` of the loops and model benches at the four corners met every row, and the trtol 4 case failed the accuracy row at every corner. Every other row was met in the run except sndr_transistor, which is open (signoff/pending):
+The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 6d8acdd (integrator 1 and OTA 1 extracted, the redrawn clock generator, the start-up fix and the junctions of the drawn fingers). That run used the KLU solver, which later commits take out again. It ended SIGNOFF FAIL for two reasons, both of the solver: the loops bench at slow_cold did not finish under KLU, and the planted case with trtol 4 stopped there instead of failing its row. signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. On Sparse 1.3, `signoff sim` of the loops and model benches at the four corners met every row, and the trtol 4 case failed the accuracy row at every corner. On commit a2f1b3d (Sparse 1.3), `signoff sim` of the startup and accuracy benches at the four corners read 0, 2.17, 1.75 and 0 us and a delay error of at most 0.67%, both met. No whole run of .ci/run has been made on Sparse 1.3 with the present circuit. Every other row was met in the run except sndr_transistor, which is open (signoff/pending):
 
 | row | limit | result at tt, slow_cold, slow_hot, fast_hot | status |
 |---|---|---|---|
