@@ -151,6 +151,23 @@ The decks that signoff wrote were run again with ngspice outside signoff, with t
 
 With trtol 1 the error falls below 0.2% at both corners, and the settling figures move by less than 0.05 ns, so the settling, loops and noise figures at these corners stand. trtol 1 costs about 30% more time on the accuracy bench. The project settings were then tightened to trtol 1 (commit 8d6d17d), and the run of commit 88904cf above reads 0.019% and 0.042% at these two corners.
 
+## Whole-modulator benches at the crossings
+
+The modulator, dc and testmode benches were run once at the four crossing corners (`signoff sim benches/crossings.toml dc testmode modulator --corner slow_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 6` on commit e18a9ac, integrator 1 and OTA 1 extracted, every other block from its schematic). Every row that these benches print met its limit at each of them:
+
+| figure | slow_cold_high | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|
+| supply power (uW) | 22.21 | 18.60 | 17.61 | 18.62 |
+| dc error (%FS, at most 1) | 0 | 0.244 | 0.049 | 0.146 |
+| self-test counts (32, 24 and 40, each within 3) | 32, 24, 40 | 32, 24, 40 | 32, 24, 40 | 32, 24, 40 |
+| self-test pass flag | 1 | 1 | 1 | 1 |
+| model's self-test counts | 32, 24, 40 | 32, 25, 39 | 32, 24, 40 | 32, 25, 39 |
+| largest clk-to-dout delay (ns, at most 781) | 15.7 | 17.7 | 24.3 | 18.8 |
+| charge from vrefp per cycle (fC) | 435.1 | 364.4 | 365.2 | 433.3 |
+| input charge per cycle, largest (fC) | 508.8 | 428.5 | 429.1 | 507.9 |
+
+The power at slow_cold_high (1.32 V) is the highest of all corners run; the locked power row holds at tt only. The sndr_transistor row printed no value, because the modulator bench's 64 cycles give no spectrum; it stays pending.
+
 ## What was not run
 
-The whole-modulator benches (modulator, dc, testmode, offset) were not run at the crossings, because each takes 20 to 90 minutes. The startup bench, which records 24 us after the release of rst_n, was run once at the four crossing corners after its common-mode fix, and met its row at each of them with a static error of at most 9.6 mV (doc/notes/startup-fast-hot.md). The offset bench's 20 mismatch samples were not run at any crossing. The noise figure is an estimate from .noise and computed kT/C, as the specification asks.
+The offset bench's 20 mismatch samples were not run at any crossing. The startup bench, which records 24 us after the release of rst_n, was run once at the four crossing corners after its common-mode fix, and met its row at each of them with a static error of at most 9.6 mV (doc/notes/startup-fast-hot.md). The noise figure is an estimate from .noise and computed kT/C, as the specification asks.

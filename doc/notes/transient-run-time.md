@@ -64,6 +64,32 @@ ngspice here uses Sparse 1.3 unless told otherwise, and factoring took 14% of a 
 
 Every bench now runs on Sparse 1.3 again, as in the runs before.
 
+## Profile of the redrawn generator
+
+The modulator bench's deck at tt (the run folder of `signoff sim signoff/mimcapdelta.toml modulator --corner tt` on commit e18a9ac, cut to 0 to 40 us, project settings, one core) was run once with every node saved and once for each change below. The whole run took 44215 Newton iterations for 10666 accepted and 3672 rejected time points; loading the devices took 87 s of 109 s, factoring 14 s.
+
+Four bursts of short steps hold about 530 of the 736 points of a cycle:
+
+| time after the rising clk edge | points a cycle | what moves, in order |
+|---|---|---|
+| 0 to 5.5 ns | 112 | input inverter, p2b and p2, p2db and p2d, the DAC lines |
+| 13 to 21 ns | 179 | p1b and p1, the chop divider's slave latch, the comparator's decision (15.5 to 17.5 ns, about 95 points alone), the DAC latch |
+| 976 to 985 ns | 131 | input inverter, p1b and p1, the comparator's reset, p1db and p1d, the sampling lines |
+| 989 to 996 ns | 104 | p2b and p2, the chop divider's master latch, p2db and p2d, the DAC lines |
+
+Changes tried on this window, each run once beside the others:
+
+| change | iterations | time |
+|---|---|---|
+| none | 44215 | 101 to 109 s |
+| largest step 10 ns in place of 40 ns | 48841 | 105 s |
+| largest step 200 ns | 43780 | 95 s |
+| a source that sets breakpoints at both ends of the non-overlap gap | 44871 | 103 s |
+| comparator without its output inverters and reset (12 devices fewer, d taken from q) | 43641 | 103 s |
+| that comparator, and the self-test selection gates of the clock generator removed with their lines tied to their normal-mode values (48 devices fewer) | 43598 | 87 s |
+
+The last two rows are cost estimates on copies that do not keep the product's function. Neither the largest step nor breakpoints at the gap change the count of iterations, so the rejected points do not come from steps that run into the next edge. The time follows the count of devices loaded: 48 of about 360 devices fewer took 14% off with the same iterations. The self-test selection logic (smp, zro, smp0, zro0, tien and tiep with their complements) is the largest part that sets no time step; a redesign could save part of its 36 devices, at most 14% of a cycle, while CI needs about a third less work to end within 60 minutes (doc/notes/ci-time.md). No change was made to the circuit.
+
 ## What remains
 
 A cycle of the whole modulator still costs about 7 s of one core at tt alone, and about 9 s when eight runs share the machine, against the 3.3 s that would let the 4096-cycle record (4384 cycles with its start-up) end within one working session. Tried and not kept: raising itl4 to 40 or vntol to 10 uV (neither changed the iteration count), and a comparator without its isolation buffers (6.6% fewer iterations, not kept, because the buffers keep the latch's state off lp and ln).
