@@ -76,7 +76,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - At ngspice's default charge tolerance the steps run across latch edges: the chop divider toggled in both phases, latches settled in the wrong state and the whole-modulator runs stopped.
      - serious
      - Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 1, chosen by the accuracy bench (doc/notes/transient-settings.md); trtol 2 came first and was tightened after R15.
-     - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/loose_charge_tolerance.patch, which the accuracy_delay row must catch.
+     - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/loose_charge_tolerance.patch, which the accuracy_delay row must catch; it is a listed miss (R29).
    * - R14
      - The model read 77.64 dB at slow_cold against the 78 dB sndr row, because the input chopper's 9.3 kOhm paths add their thermal noise to OTA 1's input at 1.08 V and 0 C.
      - moderate
@@ -135,12 +135,12 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R25
      - CI was at its limit: the spec group alone took 104.6 minutes of the 120 allowed, and the input common-mode runs of the dc bench were queued after every locked row, so they ended the run.
      - serious
-     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml.
-     - the timed clean-clone run of .ci/run recorded in the README (Run time).
+     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed run on commit 805a70f took 98.7 minutes; the run time stands as the project row ci:run_time in signoff/pending.
+     - the timed clean-clone run of .ci/run recorded in the README (Run time) and doc/notes/ci-time.md.
    * - R26
      - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.
      - serious
-     - Not fixed. The pending row now gives run time as its reason. On the redrawn clock generator the record (4384 cycles with its start-up) needs about seven hours of one core at tt, more than one working session, so it has not run to its end. It runs on one thread (make modulator-record) and can be resumed from its last snapshot.
+     - Not fixed. The pending row now gives run time as its reason. On the redrawn clock generator the record (4128 cycles with its start-up) needs about 8.5 hours of one core at tt, more than one working session, so it has not run to its end. It runs on one thread (make modulator-record), writes a snapshot after each part of 512 cycles and resumes from the last one (make modulator-record-resume). Machine restarts ended the earlier runs before their first part was written; it was started again on commit 805a70f.
      - signoff/pending (sndr_transistor); the model's SNDR at every corner stands in.
    * - R27
      - The README's main job took hours and had never finished, the datasheet's table came from an older failing run with no status column and gave no reference or input load, no clk-to-dout timing and no power at other corners, the plots carried no title or source, and make targets rewrote tracked files in doc/.
@@ -152,3 +152,8 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - minor
      - The noise estimate weights the density at the odd multiples of fs/2 by 8/(pi^2 k^2) (15.81 uVrms at tt in place of 15.22, doc/notes/noise-chopper-harmonics.md). The SNDR rule counts 11.5 bins, with the band-edge bin at half weight, and measure/README.md says so. The fall above -3 dBFS is named as the quantiser's overload, which an ideal modulator shows too.
      - tests/test_measure_noise.py and tests/test_measure_bitstream.py (a test pins 11.5 bins), and the noise row at every corner.
+   * - R29
+     - The planted case that raises trtol from 1 to 4 fails accuracy_delay at tt, slow_hot and fast_hot (126.8%, 59.6% and 109.0%), but at slow_cold ngspice stops with "timestep too small" at 32.2 us, so the row has no value there and signoff does not count the case as caught. On trtol 2 it had been caught at every corner.
+     - moderate
+     - Not fixed. The case stays in as a listed miss in signoff/pending. The stop repeats on the same deck; trtol 3 stops at slow_hot, and trtol 2 reads 2.62% at tt, which confirms that the project needs trtol 1 (doc/notes/transient-settings.md).
+     - the planted cases of the timed CI run on commit 805a70f, and one run by hand of the accuracy decks at trtol 2, 3 and 4.

@@ -26,24 +26,24 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic (doc/notes/integrator1-layout.md). signoff/integrator1.toml signs the drawn block off (DRC, LVS, extraction and one row on the block alone), and every bench of signoff/mimcapdelta.toml simulates the two cells as their extraction, so the figures of benches that hold them are on the extraction of integrator 1 and OTA 1 with every other block from its schematic.
 
-The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 6d8acdd (integrator 1 and OTA 1 extracted, the redrawn clock generator, the start-up fix and the junctions of the drawn fingers). That run used the KLU solver, which later commits take out again. It ended SIGNOFF FAIL for two reasons, both of the solver: the loops bench at slow_cold did not finish under KLU, and the planted case with trtol 4 stopped there instead of failing its row. signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. On Sparse 1.3, `signoff sim` of the loops and model benches at the four corners met every row, and the trtol 4 case failed the accuracy row at every corner. On commit a2f1b3d (Sparse 1.3), `signoff sim` of the startup and accuracy benches at the four corners read 0, 2.17, 1.75 and 0 us and a delay error of at most 0.67%, both met. No whole run of .ci/run has been made on Sparse 1.3 with the present circuit. Every other row was met in the run except sndr_transistor, which is open (signoff/pending):
+The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 805a70f (integrator 1 and OTA 1 extracted, Sparse 1.3). signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. signoff/mimcapdelta.toml ended SIGNOFF FAIL, for one reason: the planted case that raises trtol to 4 stopped ngspice at slow_cold instead of failing the accuracy row there, so signoff did not count it as caught; it now stands as a listed miss in signoff/pending. Every row was met except sndr_transistor, which is open (signoff/pending):
 
 | row | limit | result at tt, slow_cold, slow_hot, fast_hot | status |
 |---|---|---|---|
 | power | at most 25 uW at tt | 20.26 uW (clock generator and drivers 1.09 uW); 17.63, 17.86 and 23.51 uW at the other corners | met |
-| sndr (model) | at least 78 dB | 80.65, 80.53, 80.30, 80.04 dB | met |
+| sndr (model) | at least 78 dB | 80.65, 80.53, 80.30, 80.15 dB | met |
 | sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record has not run to its end | open (run time) |
 | dc_accuracy | at most 1 %FS | 0.049, 0.146, 0.146, 0.146 %FS | met |
 | dc_input_cm | at most 1 %FS at slow_cold | 0.146 to 0.244 %FS at 0.5 V and 0.7 V | met |
 | testmode counts and pass | 32, 24, 40 within 3, pass | 32/24/40 and pass at every corner | met |
 | model_agreement | at most 2 counts | 0 at every corner | met |
 | settling | at most 0.8 us | 0.529, 0.715, 0.679, 0.539 us | met |
-| phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.5, 93.8, 88.4, 89.6 deg (Sparse 1.3, signoff sim) | met |
+| phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.5, 93.8, 88.4, 89.6 deg | met |
 | offset | at most 0.5 mV, worst of 20 samples at tt, 64 cycles | 0.012 to 0.303 mV | met |
 | noise (estimate) | at most 20 uVrms at 70 C | 15.81, 15.57, 15.57, 16.60 uVrms | met |
 | startup | at most 15.6 us | 0, 2.17, 1.75, 0 us | met |
 | clk_to_dout (project) | at most 781 ns | largest 16.8, 24.2, 28.4, 13.1 ns | met |
-| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.051, 0.225, 0.097, 0.036%; 0 | met |
+| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.578, 0.225, 0.057, 0.037%; 0 | met |
 | beta (signoff/integrator1.toml) | at least 0.7 | 0.751 to 0.768 | met |
 | logic and flow | 0 failures, slack at least 0 | 0, 0, 8.026 ns setup, 0.193 ns hold, 0 violations | met |
 
@@ -78,7 +78,7 @@ You run the main job, the transistor modulator at tt beside the model at tt, wit
 make modulator
 ```
 
-It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about two minutes) and the modulator bench at tt, 64 cycles after 32 of start-up (12 minutes in the timed CI run, with nine other simulations on eight cores). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
+It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about two minutes) and the modulator bench at tt, 64 cycles after 32 of start-up (14 minutes in the timed CI run, with eight to ten other simulations on eight cores). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
 
 | target | runs | writes |
 |---|---|---|
@@ -94,7 +94,7 @@ It netlists the cells, draws and extracts integrator 1, compiles the controller 
 
 Every plot carries a title with the bench, the corner, the source (model, or the schematic with integrator 1 and OTA 1 extracted) and the commit it was made on. The pictures in doc/ change only through `make doc-figures`, which fails and names the target to run when one of its sources is missing.
 
-The 4096-cycle record gives the transistor SNDR. It takes about seven hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-record-resume`.
+The 4096-cycle record gives the transistor SNDR. It takes about 8.5 hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-record-resume`.
 
 You run the unit tests and the whole sign-off with:
 
@@ -129,9 +129,9 @@ The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge
 
 ## Run time
 
-The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4384 cycles with its start-up) therefore still needs about seven hours of one core, more than a working session, and it is the make target `modulator-record`, not a CI bench.
+The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 8.5 hours of one core, about 65 minutes for each part of 512 cycles, more than a working session, and it is the make target `modulator-record`, not a CI bench.
 
-The timed run of `.ci/run` on a clean clone of commit 6d8acdd took 4911 s (82 minutes) on this machine's 8 cores with nothing else running: about 1 minute for the set-up, the tests and signoff/integrator1.toml, 71 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 40 minutes, and 10 minutes for the planted cases. One core of that run was held for 30 minutes by the loops bench at slow_cold, which did not finish under KLU; on Sparse 1.3 it takes about a minute, while every transient takes about 11% longer, so a run of the present commit is expected to take about as long. That is within CI's two hours but not within the 60 minutes that the project keeps to (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
+The timed run of `.ci/run` on a clean clone of commit 805a70f took 5920 s (98.7 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 48 s for the set-up, the tests and signoff/integrator1.toml, 84 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 47 minutes, and 14 minutes for the planted cases. Its processes used 658 minutes of one core, so even a perfect order of the runs would need 82 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). Reaching 60 minutes needs about a third less work, while the records of the dc, testmode and offset benches are as long as their figures need and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

@@ -41,3 +41,20 @@ The timed run of `.ci/run` on a clean clone of commit 6d8acdd took 4911 s on 8 c
 The dc bench took about 40 minutes a run, the testmode bench about 35 minutes a corner, and each of the 20 offset samples about 7 minutes. signoff queues a configuration's own rows after every locked row, and in the run before this one the two dc runs of dc_input_cm started only after most locked rows and ended the run. They now run as signoff/input_cm.toml, which `make test` starts on two cores at once.
 
 The run used the KLU solver, which broke the loops bench at slow_cold (it held one core for 30 minutes and gave no value) and was taken out again (note "Run time of the whole-modulator transient"). What remains to reach 60 minutes is the cost of a cycle: the dc, testmode and offset benches hold about 80% of the simulated cycles, and their record lengths are what their figures need.
+
+## Timed run on Sparse 1.3
+
+The timed run of `.ci/run` on a clean clone of commit 805a70f took 5920 s (98.7 minutes) on 8 cores. The 4096-cycle transistor record ran beside it on one more process at nice 19, which took about a sixth of one core; nothing else ran.
+
+| part | from | time |
+|---|---|---|
+| set-up, tests and signoff/integrator1.toml | 00:33:03 | 48 s |
+| modulator rows (signoff/mimcapdelta.toml, spec) | 00:33:51 | 5057 s |
+| input common-mode rows (signoff/input_cm.toml, beside the above) | 00:33:51 | 2824 s |
+| planted cases | 01:58:09 | 815 s |
+
+Each run's wall time, with eight to eleven processes on the eight cores: the dc bench 43 to 47 minutes a run (six runs), the testmode bench 40 to 44 minutes a corner, the offset bench about 8 minutes a sample (20 samples), the modulator bench 14 to 16 minutes a corner, the accuracy bench about 5 minutes a corner, and every other bench 4 minutes or less a run. The run's processes used 658 minutes of one core (the user time that `time` printed), which alone need 82 minutes of eight cores.
+
+The order of the runs adds about 17 minutes. signoff queues a configuration's own rows after every locked row, so the modulator bench at slow_cold, slow_hot and fast_hot, which runs for the project row clk_to_dout, started at 01:42 and ended the spec group at 01:58 with three or four cores busy. The planted cases then ran with at most eight runs at once and ended with the accuracy bench under the raised trtol, one corner after another.
+
+A better order alone would not reach 60 minutes. That needs about a third less work: the dc, testmode and offset benches hold about 80% of the simulated cycles, and their record lengths are what their figures need. The profile of the modulator deck (doc/notes/transient-run-time.md) found at most 14% more to take from the circuit, in the self-test selection gates of the clock generator. The run time stays open as the project row ci:run_time in signoff/pending.

@@ -25,6 +25,16 @@ In the first sign-off run the periods were counted between rising edges of p1, a
 
 The planted case tests/faults/loose_charge_tolerance.patch raises trtol from the project's 1 to 4, and the accuracy_delay row must fail. When the project ran at trtol 2, the same raise to 4 read 101%, 25%, 60% and 166% at tt, slow_cold, slow_hot and fast_hot, and chop missed or doubled its toggle in 5 to 9 periods. A patch that dropped chgtol and trtol altogether made some runs stop with "timestep too small", which is no catch, so it is not used.
 
+On trtol 1 the case is not caught. In the timed CI run on commit 805a70f it read 126.8%, 59.6% and 109.0% at tt, slow_hot and fast_hot, but at slow_cold ngspice stopped with "timestep too small" at 32.2 us, with trouble at node vrefp. The row then has no value at one corner, which signoff counts as an error, not a fail, so the case is a listed miss in signoff/pending. The decks of that run were run again by hand with other values of trtol, once each:
+
+| trtol | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| 2 | 2.62% | 0.90% | 1.24% | 44.3% |
+| 3 | 38.8% | 2.11% | stopped at 20.5 us | 75.6% |
+| 4 | 126.8% (CI run) | stopped at 32.2 us | 59.6% (CI run) | 109.0% (CI run) |
+
+The stop at slow_cold repeats on the same deck, so it is not a chance of the machine. The case stays as it is.
+
 ## Candidates
 
 Each candidate was run once in the accuracy bench at tt, out of CI, from the deck that signoff wrote with the option line replaced. Time is the whole bench on one core.
