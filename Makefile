@@ -163,7 +163,10 @@ model-spectrum: model-parameters
 
 # integrator 1 in Magic: draw, DRC, extraction and netgen LVS of OTA 1 and the top
 LAYOUT_OUT ?= build/layout
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Magic orders the extracted devices and parasitic capacitors by address, so every run
+# wrote them in another order, and the benches' matrices with them. Without address
+# randomisation (setarch -R) the extraction is the same from run to run.
+MAGIC := setarch $(shell uname -m) -R magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LVS_ENV := LAYOUT_OUT=$(LAYOUT_OUT) CELL_NETLISTS=build/cells INTEGRATOR_NETLIST=spice/integrator1.spice
 
 .PHONY: layout layout-views layout-png
