@@ -76,7 +76,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - At ngspice's default charge tolerance the steps run across latch edges: the chop divider toggled in both phases, latches settled in the wrong state and the whole-modulator runs stopped.
      - serious
      - Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 1, chosen by the accuracy bench (doc/notes/transient-settings.md); trtol 2 came first and was tightened after R15.
-     - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/loose_charge_tolerance.patch, which the accuracy_delay row must catch; it is a listed miss (R29).
+     - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/loose_charge_tolerance.patch, which the accuracy_delay row must catch (R29).
    * - R14
      - The model read 77.64 dB at slow_cold against the 78 dB sndr row, because the input chopper's 9.3 kOhm paths add their thermal noise to OTA 1's input at 1.08 V and 0 C.
      - moderate
@@ -153,7 +153,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - The noise estimate weights the density at the odd multiples of fs/2 by 8/(pi^2 k^2) (15.81 uVrms at tt in place of 15.22, doc/notes/noise-chopper-harmonics.md). The SNDR rule counts 11.5 bins, with the band-edge bin at half weight, and measure/README.md says so. The fall above -3 dBFS is named as the quantiser's overload, which an ideal modulator shows too.
      - tests/test_measure_noise.py and tests/test_measure_bitstream.py (a test pins 11.5 bins), and the noise row at every corner.
    * - R29
-     - The planted case that raises trtol from 1 to 4 fails accuracy_delay at tt, slow_hot and fast_hot (126.8%, 59.6% and 109.0%), but at slow_cold ngspice stops with "timestep too small" at 32.2 us, so the row has no value there and signoff does not count the case as caught. On trtol 2 it had been caught at every corner.
+     - The planted case that raises trtol from 1 to 4 was caught in one timed CI run and not in the next, with the same circuit: on commit 805a70f ngspice stopped with "timestep too small" at 32.2 us at slow_cold, so the accuracy row had no value there, and on commit c5a8c72 it read 25.4% there. Magic wrote the extracted cells in another element order in every run, which changes the round-off of every bench.
      - moderate
-     - Not fixed. The case stays in as a listed miss in signoff/pending. The stop repeats on the same deck; trtol 3 stops at slow_hot, and trtol 2 reads 2.62% at tt, which confirms that the project needs trtol 1 (doc/notes/transient-settings.md).
-     - the planted cases of the timed CI run on commit 805a70f, and one run by hand of the accuracy decks at trtol 2, 3 and 4.
+     - Magic runs under setarch -R, without address randomisation, and writes the same netlist in every run (doc/notes/extraction-order.md). The other figures of the two runs agree to three or four digits, except the accuracy row's delay error at tt (0.578% and 0.035%, both far inside 2%).
+     - four extractions compared byte for byte, and the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone of commit 79cd70f: 101.2%, 25.4%, 59.6% and 109.0%, a fail at every corner (that run was stopped before its baseline ended, so signoff gave no verdict). No whole .ci/run has been made on that commit.

@@ -26,7 +26,7 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic (doc/notes/integrator1-layout.md). signoff/integrator1.toml signs the drawn block off (DRC, LVS, extraction and one row on the block alone), and every bench of signoff/mimcapdelta.toml simulates the two cells as their extraction, so the figures of benches that hold them are on the extraction of integrator 1 and OTA 1 with every other block from its schematic.
 
-The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 805a70f (integrator 1 and OTA 1 extracted, Sparse 1.3). signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. signoff/mimcapdelta.toml ended SIGNOFF FAIL, for one reason: the planted case that raises trtol to 4 stopped ngspice at slow_cold instead of failing the accuracy row there, so signoff did not count it as caught; it now stands as a listed miss in signoff/pending. Every row was met except sndr_transistor, which is open (signoff/pending):
+The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit c5a8c72 (integrator 1 and OTA 1 extracted, Sparse 1.3). signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. signoff/mimcapdelta.toml ended SIGNOFF FAIL for one reason: signoff/pending listed the planted case that raises trtol to 4 as a miss, because in the run before it had stopped ngspice at slow_cold, and this time it was caught at every corner, so nothing failed under the row. The two answers came from Magic writing the extracted cells in another order in each run; the extraction is now the same in every run (commit 79cd70f, doc/notes/extraction-order.md), the case is caught on it, and the row is removed. No whole run of .ci/run has been made on that commit yet. Every row was met except sndr_transistor, which is open (signoff/pending):
 
 | row | limit | result at tt, slow_cold, slow_hot, fast_hot | status |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The datasheet's tables come from the timed run of `.ci/run` on a clean clone of 
 | noise (estimate) | at most 20 uVrms at 70 C | 15.81, 15.57, 15.57, 16.60 uVrms | met |
 | startup | at most 15.6 us | 0, 2.17, 1.75, 0 us | met |
 | clk_to_dout (project) | at most 781 ns | largest 16.8, 24.2, 28.4, 13.1 ns | met |
-| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.578, 0.225, 0.057, 0.037%; 0 | met |
+| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.035, 0.225, 0.055, 0.014%; 0 | met |
 | beta (signoff/integrator1.toml) | at least 0.7 | 0.751 to 0.768 | met |
 | logic and flow | 0 failures, slack at least 0 | 0, 0, 8.026 ns setup, 0.193 ns hold, 0 violations | met |
 
@@ -78,7 +78,7 @@ You run the main job, the transistor modulator at tt beside the model at tt, wit
 make modulator
 ```
 
-It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about two minutes) and the modulator bench at tt, 64 cycles after 32 of start-up (14 minutes in the timed CI run, with eight to ten other simulations on eight cores). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
+It netlists the cells, draws and extracts integrator 1, compiles the controller and installs the Python packages it imports if they are missing. It then runs the model bench at tt (about two minutes) and the modulator bench at tt, 64 cycles after 32 of start-up (14 to 19 minutes in the timed CI runs, with eight to ten other simulations on eight cores). At the end it prints the modulator's figures (power, reference and input loads, clk-to-dout delay, integrator peaks) and the model's SNDR row. Every target writes into build/ only:
 
 | target | runs | writes |
 |---|---|---|
@@ -131,7 +131,7 @@ The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge
 
 The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 8.5 hours of one core, about 65 minutes for each part of 512 cycles, more than a working session, and it is the make target `modulator-record`, not a CI bench.
 
-The timed run of `.ci/run` on a clean clone of commit 805a70f took 5920 s (98.7 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 48 s for the set-up, the tests and signoff/integrator1.toml, 84 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 47 minutes, and 14 minutes for the planted cases. Its processes used 658 minutes of one core, so even a perfect order of the runs would need 82 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). Reaching 60 minutes needs about a third less work, while the records of the dc, testmode and offset benches are as long as their figures need and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
+The timed run of `.ci/run` on a clean clone of commit c5a8c72 took 5659 s (94.3 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 42 s for the set-up, the tests and signoff/integrator1.toml, 83 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 54 minutes, and 10 minutes for the planted cases. The run before it, on commit 805a70f, took 98.7 minutes. The processes of a run use about 655 minutes of one core, so even a perfect order of the runs would need 82 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). Reaching 60 minutes needs about a third less work, while the records of the dc, testmode and offset benches are as long as their figures need and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

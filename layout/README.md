@@ -36,6 +36,6 @@ Each cell of transistors is an NMOS row, a channel of horizontal m4 tracks (one 
 
 MIM units have their bottom plate on Metal5. The top plate is taken up to TopMetal2 and down again to a Metal5 island beside the unit, because Magic flags any TopMetal1 strap next to a MIM as unrelated metal (doc/notes/magic-mim-top-plate.md). Each plate drops to its track on a Metal5 strip.
 
-Note that `load` reads a cell that an earlier run saved, so draw.tcl deletes the old .mag files first. Extraction runs in its own Magic session (doc/notes/magic-extraction-session.md).
+Note that `load` reads a cell that an earlier run saved, so draw.tcl deletes the old .mag files first. Extraction runs in its own Magic session (doc/notes/magic-extraction-session.md). Magic runs without address randomisation (`setarch -R`), because it orders the extracted devices and capacitors by address, and a netlist in another order gave the benches other round-off (note "Extraction order and a planted case that flipped").
 
 The fingers of a device are merged back into one instance in the simulation netlist (`ext2spice merge conservative`), because one PSP instance per finger would load 219 devices in place of the schematic's 92, a third more devices in a whole-modulator run, whose device loading is about 90% of its time. Magic writes a merged instance with one finger's junction areas and perimeters, which the model multiplies by m, so `make layout-views` replaces them by the mean of the fingers' values from the unmerged extraction and fails unless the junction totals of every net then equal the unmerged ones (note "Junctions of merged devices in the extraction"). signoff takes that netlist through the `extracted` key, and its pex check matches it against the schematic and against the capacitance of signoff's own extraction.

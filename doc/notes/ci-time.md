@@ -42,7 +42,7 @@ The dc bench took about 40 minutes a run, the testmode bench about 35 minutes a 
 
 The run used the KLU solver, which broke the loops bench at slow_cold (it held one core for 30 minutes and gave no value) and was taken out again (note "Run time of the whole-modulator transient"). What remains to reach 60 minutes is the cost of a cycle: the dc, testmode and offset benches hold about 80% of the simulated cycles, and their record lengths are what their figures need.
 
-## Timed run on Sparse 1.3
+## Timed runs on Sparse 1.3
 
 The timed run of `.ci/run` on a clean clone of commit 805a70f took 5920 s (98.7 minutes) on 8 cores. The 4096-cycle transistor record ran beside it on one more process at nice 19, which took about a sixth of one core; nothing else ran.
 
@@ -56,5 +56,7 @@ The timed run of `.ci/run` on a clean clone of commit 805a70f took 5920 s (98.7 
 Each run's wall time, with eight to eleven processes on the eight cores: the dc bench 43 to 47 minutes a run (six runs), the testmode bench 40 to 44 minutes a corner, the offset bench about 8 minutes a sample (20 samples), the modulator bench 14 to 16 minutes a corner, the accuracy bench about 5 minutes a corner, and every other bench 4 minutes or less a run. The run's processes used 658 minutes of one core (the user time that `time` printed), which alone need 82 minutes of eight cores.
 
 The order of the runs adds about 17 minutes. signoff queues a configuration's own rows after every locked row, so the modulator bench at slow_cold, slow_hot and fast_hot, which runs for the project row clk_to_dout, started at 01:42 and ended the spec group at 01:58 with three or four cores busy. The planted cases then ran with at most eight runs at once and ended with the accuracy bench under the raised trtol, one corner after another.
+
+The next timed run, on commit c5a8c72, which changed only documents and signoff/pending, took 5659 s (94.3 minutes) in the same conditions: 42 s for the set-up, 5005 s for the modulator rows, 3251 s for the input common-mode rows beside them, and 594 s for the planted cases, with 655 minutes of one core in all. The modulator bench at the three other corners again started last, at 03:47, and ended the spec group at 03:58.
 
 A better order alone would not reach 60 minutes. That needs about a third less work: the dc, testmode and offset benches hold about 80% of the simulated cycles, and their record lengths are what their figures need. The profile of the modulator deck (doc/notes/transient-run-time.md) found at most 14% more to take from the circuit, in the self-test selection gates of the clock generator. The run time stays open as the project row ci:run_time in signoff/pending.

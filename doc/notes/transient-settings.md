@@ -25,7 +25,7 @@ In the first sign-off run the periods were counted between rising edges of p1, a
 
 The planted case tests/faults/loose_charge_tolerance.patch raises trtol from the project's 1 to 4, and the accuracy_delay row must fail. When the project ran at trtol 2, the same raise to 4 read 101%, 25%, 60% and 166% at tt, slow_cold, slow_hot and fast_hot, and chop missed or doubled its toggle in 5 to 9 periods. A patch that dropped chgtol and trtol altogether made some runs stop with "timestep too small", which is no catch, so it is not used.
 
-On trtol 1 the case is not caught. In the timed CI run on commit 805a70f it read 126.8%, 59.6% and 109.0% at tt, slow_hot and fast_hot, but at slow_cold ngspice stopped with "timestep too small" at 32.2 us, with trouble at node vrefp. The row then has no value at one corner, which signoff counts as an error, not a fail, so the case is a listed miss in signoff/pending. The decks of that run were run again by hand with other values of trtol, once each:
+On trtol 1 the case gave two answers in two timed CI runs, because the extraction of the drawn cells came out in another order in every run (note "Extraction order and a planted case that flipped"). On commit 805a70f it read 126.8%, 59.6% and 109.0% at tt, slow_hot and fast_hot, but at slow_cold ngspice stopped with "timestep too small" at 32.2 us, with trouble at node vrefp, so the row had no value there and signoff did not count the case as caught. On commit c5a8c72 it read 76.7%, 25.4%, 59.6% and 109.0% and was caught. With the extraction fixed in order (commit 79cd70f) it read 101.2%, 25.4%, 59.6% and 109.0% in the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone, so the row fails at every corner. That run was stopped once these runs had ended, before its baseline of the whole spec group, so signoff gave no verdict on it. The decks of the run on 805a70f were also run by hand with other values of trtol, once each:
 
 | trtol | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ On trtol 1 the case is not caught. In the timed CI run on commit 805a70f it read
 | 3 | 38.8% | 2.11% | stopped at 20.5 us | 75.6% |
 | 4 | 126.8% (CI run) | stopped at 32.2 us | 59.6% (CI run) | 109.0% (CI run) |
 
-The stop at slow_cold repeats on the same deck, so it is not a chance of the machine. The case stays as it is.
+A loose setting makes the outcome hang on round-off: the same deck stops each time it is run, while the same circuit in another element order runs through. trtol 2 reads 2.62% at tt on the present circuit, above the row's 2%, which is why the project runs at trtol 1.
 
 ## Candidates
 

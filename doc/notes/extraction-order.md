@@ -1,0 +1,19 @@
+# Extraction order and a planted case that flipped
+
+## What failed
+
+The planted case tests/faults/loose_charge_tolerance.patch (trtol raised from 1 to 4) gave two different answers in two timed runs of `.ci/run` on clean clones with the same circuit. On commit 805a70f the accuracy bench under the patch read 126.8%, 59.6% and 109.0% at tt, slow_hot and fast_hot and stopped with "timestep too small" at 32.2 us at slow_cold, so signoff did not count the case as caught. On commit c5a8c72, which changed only documents and signoff/pending, it read 76.7%, 25.4%, 59.6% and 109.0%, was caught, and the pending row written after the first run then failed the run because nothing failed under it.
+
+## Cause
+
+The two runs simulated different netlists of the drawn cells. Magic wrote the extracted devices and parasitic capacitors of integrator 1 and OTA 1 in another order in each run, with other capacitor names; sorted by their nodes the two netlists are the same but for one capacitor that differs in its last digit (vgp to vss, 94.84657 fF against 94.84656 fF). Two extractions of the same commit (`make layout-views` into two folders) gave different files for both cells. Magic keeps its nets and devices in tables ordered by memory address, and the address space is laid out afresh for every process.
+
+The order of the elements sets the order of ngspice's matrix and so the round-off of every step. At the project settings the figures of the two runs agree to three or four digits (settling 0.5291 us at tt in both, clk_to_dout 16.80 and 16.81 ns at tt), and the accuracy bench read 0.578% and 0.035% at tt, both far inside its 2%. Under trtol 4 the steps run across the logic edges, and there a round-off difference decides whether a latch edge is met or the step control gives up, so the outcome at slow_cold flipped.
+
+## Fix
+
+The Makefile runs Magic under `setarch -R`, without address randomisation (commit 79cd70f). Four extractions made that way into separate folders gave the same netlist of integrator 1 byte for byte. The first two were compared file by file: the merged and the fitted netlists of both cells were the same, and the wiring include differed only in the path in its header line. Every bench now sees the same netlist in every run, so a planted case gives the same answer each time.
+
+## What was run
+
+The four extractions with and the two without `setarch -R`, on commit c5a8c72; the two timed CI runs above; and the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone of commit 79cd70f, which read 101.2%, 25.4%, 59.6% and 109.0% under trtol 4, a fail at every corner. That run was stopped before its baseline of the whole spec group ended, so signoff gave no verdict on it, and no whole `.ci/run` has been made on commit 79cd70f.
