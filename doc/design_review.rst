@@ -140,7 +140,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R26
      - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.
      - serious
-     - Not fixed. The pending row now gives run time as its reason. On the redrawn clock generator the record (4128 cycles with its start-up) needs about 8.5 hours of one core at tt, more than one working session, so it has not run to its end. It runs on one thread (make modulator-record), writes a snapshot after each part of 512 cycles and resumes from the last one (make modulator-record-resume). Machine restarts ended the earlier runs before their first part was written; it was started again on commit 805a70f.
+     - Not fixed. The pending row now gives run time as its reason. On the redrawn clock generator the record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core at tt, more than one working session, so it has not run to its end. It runs on one thread (make modulator-record), writes a snapshot after each part of 512 cycles and resumes from the last one (make modulator-record-resume). Machine restarts ended the earlier runs before their first part was written; it was started again on commit 805a70f.
      - signoff/pending (sndr_transistor); the model's SNDR at every corner stands in.
    * - R27
      - The README's main job took hours and had never finished, the datasheet's table came from an older failing run with no status column and gave no reference or input load, no clk-to-dout timing and no power at other corners, the plots carried no title or source, and make targets rewrote tracked files in doc/.

@@ -94,7 +94,7 @@ It netlists the cells, draws and extracts integrator 1, compiles the controller 
 
 Every plot carries a title with the bench, the corner, the source (model, or the schematic with integrator 1 and OTA 1 extracted) and the commit it was made on. The pictures in doc/ change only through `make doc-figures`, which fails and names the target to run when one of its sources is missing.
 
-The 4096-cycle record gives the transistor SNDR. It takes about 8.5 hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-record-resume`.
+The 4096-cycle record gives the transistor SNDR. It takes about 7 to 8.5 hours of one core (see Run time below). It runs in eight parts of 512 cycles and writes a snapshot after each, so a record that was stopped continues from its last part with `make modulator-record-resume`.
 
 You run the unit tests and the whole sign-off with:
 
@@ -129,7 +129,7 @@ The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge
 
 ## Run time
 
-The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 8.5 hours of one core, about 65 minutes for each part of 512 cycles, more than a working session, and it is the make target `modulator-record`, not a CI bench.
+The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 7 to 8.5 hours of one core (part 2 of the present record took 53 minutes for its 512 cycles, nearly all of it alone on a core), more than a working session, and it is the make target `modulator-record`, not a CI bench.
 
 The timed run of `.ci/run` on a clean clone of commit c5a8c72 took 5659 s (94.3 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 42 s for the set-up, the tests and signoff/integrator1.toml, 83 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 54 minutes, and 10 minutes for the planted cases. The run before it, on commit 805a70f, took 98.7 minutes. The processes of a run use about 655 minutes of one core, so even a perfect order of the runs would need 82 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). Reaching 60 minutes needs about a third less work, while the records of the dc, testmode and offset benches are as long as their figures need and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
 

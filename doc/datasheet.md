@@ -136,7 +136,7 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 
 ## Limitations
 
-- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 8.5 hours of one core, about 65 minutes for each part of 512 cycles alone on one core, more than a working session, and it has not run to its end. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
+- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core (part 2 of the present record took 53 minutes, nearly all of it alone on a core), more than a working session, and it has not run to its end. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
 - No whole run of .ci/run has been made since the extraction order was fixed (commit 79cd70f). Between two runs in different element orders the figures above agree to three or four digits, except the accuracy row's delay error, which read 0.578% and 0.035% at tt, both far inside its 2%.
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
 - signoff/pending lists every open item with its best figure.
