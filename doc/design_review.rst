@@ -135,7 +135,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R25
      - CI was at its limit: the spec group alone took 104.6 minutes of the 120 allowed, and the input common-mode runs of the dc bench were queued after every locked row, so they ended the run.
      - serious
-     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed run on commit 805a70f took 98.7 minutes; the run time stands as the project row ci:run_time in signoff/pending.
+     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed runs on commits 805a70f, c5a8c72 and 55c0012 took 98.7, 94.3 and 75.2 minutes; the last used 520 minutes of one core, 65 minutes of eight cores at best, and a profile puts about 71% of a run in the PSP model's evaluation, the same for every transistor at every iteration. The run time stands as the project row ci:run_time in signoff/pending.
      - the timed clean-clone run of .ci/run recorded in the README (Run time) and doc/notes/ci-time.md.
    * - R26
      - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.
@@ -156,4 +156,4 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - The planted case that raises trtol from 1 to 4 was caught in one timed CI run and not in the next, with the same circuit: on commit 805a70f ngspice stopped with "timestep too small" at 32.2 us at slow_cold, so the accuracy row had no value there, and on commit c5a8c72 it read 25.4% there. Magic wrote the extracted cells in another element order in every run, which changes the round-off of every bench.
      - moderate
      - Magic runs under setarch -R, without address randomisation, and writes the same netlist in every run (doc/notes/extraction-order.md). The other figures of the two runs agree to three or four digits, except the accuracy row's delay error at tt (0.578% and 0.035%, both far inside 2%).
-     - four extractions compared byte for byte, and the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone of commit 79cd70f: 101.2%, 25.4%, 59.6% and 109.0%, a fail at every corner (that run was stopped before its baseline ended, so signoff gave no verdict). No whole .ci/run has been made on that commit.
+     - four extractions compared byte for byte, and the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone of commit 79cd70f: 101.2%, 25.4%, 59.6% and 109.0%, a fail at every corner (that run was stopped before its baseline ended, so signoff gave no verdict); the timed run of .ci/run on a clean clone of commit 55c0012 read the same four figures, caught all five planted cases and ended SIGNOFF OPEN.

@@ -26,7 +26,7 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic (doc/notes/integrator1-layout.md). signoff/integrator1.toml signs the drawn block off (DRC, LVS, extraction and one row on the block alone), and every bench of signoff/mimcapdelta.toml simulates the two cells as their extraction, so the figures of benches that hold them are on the extraction of integrator 1 and OTA 1 with every other block from its schematic.
 
-The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit c5a8c72 (integrator 1 and OTA 1 extracted, Sparse 1.3). signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. signoff/mimcapdelta.toml ended SIGNOFF FAIL for one reason: signoff/pending listed the planted case that raises trtol to 4 as a miss, because in the run before it had stopped ngspice at slow_cold, and this time it was caught at every corner, so nothing failed under the row. The two answers came from Magic writing the extracted cells in another order in each run; the extraction is now the same in every run (commit 79cd70f, doc/notes/extraction-order.md), the case is caught on it, and the row is removed. No whole run of .ci/run has been made on that commit yet. Every row was met except sndr_transistor, which is open (signoff/pending):
+The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 55c0012 (integrator 1 and OTA 1 extracted, Sparse 1.3). signoff/mimcapdelta.toml ended SIGNOFF OPEN, and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. All five planted cases of the modulator were caught, among them the case that raises trtol to 4, which had stopped ngspice in an earlier run before Magic's extraction came out in the same element order in every run (doc/notes/extraction-order.md). Every row was met except sndr_transistor, which is open (signoff/pending):
 
 | row | limit | result at tt, slow_cold, slow_hot, fast_hot | status |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The datasheet's tables come from the timed run of `.ci/run` on a clean clone of 
 | noise (estimate) | at most 20 uVrms at 70 C | 15.81, 15.57, 15.57, 16.60 uVrms | met |
 | startup | at most 15.6 us | 0, 2.17, 1.75, 0 us | met |
 | clk_to_dout (project) | at most 781 ns | largest 16.8, 24.2, 28.4, 13.1 ns | met |
-| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.035, 0.225, 0.055, 0.014%; 0 | met |
+| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.512, 0.774, 0.196, 0.033%; 0 | met |
 | beta (signoff/integrator1.toml) | at least 0.7 | 0.751 to 0.768 | met |
 | logic and flow | 0 failures, slack at least 0 | 0, 0, 8.026 ns setup, 0.193 ns hold, 0 violations | met |
 
@@ -129,9 +129,9 @@ The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge
 
 ## Run time
 
-The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 7 to 8.5 hours of one core (part 2 of the present record took 53 minutes for its 512 cycles, nearly all of it alone on a core), more than a working session, and it is the make target `modulator-record`, not a CI bench.
+The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 7 to 8.5 hours of one core (parts 2 and 3 of the present record took 53 and 51 minutes of one core for 512 cycles each), more than a working session, and it is the make target `modulator-record`, not a CI bench.
 
-The timed run of `.ci/run` on a clean clone of commit c5a8c72 took 5659 s (94.3 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 42 s for the set-up, the tests and signoff/integrator1.toml, 83 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 54 minutes, and 10 minutes for the planted cases. The run before it, on commit 805a70f, took 98.7 minutes. The processes of a run use about 655 minutes of one core, so even a perfect order of the runs would need 82 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). Reaching 60 minutes needs about a third less work, while the records of the dc, testmode and offset benches are as long as their figures need and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
+The timed run of `.ci/run` on a clean clone of commit 55c0012 took 4514 s (75.2 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 36 s for the set-up, the tests and signoff/integrator1.toml, 66 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 42 minutes, and 9 minutes for the planted cases. The runs before it took 94.3 minutes (commit c5a8c72) and 98.7 minutes (commit 805a70f) with the same circuit and the same runs; the runs of this one took 10 to 40% less wall time each, not because of the extraction's element order, which leaves the cost of a cycle as it was; the overlap of the runs and the load of the host differed and were not measured (doc/notes/ci-time.md). Its processes used 520 minutes of one core, so even a perfect order of the runs would need 65 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). A cycle costs what the PSP model costs for each transistor at each Newton iteration (about 71% of a run, doc/notes/transient-run-time.md), the records of the dc, testmode and offset benches are as long as their figures need, and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

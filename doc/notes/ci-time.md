@@ -60,3 +60,20 @@ The order of the runs adds about 17 minutes. signoff queues a configuration's ow
 The next timed run, on commit c5a8c72, which changed only documents and signoff/pending, took 5659 s (94.3 minutes) in the same conditions: 42 s for the set-up, 5005 s for the modulator rows, 3251 s for the input common-mode rows beside them, and 594 s for the planted cases, with 655 minutes of one core in all. The modulator bench at the three other corners again started last, at 03:47, and ended the spec group at 03:58.
 
 A better order alone would not reach 60 minutes. That needs about a third less work: the dc, testmode and offset benches hold about 80% of the simulated cycles, and their record lengths are what their figures need. The profile of the modulator deck (doc/notes/transient-run-time.md) found at most 14% more to take from the circuit, in the self-test selection gates of the clock generator. The run time stays open as the project row ci:run_time in signoff/pending.
+
+## Timed run with the extraction in a fixed order
+
+The timed run of `.ci/run` on a clean clone of commit 55c0012, the first whole run since Magic writes the extraction in one order (note "Extraction order and a planted case that flipped"), took 4514 s (75.2 minutes) on 8 cores, with the 4096-cycle record beside it at nice 19 as before. It ended SIGNOFF OPEN, with all five planted cases caught.
+
+| part | from | time |
+|---|---|---|
+| set-up, tests and signoff/integrator1.toml | 06:51:38 | 36 s |
+| modulator rows (signoff/mimcapdelta.toml, spec) | 06:52:16 | 3940 s |
+| input common-mode rows (signoff/input_cm.toml, beside the above) | 06:52:06 | 2522 s |
+| planted cases | 07:57:57 | 535 s |
+
+Wall time of each run, from its deck's file to its last output: the dc bench 38 to 42 minutes a run, the testmode bench 34 to 38 minutes a corner, the offset bench 5.4 to 6.6 minutes a sample, the modulator bench 14.0 minutes at tt and 8.5 to 9.1 minutes at the other corners, the accuracy bench 3.3 minutes a corner, and every other bench 2.5 minutes or less. The processes used 520 minutes of one core (the user time that `time` printed), 65 minutes of eight cores at best.
+
+Every run took less wall time than in the runs on 805a70f and c5a8c72 (10% for the dc bench up to 40% for the modulator bench at the three other corners), and the user time fell from 655 to 520 minutes, with the same circuit and the same runs. The element order of the extraction does not explain it: the modulator deck at tt cut to 0 to 40 us (note "Run time of the whole-modulator transient", section "Where a Newton iteration goes"), run once with the extraction of 805a70f and once with that of this run, side by side, took 44196 and 44074 iterations and 79.1 s and 79.2 s. What else differed was not measured: how the runs overlapped (this time the offset samples started only as the long runs ended) and the load of the host under this virtual machine; the same deck with its largest step at 200 ns, which changes its iterations by 1.6%, took 87.7 s in a run 100 minutes earlier, also beside the record and one other run. A run of .ci/run on this machine has taken 75 to 99 minutes, and none has ended within 60.
+
+The sequence shows where the minutes go: from 06:52 to about 07:34 ten runs share eight cores (four dc, three testmode, the modulator at tt and the two input common-mode dc runs; the fourth testmode run starts at 07:06), then the 20 offset samples fill the cores until 07:50, and the last 17 minutes hold the modulator bench at three corners for the clk_to_dout row (07:49 to 07:58) and the planted cases (07:58 to 08:07), with three to seven runs at once. A perfect order would save at most the idle cores of those last minutes, about 10 minutes, and 520 minutes of work need 65 minutes of eight cores.
