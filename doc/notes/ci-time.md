@@ -74,6 +74,6 @@ The timed run of `.ci/run` on a clean clone of commit 55c0012, the first whole r
 
 Wall time of each run, from its deck's file to its last output: the dc bench 38 to 42 minutes a run, the testmode bench 34 to 38 minutes a corner, the offset bench 5.4 to 6.6 minutes a sample, the modulator bench 14.0 minutes at tt and 8.5 to 9.1 minutes at the other corners, the accuracy bench 3.3 minutes a corner, and every other bench 2.5 minutes or less. The processes used 520 minutes of one core (the user time that `time` printed), 65 minutes of eight cores at best.
 
-Every run took less wall time than in the runs on 805a70f and c5a8c72 (10% for the dc bench up to 40% for the modulator bench at the three other corners), and the user time fell from 655 to 520 minutes, with the same circuit and the same runs. The element order of the extraction does not explain it: the modulator deck at tt cut to 0 to 40 us (note "Run time of the whole-modulator transient", section "Where a Newton iteration goes"), run once with the extraction of 805a70f and once with that of this run, side by side, took 44196 and 44074 iterations and 79.1 s and 79.2 s. What else differed was not measured: how the runs overlapped (this time the offset samples started only as the long runs ended) and the load of the host under this virtual machine; the same deck with its largest step at 200 ns, which changes its iterations by 1.6%, took 87.7 s in a run 100 minutes earlier, also beside the record and one other run. A run of .ci/run on this machine has taken 75 to 99 minutes, and none has ended within 60.
+Most runs took less wall time than in the runs on 805a70f and c5a8c72 (about 10% less for the dc bench, up to 40% less for the modulator bench at the three other corners, and about the same for the modulator bench at tt), and the user time fell from 655 to 520 minutes, with the same circuit and the same runs. The element order of the extraction does not explain it: the modulator deck at tt cut to 0 to 40 us (note "Run time of the whole-modulator transient", section "Where a Newton iteration goes"), run once with the extraction of 805a70f and once with that of this run, side by side, took 44196 and 44074 iterations and 79.1 s and 79.2 s. What else differed was not measured: how the runs overlapped (this time the offset samples started only as the long runs ended) and the load of the host under this virtual machine; the same deck with its largest step at 200 ns, which changes its iterations by 1.6%, took 87.7 s in a run 100 minutes earlier, also beside the record and one other run. A run of .ci/run on this machine has taken 75 to 99 minutes, and none has ended within 60.
 
 The sequence shows where the minutes go: from 06:52 to about 07:34 ten runs share eight cores (four dc, three testmode, the modulator at tt and the two input common-mode dc runs; the fourth testmode run starts at 07:06), then the 20 offset samples fill the cores until 07:50, and the last 17 minutes hold the modulator bench at three corners for the clk_to_dout row (07:49 to 07:58) and the planted cases (07:58 to 08:07), with three to seven runs at once. A perfect order would save at most the idle cores of those last minutes, about 10 minutes, and 520 minutes of work need 65 minutes of eight cores.
