@@ -135,7 +135,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R25
      - CI was at its limit: the spec group alone took 104.6 minutes of the 120 allowed, and the input common-mode runs of the dc bench were queued after every locked row, so they ended the run.
      - serious
-     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed runs on commits 805a70f, c5a8c72 and 55c0012 took 98.7, 94.3 and 75.2 minutes; the last used 520 minutes of one core, 65 minutes of eight cores at best, and a profile puts about 71% of a run in the PSP model's evaluation, the same for every transistor at every iteration. The run time stands as the project row ci:run_time in signoff/pending.
+     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed runs on commits 805a70f, c5a8c72 and 55c0012 took 98.7, 94.3 and 75.2 minutes; the last used 520 minutes of one core, 65 minutes of eight cores at best, and a profile puts about 72% of a run in the PSP model's evaluation, the same for every transistor at every iteration. The run time stands as the project row ci:run_time in signoff/pending.
      - the timed clean-clone run of .ci/run recorded in the README (Run time) and doc/notes/ci-time.md.
    * - R26
      - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.

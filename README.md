@@ -131,7 +131,7 @@ The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge
 
 The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 7 to 8.5 hours of one core (parts 2 and 3 of the present record took 53 and 51 minutes of one core for 512 cycles each), more than a working session, and it is the make target `modulator-record`, not a CI bench.
 
-The timed run of `.ci/run` on a clean clone of commit 55c0012 took 4514 s (75.2 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 36 s for the set-up, the tests and signoff/integrator1.toml, 66 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 42 minutes, and 9 minutes for the planted cases. The two runs before it took 94.3 minutes (commit c5a8c72) and 98.7 minutes (commit 805a70f) with the same circuit and the same runs. In this one most runs took 10 to 40% less wall time: the extraction's element order, now fixed, leaves the cost of a cycle as it was, and the overlap of the runs and the load of the host, which differed, were not measured (doc/notes/ci-time.md). Its processes used 520 minutes of one core, so even a perfect order of the runs would need 65 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). A cycle costs what the PSP model costs for each transistor at each Newton iteration (about 71% of a run, doc/notes/transient-run-time.md), the records of the dc, testmode and offset benches are as long as their figures need, and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
+The timed run of `.ci/run` on a clean clone of commit 55c0012 took 4514 s (75.2 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 36 s for the set-up, the tests and signoff/integrator1.toml, 66 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 42 minutes, and 9 minutes for the planted cases. The two runs before it took 94.3 minutes (commit c5a8c72) and 98.7 minutes (commit 805a70f) with the same circuit and the same runs. In this one most runs took 10 to 40% less wall time: the extraction's element order, now fixed, leaves the cost of a cycle as it was, and the overlap of the runs and the load of the host, which differed, were not measured (doc/notes/ci-time.md). Its processes used 520 minutes of one core, so even a perfect order of the runs would need 65 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). A cycle costs what the PSP model costs for each transistor at each Newton iteration (about 72% of a run, doc/notes/transient-run-time.md), the records of the dc, testmode and offset benches are as long as their figures need, and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

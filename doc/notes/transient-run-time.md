@@ -96,6 +96,6 @@ A cycle of the whole modulator still costs about 7 s of one core at tt alone, an
 
 ## Where a Newton iteration goes
 
-The record's deck at tt (run.sp of the record's run folder, commit 805a70f, cut to 0 to 40 us, project settings, one core) was run once under `perf record`, while the 4096-cycle record ran on one other core. It took 89.2 s for 44196 iterations, 10680 accepted and 3643 rejected time points; ngspice's rusage gave 71.4 s to loading and 12.1 s to factoring. perf placed 51% of the samples in the PSP model's evaluation (eval_0 of psp103.osdi), 16% in the maths library's pow, log and exp that it calls, and 4% in its Jacobian and right-hand-side loading, so about 71% of a run is the PSP model itself, the same for every device at every iteration. The cost of a cycle is therefore the count of transistors times the count of iterations, and the kit's compiled model is used as it is.
+The record's deck at tt (run.sp of the record's run folder, commit 805a70f, cut to 0 to 40 us, project settings, one core) was run once under `perf record`, while the 4096-cycle record ran on one other core. It took 89.2 s for 44196 iterations, 10680 accepted and 3643 rejected time points; ngspice's rusage gave 71.4 s to loading and 12.1 s to factoring. perf placed 51% of the samples in the PSP model's evaluation (eval_0 of psp103.osdi), 17% in the maths library's pow, log and exp that it calls, and 4% in its Jacobian and right-hand-side loading, so about 72% of a run is the PSP model itself, the same for every device at every iteration. The cost of a cycle is therefore the count of transistors times the count of iterations, and the kit's compiled model is used as it is.
 
 The same deck with the largest step raised from 40 ns to 200 ns and to 1 us, once each beside each other: 43481 and 43472 iterations (1.6% fewer), 87.7 s and 88.1 s against 88.4 s for the run above. The largest step does not set the cost, and the benches keep 40 ns.
