@@ -105,30 +105,30 @@ C {lab_pin.sym} 280 1080 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {minimum logic} 200 1125 0 0 0.2 0.2 {}
 T {isolation buffers} -60 1320 0 0 0.3 0.3 {}
 T {lp and ln are buffered twice because the latch state loads them unevenly and adds offset.} -60 1350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1430 0 0 {name=M14 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1430 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1400 0 1 {name=l57 sig_type=std_logic lab=lpb}
 C {lab_pin.sym} -20 1430 0 0 {name=l58 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 20 1460 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1430 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {low threshold: only the side that loses the regeneration trips the latch} -60 1475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1430 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide pull-down: trips at 0.27 to 0.39 V over the corners, below the 0.46 to 0.58 V that both sides fall to before they part, so only the losing side sets the latch} -60 1475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1430 0 0 {name=M15 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1400 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 1430 0 0 {name=l62 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 280 1460 0 1 {name=l63 sig_type=std_logic lab=lpb}
 C {lab_pin.sym} 280 1430 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {wide pull-up for the low threshold} 200 1475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1430 0 0 {name=M16 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow long pull-up for the low threshold} 200 1475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1430 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1400 0 1 {name=l65 sig_type=std_logic lab=lnb}
 C {lab_pin.sym} 500 1430 0 0 {name=l66 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 540 1460 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1430 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {low threshold: only the side that loses the regeneration trips the latch} 460 1475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1430 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide pull-down: trips at 0.27 to 0.39 V over the corners, below the 0.46 to 0.58 V that both sides fall to before they part, so only the losing side sets the latch} 460 1475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1430 0 0 {name=M17 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1400 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 1430 0 0 {name=l70 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 800 1460 0 1 {name=l71 sig_type=std_logic lab=lnb}
 C {lab_pin.sym} 800 1430 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {wide pull-up for the low threshold} 720 1475 0 0 0.2 0.2 {}
+T {narrow long pull-up for the low threshold} 720 1475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1430 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1400 0 1 {name=l73 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1020 1430 0 0 {name=l74 sig_type=std_logic lab=lpb}

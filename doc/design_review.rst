@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 to R28 in a review of the landed design, its run time and its documents. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 to R28 in a review of the landed design, its run time and its documents; R29 and R30 were found in later runs. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,8 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - moderate
      - Magic runs under setarch -R, without address randomisation, and writes the same netlist in every run (doc/notes/extraction-order.md). The other figures of the two runs agree to three or four digits, except the accuracy row's delay error at tt (0.578% and 0.035%, both far inside 2%).
      - four extractions compared byte for byte, and the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone of commit 79cd70f: 101.2%, 25.4%, 59.6% and 109.0%, a fail at every corner (that run was stopped before its baseline ended, so signoff gave no verdict); the timed run of .ci/run on a clean clone of commit 55c0012 read the same four figures, caught all five planted cases and ended SIGNOFF OPEN.
+   * - R30
+     - dout carried full-swing runts of under 1 ns, twice in the 64 cycles of the modulator bench at tt, when a small input made both StrongARM outputs trip the SR latch at once. The first inverters after lp and ln had a threshold of 0.54 to 0.79 V, above the 0.46 to 0.58 V that both outputs fall to before they part, while their comment asked for a low one.
+     - moderate
+     - The inverters have a 4/0.13 um NMOS and a 0.15/2 um PMOS, a threshold of 0.27 to 0.39 V over the corners (doc/notes/comparator-runts.md). The modulator bench prints dout_runts, and the project row dout_runts holds it at 0.
+     - the dout_runts row at every corner in CI, tests/test_measure_post.py (a waveform with two runts), and the comparator bench of the note, run once at each corner out of CI.

@@ -349,7 +349,7 @@ def test_accuracy_bench_needs_a_long_record(tmp_path, monkeypatch, capsys):
     assert "fewer than 12" in error
 
 
-def write_wave(path, delays, charge=(40e-15, -25e-15), cycles=40, drop=None):
+def write_wave(path, delays, charge=(40e-15, -25e-15), cycles=40, drop=None, runts=()):
     # clk rises at 20 ns into each period; dout toggles once a cycle after its delay, cycling through delays
     time = np.arange(0, cycles * PERIOD, 1e-9)
     phase = (time - 20e-9) / PERIOD
@@ -357,6 +357,11 @@ def write_wave(path, delays, charge=(40e-15, -25e-15), cycles=40, drop=None):
     cycle = np.floor(phase).astype(int)
     delay = np.asarray(delays)[np.maximum(cycle, 0) % len(delays)]
     dout = np.where((phase >= 0) & (np.floor(phase - delay / PERIOD) % 2 == 1), VDD, 0.0)
+    # a runt: dout flips for 2 ns, 300 ns after the rising clk edge of the given cycle
+    for runt in runts:
+        start = 20e-9 + runt * PERIOD + 300e-9
+        inside = (time >= start) & (time < start + 2e-9)
+        dout[inside] = VDD - dout[inside]
 
     # each pin takes its charge in a 100 ns pulse after p1 rises, alternating in sign
     pulse = (phase % 1 > 0.1) & (phase % 1 < 0.1 + 100e-9 / PERIOD)
@@ -376,9 +381,19 @@ def test_modulator_bench(tmp_path, monkeypatch, capsys):
     assert figures["clk_to_dout_least_ns"] == pytest.approx(35, abs=1)
     assert figures["clk_to_dout_largest_ns"] == pytest.approx(52, abs=1)
     assert figures["dout_transitions"] == 40
+    assert figures["dout_runts"] == 0
     # charges of 40 fC and 25 fC in every cycle, of either sign
     assert figures["input_charge_largest_fc"] == pytest.approx(40, rel=0.01)
     assert figures["input_charge_rms_fc"] == pytest.approx(math.sqrt((40**2 + 25**2) / 2), rel=0.01)
+
+
+def test_modulator_bench_counts_runts(tmp_path, monkeypatch, capsys):
+    # two 2 ns runts on dout, as a latch that is set and reset at once gives
+    write_wave(tmp_path / "wave.txt", [35e-9, 52e-9, 41e-9], runts=(7, 23))
+    code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 0, error
+    assert figures["dout_runts"] == 2
+    assert figures["dout_transitions"] == 44
 
 
 def test_modulator_bench_measures_from_the_rising_edge(tmp_path, monkeypatch, capsys):
