@@ -135,12 +135,12 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R25
      - CI was at its limit: the spec group alone took 104.6 minutes of the 120 allowed, and the input common-mode runs of the dc bench were queued after every locked row, so they ended the run.
      - serious
-     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed runs on commits 805a70f, c5a8c72 and 55c0012 took 98.7, 94.3 and 75.2 minutes; the last used 520 minutes of one core, 65 minutes of eight cores at best, and a profile puts about 72% of a run in the PSP model's evaluation, the same for every transistor at every iteration. The run time stands as the project row ci:run_time in signoff/pending.
+     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed runs on commits 805a70f, c5a8c72, 55c0012 and 04f511c took 98.7, 94.3, 75.2 and 104.7 minutes; the fastest used 520 minutes of one core, 65 minutes of eight cores at best, and a profile puts about 72% of a run in the PSP model's evaluation, the same for every transistor at every iteration. The run time stands as the project row ci:run_time in signoff/pending.
      - the timed clean-clone run of .ci/run recorded in the README (Run time) and doc/notes/ci-time.md.
    * - R26
      - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.
      - serious
-     - Not fixed. The pending row now gives run time as its reason. On the redrawn clock generator the record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core at tt, more than one working session, so it has not run to its end. It runs on one thread (make modulator-record), writes a snapshot after each part of 512 cycles and resumes from the last one (make modulator-record-resume). Machine restarts ended the earlier runs before their first part was written; it was started again on commit 805a70f.
+     - Not fixed. The pending row now gives run time as its reason. On the redrawn clock generator the record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core at tt, more than one working session, so it has not run to its end. It runs on one thread (make modulator-record), writes a snapshot after each part of 512 cycles and resumes from the last one (make modulator-record-resume). Machine restarts ended the earlier runs before their first part was written; it was started again on commit 805a70f, which wrote three parts, and again on commit 04f511c, after the comparator changed (R30).
      - signoff/pending (sndr_transistor); the model's SNDR at every corner stands in.
    * - R27
      - The README's main job took hours and had never finished, the datasheet's table came from an older failing run with no status column and gave no reference or input load, no clk-to-dout timing and no power at other corners, the plots carried no title or source, and make targets rewrote tracked files in doc/.

@@ -26,24 +26,25 @@ The loop is a cascade of two delaying integrators with distributed feedback (a1 
 
 The datasheet (doc/datasheet.md) holds the results table over the four corners, written by `scripts/results_table.py` from the values of a sign-off run, with the source of every figure: schematic, model or estimate. Integrator 1 and OTA 1 are drawn in Magic (doc/notes/integrator1-layout.md). signoff/integrator1.toml signs the drawn block off (DRC, LVS, extraction and one row on the block alone), and every bench of signoff/mimcapdelta.toml simulates the two cells as their extraction, so the figures of benches that hold them are on the extraction of integrator 1 and OTA 1 with every other block from its schematic.
 
-The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 55c0012 (integrator 1 and OTA 1 extracted, Sparse 1.3). signoff/mimcapdelta.toml ended SIGNOFF OPEN, and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. All five planted cases of the modulator were caught, among them the case that raises trtol to 4, which had stopped ngspice in an earlier run before Magic's extraction came out in the same element order in every run (doc/notes/extraction-order.md). Every row was met except sndr_transistor, which is open (signoff/pending):
+The datasheet's tables come from the timed run of `.ci/run` on a clean clone of commit 04f511c (integrator 1 and OTA 1 extracted, Sparse 1.3). signoff/mimcapdelta.toml ended SIGNOFF OPEN, and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. All five planted cases of the modulator were caught, among them the case that raises trtol to 4, which had stopped ngspice in an earlier run before Magic's extraction came out in the same element order in every run (doc/notes/extraction-order.md). The comparator's latch-side inverters changed in that commit, so that dout carries no runt (doc/notes/comparator-runts.md). Every row was met except sndr_transistor, which is open (signoff/pending):
 
 | row | limit | result at tt, slow_cold, slow_hot, fast_hot | status |
 |---|---|---|---|
-| power | at most 25 uW at tt | 20.26 uW (clock generator and drivers 1.09 uW); 17.63, 17.86 and 23.51 uW at the other corners | met |
-| sndr (model) | at least 78 dB | 80.65, 80.53, 80.30, 80.15 dB | met |
+| power | at most 25 uW at tt | 20.27 uW (clock generator and drivers 1.09 uW); 17.64, 17.86 and 23.52 uW at the other corners | met |
+| sndr (model) | at least 78 dB | 80.58, 80.50, 80.30, 80.14 dB | met |
 | sndr_transistor | at least 78 dB at tt | no figure: the 4096-cycle record has not run to its end | open (run time) |
 | dc_accuracy | at most 1 %FS | 0.049, 0.146, 0.146, 0.146 %FS | met |
 | dc_input_cm | at most 1 %FS at slow_cold | 0.146 to 0.244 %FS at 0.5 V and 0.7 V | met |
 | testmode counts and pass | 32, 24, 40 within 3, pass | 32/24/40 and pass at every corner | met |
 | model_agreement | at most 2 counts | 0 at every corner | met |
-| settling | at most 0.8 us | 0.529, 0.715, 0.679, 0.539 us | met |
+| settling | at most 0.8 us | 0.529, 0.715, 0.679, 0.538 us | met |
 | phase margins, OTA 1, OTA 1 CM, OTA 2, OTA 2 CM | at least 60 deg | lowest 93.5, 93.8, 88.4, 89.6 deg | met |
 | offset | at most 0.5 mV, worst of 20 samples at tt, 64 cycles | 0.012 to 0.303 mV | met |
 | noise (estimate) | at most 20 uVrms at 70 C | 15.81, 15.57, 15.57, 16.60 uVrms | met |
 | startup | at most 15.6 us | 0, 2.17, 1.75, 0 us | met |
-| clk_to_dout (project) | at most 781 ns | largest 16.8, 24.2, 28.4, 13.1 ns | met |
-| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.512, 0.774, 0.196, 0.033%; 0 | met |
+| clk_to_dout (project) | at most 781 ns | largest 19.0, 28.1, 32.2, 15.2 ns | met |
+| dout_runts (project) | 0 | 0 at every corner | met |
+| accuracy_delay, accuracy_chop (project) | at most 2%, 0 | 0.065, 0.225, 0.111, 0.028%; 0 | met |
 | beta (signoff/integrator1.toml) | at least 0.7 | 0.751 to 0.768 | met |
 | logic and flow | 0 failures, slack at least 0 | 0, 0, 8.026 ns setup, 0.193 ns hold, 0 violations | met |
 
@@ -110,7 +111,7 @@ Every bench runs with the transient settings in signoff/mimcapdelta.toml (trapez
 
 | bench | circuit | figures |
 |---|---|---|
-| modulator | whole modulator from a supply ramp, -6 dBFS sine, 64 cycles after 32 of start-up, at every corner | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak, vrefp_current_na, vrefn_current_na, vcm_current_na and their charge per cycle, vinp_current_na, vinn_current_na, input_charge_rms_fc, input_charge_largest_fc, clk_to_dout_least_ns, clk_to_dout_largest_ns |
+| modulator | whole modulator from a supply ramp, -6 dBFS sine, 64 cycles after 32 of start-up, at every corner | power_uw, clock_power_uw, clock_share_pct, y1_peak, y2_peak, vrefp_current_na, vrefn_current_na, vcm_current_na and their charge per cycle, vinp_current_na, vinn_current_na, input_charge_rms_fc, input_charge_largest_fc, clk_to_dout_least_ns, clk_to_dout_largest_ns, dout_runts (cycles in which dout crosses half the supply more than once) |
 | modulator_record | the same over 4096 cycles in eight parts with snapshots, FFT in `measure` | sndr_db (quantisation plus distortion, noiseless transient) |
 | dc | whole modulator, -0.5 FS then +0.5 FS with a 5 ns step, 8 + 128 cycles each, sinc2-weighted density | error_pct, y1_peak |
 | testmode | whole modulator with testctl in d_cosim, +0.1 V on the input pins, then the model's self-test with block parameters of the same corner (command) | count_short, count_low, count_high, pass, model_diff |
@@ -129,9 +130,9 @@ The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge
 
 ## Run time
 
-The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 7 to 8.5 hours of one core (parts 2 and 3 of the present record took 53 and 51 minutes of one core for 512 cycles each), more than a working session, and it is the make target `modulator-record`, not a CI bench.
+The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 7 to 8.5 hours of one core (parts 2 and 3 of the record on commit 805a70f took 53 and 51 minutes of one core for 512 cycles each; that record was stopped after part 3 when the comparator changed, and the record was started again on commit 04f511c), more than a working session, and it is the make target `modulator-record`, not a CI bench.
 
-The timed run of `.ci/run` on a clean clone of commit 55c0012 took 4514 s (75.2 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 36 s for the set-up, the tests and signoff/integrator1.toml, 66 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 42 minutes, and 9 minutes for the planted cases. The two runs before it took 94.3 minutes (commit c5a8c72) and 98.7 minutes (commit 805a70f) with the same circuit and the same runs. In this one most runs took 10 to 40% less wall time: the extraction's element order, now fixed, leaves the cost of a cycle as it was, and the overlap of the runs and the load of the host, which differed, were not measured (doc/notes/ci-time.md). Its processes used 520 minutes of one core, so even a perfect order of the runs would need 65 minutes. That is within CI's two hours but not within the 60 minutes that the project keeps to, and it stays open in signoff/pending (ci:run_time). A cycle costs what the PSP model costs for each transistor at each Newton iteration (about 72% of a run, doc/notes/transient-run-time.md), the records of the dc, testmode and offset benches are as long as their figures need, and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
+The timed run of `.ci/run` on a clean clone of commit 04f511c took 6282 s (104.7 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 50 s for the set-up, the tests and signoff/integrator1.toml, 90 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 56 minutes, and 14 minutes for the planted cases. Its processes used 705 minutes of one core, 88 minutes of eight cores at best. The runs before it took 75.2 minutes (commit 55c0012, 520 minutes of one core), 94.3 minutes (commit c5a8c72) and 98.7 minutes (commit 805a70f) with nearly the same circuit and the same runs: the time of a whole run on this machine has varied by 40% from one run to the next, for reasons not measured (the extraction's element order, now fixed, leaves the cost of a cycle as it was; doc/notes/ci-time.md). No run has ended within the 60 minutes that the project keeps to, though all are within CI's two hours, and the run time stays open in signoff/pending (ci:run_time). A cycle costs what the PSP model costs for each transistor at each Newton iteration (about 72% of a run, doc/notes/transient-run-time.md), the records of the dc, testmode and offset benches are as long as their figures need, and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
 
 ## Open items
 

@@ -39,17 +39,17 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance and the junctions of the drawn fingers, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
 
 <!-- results table, written by scripts/results_table.py -->
-Figures from the timed run of .ci/run on a clean clone of commit 55c0012 (Sparse 1.3), which ended SIGNOFF OPEN, and input_cm ended SIGNOFF PASS.
+Figures from the timed run of .ci/run on a clean clone of commit 04f511c (Sparse 1.3), which ended SIGNOFF OPEN, and input_cm ended SIGNOFF PASS.
 
 | row | limit | unit | source | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| power | at most 25 | uW | schematic, integrator 1 and OTA 1 extracted | 20.26 | not run | not run | not run | met |
+| power | at most 25 | uW | schematic, integrator 1 and OTA 1 extracted | 20.27 | not run | not run | not run | met |
 | dc_accuracy | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | 0.04883 | 0.1465 | 0.1465 | 0.1465 | met |
 | testmode_short | at least 29, at most 35 |  | schematic, integrator 1 and OTA 1 extracted | 32 | 32 | 32 | 32 | met |
 | testmode_low | at least 21, at most 27 |  | schematic, integrator 1 and OTA 1 extracted | 24 | 24 | 24 | 24 | met |
 | testmode_high | at least 37, at most 43 |  | schematic, integrator 1 and OTA 1 extracted | 40 | 40 | 40 | 40 | met |
 | testmode_pass | at least 1 |  | schematic, integrator 1 and OTA 1 extracted | 1 | 1 | 1 | 1 | met |
-| settling | at most 0.8 | us | schematic, integrator 1 and OTA 1 extracted | 0.5291 | 0.7149 | 0.6788 | 0.5386 | met |
+| settling | at most 0.8 | us | schematic, integrator 1 and OTA 1 extracted | 0.5291 | 0.7149 | 0.6788 | 0.5385 | met |
 | ota1_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 98.17 | 104.6 | 106.6 | 93.47 | met |
 | offset | at most 0.5 | mV | schematic, integrator 1 and OTA 1 extracted | 0.01225 to 0.3028 | not run | not run | not run | met |
 | noise | at most 20 | uVrms | estimate, integrator 1 and OTA 1 extracted | 15.81 | 15.57 | 15.57 | 16.6 | met |
@@ -57,24 +57,25 @@ Figures from the timed run of .ci/run on a clean clone of commit 55c0012 (Sparse
 | ota2_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.51 | 104.2 | 95.37 | 88.4 | met |
 | ota2_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.52 | 96.4 | 92.58 | 89.61 | met |
 | startup | at most 15.6 | us | schematic, integrator 1 and OTA 1 extracted | 0 | 2.171 | 1.746 | 0 | met |
-| sndr | at least 78 | dB | model, integrator 1 and OTA 1 extracted | 80.65 | 80.53 | 80.3 | 80.15 | met |
-| sndr_stretch | at least 84 | dB | model, integrator 1 and OTA 1 extracted | 80.65 | 80.53 | 80.3 | 80.15 | stretch |
+| sndr | at least 78 | dB | model, integrator 1 and OTA 1 extracted | 80.58 | 80.5 | 80.3 | 80.14 | met |
+| sndr_stretch | at least 84 | dB | model, integrator 1 and OTA 1 extracted | 80.58 | 80.5 | 80.3 | 80.14 | stretch |
 | model_agreement | at most 2 |  | model and schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 | met |
 | logic_bench | at most 0 |  | RTL | 0 | not run | not run | not run | met |
 | logic_reset | at most 0 |  | RTL | 0 | not run | not run | not run | met |
 | flow_setup | at least 0 | ns | routed logic | 8.026 | not run | not run | not run | met |
 | flow_hold | at least 0 | ns | routed logic | 0.193 | not run | not run | not run | met |
 | flow_violations | at most 0 |  | routed logic | 0 | not run | not run | not run | met |
-| clk_to_dout | at most 781 | ns | schematic, integrator 1 and OTA 1 extracted | 16.81 | 24.2 | 28.41 | 13.1 | met |
-| accuracy_delay | at most 2 | % | schematic, integrator 1 and OTA 1 extracted | 0.5117 | 0.7738 | 0.1964 | 0.03295 | met |
+| clk_to_dout | at most 781 | ns | schematic, integrator 1 and OTA 1 extracted | 19.03 | 28.1 | 32.22 | 15.17 | met |
+| accuracy_delay | at most 2 | % | schematic, integrator 1 and OTA 1 extracted | 0.06531 | 0.2254 | 0.111 | 0.02783 | met |
 | accuracy_chop | at most 0 |  | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 | met |
+| dout_runts | at most 0 |  | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 | met |
 | dc_input_cm | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | not run | 0.1465 to 0.2441 | not run | not run | met |
 | sndr_transistor | at least 78 |  | schematic, integrator 1 and OTA 1 extracted | not run | not run | not run | not run | pending |
 <!-- end of results table -->
 
 The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/report.json signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml signoff/input_cm.toml --also build/signoff/input_cm/report.json --document doc/datasheet.md --run "..." --extracted "integrator 1 and OTA 1"` from the report.json and spec/values.csv that each `signoff run` leaves.
 
-That run ended SIGNOFF OPEN: every row was met except sndr_transistor, which signoff/pending lists (run time), and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. It applied the five planted cases of signoff/mimcapdelta.toml, each a patch on a copy of the project, and ran the row that each must fail, and all five were caught: the bias current absent (startup, no start-up within the 24 us record at any corner), OTA 1's tail at a quarter (settling, 0.948 to 0.957 us), the test controller's windows comparing their lower bound with > in place of >= (logic_bench), Cdac2 at half its size (sndr, 38.9 to 51.8 dB) and trtol raised from 1 to 4 (accuracy_delay, 101.2%, 25.4%, 59.6% and 109.0% at tt, slow_cold, slow_hot and fast_hot). The last case had given two answers in two earlier runs, because Magic wrote the extraction of the drawn cells in another element order in each run; the extraction now comes out the same in every run (doc/notes/extraction-order.md), and this run read the same four figures as the planted-case runs on commit 79cd70f. signoff/integrator1.toml's one planted case, a unit of Cint1 drawn without its connection, was caught.
+That run ended SIGNOFF OPEN: every row was met except sndr_transistor, which signoff/pending lists (run time), and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. It applied the five planted cases of signoff/mimcapdelta.toml, each a patch on a copy of the project, and ran the row that each must fail, and all five were caught: the bias current absent (startup, no start-up within the 24 us record at any corner), OTA 1's tail at a quarter (settling, 0.948 to 0.957 us), the test controller's windows comparing their lower bound with > in place of >= (logic_bench, one failure), Cdac2 at half its size (sndr, 38.9 to 51.7 dB) and trtol raised from 1 to 4 (accuracy_delay, 101.2%, 25.4%, 59.6% and 109.0% at tt, slow_cold, slow_hot and fast_hot). The last case had given two answers in two earlier runs, because Magic wrote the extraction of the drawn cells in another element order in each run; the extraction now comes out the same in every run (doc/notes/extraction-order.md). signoff/integrator1.toml's one planted case, a unit of Cint1 drawn without its connection, was caught.
 
 ## Loads and timing
 
@@ -83,24 +84,24 @@ The modulator bench runs the whole modulator at every corner with the -6 dBFS si
 The worst column is the largest magnitude, and the least value for the least delay. The source of every figure is the schematic, with integrator 1 and OTA 1 as their extraction.
 
 <!-- modulator table, written by scripts/results_table.py -->
-Figures of the modulator bench from the timed run of .ci/run on a clean clone of commit 55c0012 (Sparse 1.3).
+Figures of the modulator bench from the timed run of .ci/run on a clean clone of commit 04f511c (Sparse 1.3).
 
 | figure | unit | tt | slow_cold | slow_hot | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| supply power, vdd and vddd | uW | 20.26 | 17.63 | 17.86 | 23.51 | 23.51 |
-| clock generator and drivers (vddd) | uW | 1.089 | 0.8295 | 0.8481 | 1.65 | 1.65 |
-| current drawn from vrefp | nA | 204.9 | 222.3 | 222.2 | 188.8 | 222.3 |
-| current drawn from vrefn | nA | -205.3 | -223.2 | -223.5 | -189.3 | -223.5 |
-| current drawn from vcm | nA | -1.973 | -0.8312 | -0.6549 | -5.219 | -5.219 |
-| charge from vrefp per clock cycle | fC | 400.1 | 434.2 | 433.9 | 368.8 | 434.2 |
-| charge from vrefn per clock cycle | fC | -401 | -436 | -436.4 | -369.8 | -436.4 |
-| charge from vcm per clock cycle | fC | -3.854 | -1.623 | -1.279 | -10.19 | -10.19 |
-| average current into vinp | nA | 3.331 | 3.708 | 3.853 | 3.288 | 3.853 |
-| average current into vinn | nA | -2.497 | -2.933 | -2.756 | -1.931 | -2.933 |
+| supply power, vdd and vddd | uW | 20.27 | 17.64 | 17.86 | 23.52 | 23.52 |
+| clock generator and drivers (vddd) | uW | 1.095 | 0.8371 | 0.8547 | 1.651 | 1.651 |
+| current drawn from vrefp | nA | 204.8 | 222.3 | 222.2 | 188.8 | 222.3 |
+| current drawn from vrefn | nA | -205.3 | -223.3 | -223.5 | -189.3 | -223.5 |
+| current drawn from vcm | nA | -1.974 | -0.8315 | -0.6555 | -5.22 | -5.22 |
+| charge from vrefp per clock cycle | fC | 400 | 434.2 | 434 | 368.8 | 434.2 |
+| charge from vrefn per clock cycle | fC | -400.9 | -436 | -436.5 | -369.8 | -436.5 |
+| charge from vcm per clock cycle | fC | -3.855 | -1.624 | -1.28 | -10.2 | -10.2 |
+| average current into vinp | nA | 3.33 | 3.708 | 3.854 | 3.288 | 3.854 |
+| average current into vinn | nA | -2.497 | -2.933 | -2.756 | -1.932 | -2.933 |
 | charge into an input pin per cycle, rms | fC | 342.1 | 371.5 | 371.6 | 309.7 | 371.6 |
 | charge into an input pin per cycle, largest | fC | 468.5 | 508.5 | 508.5 | 426.8 | 508.5 |
-| clk to dout, least delay | ns | 15.78 | 23.71 | 26.81 | 12.3 | 12.3 |
-| clk to dout, largest delay | ns | 16.81 | 24.2 | 28.41 | 13.1 | 28.41 |
+| clk to dout, least delay | ns | 18.1 | 27.08 | 30.71 | 14.31 | 14.31 |
+| clk to dout, largest delay | ns | 19.03 | 28.1 | 32.22 | 15.17 | 32.22 |
 <!-- end of modulator table -->
 
 ## Spectrum and SNDR against level
@@ -136,7 +137,7 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 
 ## Limitations
 
-- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core (parts 2 and 3 of the present record took 53 and 51 minutes of one core), more than a working session, and it has not run to its end; parts 1 to 3 of 8 are written, the last at 08:29 on 2026-12-25. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
-- The accuracy row's delay error moves with the element order of the extraction: at tt it read 0.578% and 0.035% in two runs with different orders, and 0.512% in the run above, whose order is now fixed; at slow_cold it read 0.225% before and 0.774% now. Every reading is inside the row's 2%, and the other figures agree between those runs to three or four digits.
+- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core (parts 2 and 3 of an earlier record took 53 and 51 minutes of one core), more than a working session. That record, on the comparator before its latch-side inverters were changed, wrote three of its eight parts; the record on the present circuit was started again on commit 04f511c at 09:28 on 2026-12-25 and had not written its first part when this was written. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
+- The accuracy row's delay error moves with the round-off of the run: at tt it read 0.578% and 0.035% in two runs whose extractions came out in different orders, 0.512% on commit 55c0012 and 0.065% on commit 04f511c, whose comparator differs; at slow_cold 0.225%, 0.774% and 0.225%. Every reading is inside the row's 2%.
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
 - signoff/pending lists every open item with its best figure.

@@ -77,3 +77,16 @@ Wall time of each run, from its deck's file to its last output: the dc bench 38 
 Most runs took less wall time than in the runs on 805a70f and c5a8c72 (about 10% less for the dc bench, up to 40% less for the modulator bench at the three other corners, and about the same for the modulator bench at tt), and the user time fell from 655 to 520 minutes, with the same circuit and the same runs. The element order of the extraction does not explain it: the modulator deck at tt cut to 0 to 40 us (note "Run time of the whole-modulator transient", section "Where a Newton iteration goes"), run once with the extraction of 805a70f and once with that of this run, side by side, took 44196 and 44074 iterations and 79.1 s and 79.2 s. What else differed was not measured: how the runs overlapped (this time the offset samples started only as the long runs ended) and the load of the host under this virtual machine; the same deck with its largest step at 200 ns, which changes its iterations by 1.6%, took 87.7 s in a run 100 minutes earlier, also beside the record and one other run. A run of .ci/run on this machine has taken 75 to 99 minutes, and none has ended within 60.
 
 The sequence shows where the minutes go: from 06:52 to about 07:34 ten runs share eight cores (four dc, three testmode, the modulator at tt and the two input common-mode dc runs; the fourth testmode run starts at 07:06), then the 20 offset samples fill the cores until 07:50, and the last 17 minutes hold the modulator bench at three corners for the clk_to_dout row (07:49 to 07:58) and the planted cases (07:58 to 08:07), with three to seven runs at once. A perfect order would save at most the idle cores of those last minutes, about 10 minutes, and 520 minutes of work need 65 minutes of eight cores.
+
+## Timed run after the comparator change
+
+The timed run of `.ci/run` on a clean clone of commit 04f511c, whose comparator has new latch-side inverters and whose modulator bench counts dout's runts (note "Runts on dout from the comparator's SR latch"), took 6282 s (104.7 minutes) on 8 cores, with a new 4096-cycle record beside it at nice 19. It ended SIGNOFF OPEN, with all five planted cases caught.
+
+| part | from | time |
+|---|---|---|
+| set-up, tests and signoff/integrator1.toml | 09:28:34 | 50 s |
+| modulator rows (signoff/mimcapdelta.toml, spec) | 09:29:24 | 5396 s |
+| input common-mode rows (signoff/input_cm.toml, beside the above) | 09:29:11 | 3386 s |
+| planted cases | 10:59:20 | 836 s |
+
+The runs took longer than in the run on 55c0012 the same morning: the dc bench about 54 minutes a run against 38 to 42, the testmode bench about 49 minutes at tt against 37, an offset sample about 8 minutes against 5.5 to 6.5, the modulator bench 16.8 minutes at tt and 14.0 minutes at slow_cold against 14.0 and 9.1. The processes used 705 minutes of one core against 520. Only the comparator's four inverters changed in the circuit, and the offset bench, which has no comparator, took about as much longer as the rest, so the circuit does not explain it; what the host under this virtual machine did in each run was not measured. Four timed runs now lie between 75 and 105 minutes, and none has ended within 60.

@@ -26,3 +26,5 @@ The delay runs from the clk edge of the bench to dout's crossing of half the sup
 The modulator bench at tt on the fixed comparator (`signoff sim signoff/mimcapdelta.toml modulator --corner tt`, schematic with integrator 1 and OTA 1 extracted) reads no runt, clk_to_dout 18.1 to 19.0 ns (15.8 to 16.8 ns before), and 20.27 uW (20.26 uW before). The settling bench at slow_cold reads 0.71488 us as before, and the model bench at tt 80.58 dB with a comparator offset of 0.006 uV.
 
 The modulator bench now prints dout_runts, the clock cycles in which dout crosses half the supply more than once, and the project row dout_runts holds it at 0 at every corner (tests/test_measure_post.py plants two runts in a written waveform).
+
+The timed run of `.ci/run` on a clean clone of commit 04f511c read dout_runts 0 at every corner, clk_to_dout at most 19.0, 28.1, 32.2 and 15.2 ns at tt, slow_cold, slow_hot and fast_hot (16.8, 24.2, 28.4 and 13.1 ns before the change), and met every other row as before (README, Results).

@@ -48,4 +48,4 @@ The stop moves with the integration method and its damping and falls at no circu
 
 After the bias cell took its sink-gate references from half-circuit copies and the chopper got eight fingers a device, the sign-off run on a clean clone of commit d66d855 ran the dc bench to its end at every corner (fast_hot 0.098 %FS) and all 20 offset samples (sample 7 reads 0.022 mV), so dc_accuracy and offset are met and no longer listed. The stops were not understood, only moved: a changed circuit takes other steps, and the 4096-cycle record still stopped on the same settings. sndr_transistor stays in signoff/pending with a reason that starts with 'tool:'. A bench that stops again after a later change is to be checked first against the runs above, with tighter steps (trtol 1) as the smallest own check.
 
-On trtol 1 (the project settings since commit 8d6d17d), the 4096-cycle record at tt, started on commit 805a70f on one thread, wrote its part 3 at 3.064 ms (08:29 on 2026-12-25, resumed from the snapshot after part 2), so it ran past the instant at which both records on trtol 2 stopped.
+On trtol 1 (the project settings since commit 8d6d17d), the 4096-cycle record at tt, started on commit 805a70f on one thread, wrote its part 3 at 3.064 ms (08:29 on 2026-12-25, resumed from the snapshot after part 2), so it ran past the instant at which both records on trtol 2 stopped. It was stopped after that part, because the comparator's latch-side inverters changed (note "Runts on dout from the comparator's SR latch"), and the record was started again on the changed circuit.
