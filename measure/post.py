@@ -80,18 +80,19 @@ def modulator(folder, vdd):
         raise ValueError(f"{path}: a dout transition lies a whole clock period or more after its clk edge")
     progress(f"{delays.size} dout transitions, {delays.min() * 1e9:.2f} ns to {delays.max() * 1e9:.2f} ns after clk")
 
+    # rising clk edges, which bound each clock cycle
+    edges = crossing_times(time, clock, vdd / 2, rising=True)
+    if edges.size - 1 < MODULATOR_CYCLES_LEAST:
+        raise ValueError(f"{path}: {max(edges.size - 1, 0)} whole clock cycles, fewer than {MODULATOR_CYCLES_LEAST}")
+
     # a decision holds dout for a whole clock period, so dout crosses half the supply at most once
     # a cycle; a cycle with more crossings holds a runt
-    rising = crossing_times(time, clock, vdd / 2, rising=True)
     changes = crossing_times(time, vector(table, "dout", path), vdd / 2, rising=None)
-    cycle = np.searchsorted(rising, changes[changes > rising[0]], side="right")
+    cycle = np.searchsorted(edges, changes[changes > edges[0]], side="right")
     runts = int(np.count_nonzero(np.bincount(cycle) > 1))
     progress(f"{runts} clock cycles in which dout crosses half the supply more than once")
 
     # input charge over each whole cycle between rising clk edges
-    edges = crossing_times(time, clock, vdd / 2, rising=True)
-    if edges.size - 1 < MODULATOR_CYCLES_LEAST:
-        raise ValueError(f"{path}: {max(edges.size - 1, 0)} whole clock cycles, fewer than {MODULATOR_CYCLES_LEAST}")
     charges = np.concatenate([charge_per_cycle(time, vector(table, name, path), edges) for name in ("iinp", "iinn")])
     return {
         "clk_to_dout_least_ns": delays.min() * 1e9,
