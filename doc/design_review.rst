@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 to R28 in a review of the landed design, its run time and its documents; R29 and R30 were found in later runs. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 to R28 in a review of the landed design, its run time and its documents; R29 to R31 were found in later runs. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - At ngspice's default charge tolerance the steps run across latch edges: the chop divider toggled in both phases, latches settled in the wrong state and the whole-modulator runs stopped.
      - serious
      - Every bench runs on trapezoidal steps with chgtol 1e-16 and trtol 1, chosen by the accuracy bench (doc/notes/transient-settings.md); trtol 2 came first and was tightened after R15.
-     - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/loose_charge_tolerance.patch, which the accuracy_delay row must catch (R29).
+     - accuracy bench at every corner (rows accuracy_delay and accuracy_chop), and the planted case tests/faults/backward_euler_steps.patch, which the accuracy_delay row must catch (R29, R31).
    * - R14
      - The model read 77.64 dB at slow_cold against the 78 dB sndr row, because the input chopper's 9.3 kOhm paths add their thermal noise to OTA 1's input at 1.08 V and 0 C.
      - moderate
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - At the crossing corners slow_cold_high (ss, 1.32 V, 0 C) and fast_hot_wcs (ff, 1.08 V, 70 C, wcs passives) the accuracy bench reads 4.34% and 23.57% delay error against 2% on the project settings, although it passes at the four locked corners.
      - serious
      - The project settings are now trtol 1 (commit 8d6d17d). The accuracy bench then read 0.20%, 0.23%, 0.11% and 0.03% at tt, slow_cold, slow_hot and fast_hot, and 0.13% and 0.07% at the two crossings in an earlier run with trtol 1 (doc/notes/crossings.md).
-     - the accuracy bench at every corner, the loose_charge_tolerance case (trtol 1 raised to 4) and `make crossings`.
+     - the accuracy bench at every corner, the backward_euler_steps case (R31) and `make crossings`.
    * - R16
      - The first extraction of the drawn integrator 1 put 583 fF of wiring on each virtual ground against a 10 fF estimate, 251 fF of it to the other side's virtual ground and much of the rest to the other side's sampling plates, from adjacent minimum-pitch m4 tracks in the array's channels. OTA 1's feedback factor fell to 0.62 and settling took 0.886 us at tt.
      - serious
@@ -155,10 +155,15 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R29
      - The planted case that raises trtol from 1 to 4 was caught in one timed CI run and not in the next, with the same circuit: on commit 805a70f ngspice stopped with "timestep too small" at 32.2 us at slow_cold, so the accuracy row had no value there, and on commit c5a8c72 it read 25.4% there. Magic wrote the extracted cells in another element order in every run, which changes the round-off of every bench.
      - moderate
-     - Magic runs under setarch -R, without address randomisation, and writes the same netlist in every run (doc/notes/extraction-order.md). The other figures of the two runs agree to three or four digits, except the accuracy row's delay error at tt (0.578% and 0.035%, both far inside 2%).
+     - Magic runs under setarch -R, without address randomisation, and writes the same netlist in every run (doc/notes/extraction-order.md). The other figures of the two runs agree to three or four digits, except the accuracy row's delay error at tt (0.578% and 0.035%, both far inside 2%). The case itself was replaced after another machine stopped under it (R31).
      - four extractions compared byte for byte, and the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone of commit 79cd70f: 101.2%, 25.4%, 59.6% and 109.0%, a fail at every corner (that run was stopped before its baseline ended, so signoff gave no verdict); the timed run of .ci/run on a clean clone of commit 55c0012 read the same four figures, caught all five planted cases and ended SIGNOFF OPEN.
    * - R30
      - dout carried full-swing runts of under 1 ns, twice in the 64 cycles of the modulator bench at tt, when a small input made both StrongARM outputs trip the SR latch at once. The first inverters after lp and ln had a threshold of 0.54 to 0.79 V, above the 0.46 to 0.58 V that both outputs fall to before they part, while their comment asked for a low one.
      - moderate
      - The inverters have a 4/0.13 um NMOS and a 0.15/2 um PMOS, a threshold of 0.27 to 0.39 V over the corners (doc/notes/comparator-runts.md). The modulator bench prints dout_runts, and the project row dout_runts holds it at 0.
      - the dout_runts row at every corner in CI, tests/test_measure_post.py (a waveform with two runts), and the comparator bench of the note, run once at each corner out of CI.
+   * - R31
+     - The project's CI ran .ci/run on commit 3e2f27d on its own machine and failed in the planted cases: under trtol 4 the accuracy bench at tt stopped with "timestep too small" at 42.008 us, so the accuracy_delay row had no value and the case was no catch, while on this machine the same deck read 139.5%. Loose truncation-error control makes the run hang on round-off, and the CI machine rounds differently.
+     - moderate
+     - The planted case is tests/faults/backward_euler_steps.patch: xmu 0 mixes the trapezoidal steps fully with backward Euler while trtol stays 1 (doc/notes/planted-loose-steps.md). Out of CI, with the deck's round-off moved by a reference resistor changed in its fifth to ninth digit, trtol 4 stopped in 1 of 28 runs and three other loosened settings in 2 or 3 of 12 to 32, while xmu 0 ran all 32 runs to their end at a delay error of 4.13% to 7.63%.
+     - the planted case in every CI run, and the hand runs of the note.

@@ -23,7 +23,7 @@ The accuracy bench (benches/accuracy.sp) runs the whole modulator from its suppl
 
 In the first sign-off run the periods were counted between rising edges of p1, and the row read faults at fast_hot, where chop changes within about a nanosecond of p1's rise and so landed on either side of the window's edge. Counted between falling edges, the same run's data reads no fault at any corner.
 
-The planted case tests/faults/loose_charge_tolerance.patch raises trtol from the project's 1 to 4, and the accuracy_delay row must fail. When the project ran at trtol 2, the same raise to 4 read 101%, 25%, 60% and 166% at tt, slow_cold, slow_hot and fast_hot, and chop missed or doubled its toggle in 5 to 9 periods. A patch that dropped chgtol and trtol altogether made some runs stop with "timestep too small", which is no catch, so it is not used.
+The planted case tests/faults/backward_euler_steps.patch mixes the trapezoidal steps fully with backward Euler (xmu 0) at the project's trtol 1, and the accuracy_delay row must fail (note "A planted case that stopped ngspice on another machine"). Until commit 3e2f27d the planted case was tests/faults/loose_charge_tolerance.patch, which raised trtol from the project's 1 to 4; the rest of this section is about that case. When the project ran at trtol 2, the same raise to 4 read 101%, 25%, 60% and 166% at tt, slow_cold, slow_hot and fast_hot, and chop missed or doubled its toggle in 5 to 9 periods. A patch that dropped chgtol and trtol altogether made some runs stop with "timestep too small", which is no catch, so it is not used.
 
 On trtol 1 the case gave two answers in two timed CI runs, because the extraction of the drawn cells came out in another order in every run (note "Extraction order and a planted case that flipped"). On commit 805a70f it read 126.8%, 59.6% and 109.0% at tt, slow_hot and fast_hot, but at slow_cold ngspice stopped with "timestep too small" at 32.2 us, with trouble at node vrefp, so the row had no value there and signoff did not count the case as caught. On commit c5a8c72 it read 76.7%, 25.4%, 59.6% and 109.0% and was caught. With the extraction fixed in order (commit 79cd70f) it read 101.2%, 25.4%, 59.6% and 109.0% in the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone, so the row fails at every corner. That run was stopped once these runs had ended, before its baseline of the whole spec group, so signoff gave no verdict on it. The decks of the run on 805a70f were also run by hand with other values of trtol, once each:
 
