@@ -135,7 +135,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R25
      - CI was at its limit: the spec group alone took 104.6 minutes of the 120 allowed, and the input common-mode runs of the dc bench were queued after every locked row, so they ended the run.
      - serious
-     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed runs on commits 805a70f, c5a8c72, 55c0012 and 04f511c took 98.7, 94.3, 75.2 and 104.7 minutes; the fastest used 520 minutes of one core, 65 minutes of eight cores at best, and a profile puts about 72% of a run in the PSP model's evaluation, the same for every transistor at every iteration. The run time stands as the project row ci:run_time in signoff/pending.
+     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed runs on commits 805a70f, c5a8c72, 55c0012, 04f511c and 4b170ca took 98.7, 94.3, 75.2, 104.7 and 79.6 minutes; the least work was 508 minutes of one core, 64 minutes of eight cores at best, and a profile puts about 72% of a run in the PSP model's evaluation, the same for every transistor at every iteration. The run time stands as the project row ci:run_time in signoff/pending.
      - the timed clean-clone run of .ci/run recorded in the README (Run time) and doc/notes/ci-time.md.
    * - R26
      - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.
@@ -163,7 +163,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - The inverters have a 4/0.13 um NMOS and a 0.15/2 um PMOS, a threshold of 0.27 to 0.39 V over the corners (doc/notes/comparator-runts.md). The modulator bench prints dout_runts, and the project row dout_runts holds it at 0.
      - the dout_runts row at every corner in CI, tests/test_measure_post.py (a waveform with two runts), and the comparator bench of the note, run once at each corner out of CI.
    * - R31
-     - The project's CI ran .ci/run on commit 3e2f27d on its own machine and failed in the planted cases: under trtol 4 the accuracy bench at tt stopped with "timestep too small" at 42.008 us, so the accuracy_delay row had no value and the case was no catch, while on this machine the same deck read 139.5%. Loose truncation-error control makes the run hang on round-off, and the CI machine rounds differently.
+     - The project's CI ran .ci/run on commit 3e2f27d on its own machine and failed in the planted cases: under trtol 4 the accuracy bench at tt stopped with "timestep too small" at 42.008 us, so the accuracy_delay row had no value and the case was no catch, while on this machine the same case read 139.5%. Loose truncation-error control makes the run hang on round-off, and Magic lists the extracted elements of integrator 1 in another order in every folder that the project is built in, so the CI machine simulated another order.
      - moderate
-     - The planted case is tests/faults/backward_euler_steps.patch: xmu 0 mixes the trapezoidal steps fully with backward Euler while trtol stays 1 (doc/notes/planted-loose-steps.md). Out of CI, with the deck's round-off moved by a reference resistor changed in its fifth to ninth digit, trtol 4 stopped in 1 of 28 runs and three other loosened settings in 2 or 3 of 12 to 32, while xmu 0 ran all 32 runs to their end at a delay error of 4.13% to 7.63%.
-     - the planted case in every CI run, and the hand runs of the note.
+     - The planted case is tests/faults/backward_euler_steps.patch: xmu 0 mixes the trapezoidal steps fully with backward Euler while trtol stays 1 (doc/notes/planted-loose-steps.md). Out of CI, with the deck's round-off moved by a reference resistor changed in its fifth to ninth digit, trtol 4 stopped in 1 of 28 runs and three other loosened settings in 2 or 3 of 12 to 32, while xmu 0 ran all 32 runs to their end at a delay error of 4.13% to 7.63%. The element order that hangs on the folder is not fixed; at the project's settings two orders gave figures that agree to three or four digits, apart from the accuracy row's delay error, which stayed far inside 2% (R29).
+     - the planted case in every CI run (6.30%, 4.55%, 6.12% and 7.24% in the timed run of .ci/run on a clean clone of commit 4b170ca), and the hand runs of the note.

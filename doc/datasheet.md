@@ -39,7 +39,7 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance and the junctions of the drawn fingers, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
 
 <!-- results table, written by scripts/results_table.py -->
-Figures from the timed run of .ci/run on a clean clone of commit 04f511c (Sparse 1.3), which ended SIGNOFF OPEN, and input_cm ended SIGNOFF PASS.
+Figures from the timed run of .ci/run on a clean clone of commit 4b170ca (Sparse 1.3), which ended SIGNOFF OPEN, and input_cm ended SIGNOFF PASS.
 
 | row | limit | unit | source | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Figures from the timed run of .ci/run on a clean clone of commit 04f511c (Sparse
 
 The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/report.json signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml signoff/input_cm.toml --also build/signoff/input_cm/report.json --document doc/datasheet.md --run "..." --extracted "integrator 1 and OTA 1"` from the report.json and spec/values.csv that each `signoff run` leaves.
 
-That run ended SIGNOFF OPEN: every row was met except sndr_transistor, which signoff/pending lists (run time), and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. It applied the five planted cases of signoff/mimcapdelta.toml, each a patch on a copy of the project, and ran the row that each must fail, and all five were caught: the bias current absent (startup, no start-up within the 24 us record at any corner), OTA 1's tail at a quarter (settling, 0.948 to 0.957 us), the test controller's windows comparing their lower bound with > in place of >= (logic_bench, one failure), Cdac2 at half its size (sndr, 38.9 to 51.7 dB) and trtol raised from 1 to 4 (accuracy_delay, 101.2%, 25.4%, 59.6% and 109.0% at tt, slow_cold, slow_hot and fast_hot). The last case had given two answers in two earlier runs, because Magic wrote the extraction of the drawn cells in another element order in each run; the extraction now comes out the same in every run (doc/notes/extraction-order.md). signoff/integrator1.toml's one planted case, a unit of Cint1 drawn without its connection, was caught.
+That run ended SIGNOFF OPEN: every row was met except sndr_transistor, which signoff/pending lists (run time), and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. It applied the five planted cases of signoff/mimcapdelta.toml, each a patch on a copy of the project, and ran the row that each must fail, and all five were caught: the bias current absent (startup, no start-up within the 24 us record at any corner), OTA 1's tail at a quarter (settling, 0.948 to 0.957 us), the test controller's windows comparing their lower bound with > in place of >= (logic_bench, one failure), Cdac2 at half its size (sndr, 38.9 to 51.7 dB) and the trapezoidal steps mixed fully with backward Euler at the project's trtol 1 (accuracy_delay, 6.30%, 4.55%, 6.12% and 7.24% at tt, slow_cold, slow_hot and fast_hot). The last case replaces trtol raised from 1 to 4, under which ngspice stopped in the project's CI on commit 3e2f27d, so that the row had no value and the case was no catch (doc/notes/planted-loose-steps.md). signoff/integrator1.toml's one planted case, a unit of Cint1 drawn without its connection, was caught.
 
 ## Loads and timing
 
@@ -84,7 +84,7 @@ The modulator bench runs the whole modulator at every corner with the -6 dBFS si
 The worst column is the largest magnitude, and the least value for the least delay. The source of every figure is the schematic, with integrator 1 and OTA 1 as their extraction.
 
 <!-- modulator table, written by scripts/results_table.py -->
-Figures of the modulator bench from the timed run of .ci/run on a clean clone of commit 04f511c (Sparse 1.3).
+Figures of the modulator bench from the timed run of .ci/run on a clean clone of commit 4b170ca (Sparse 1.3).
 
 | figure | unit | tt | slow_cold | slow_hot | fast_hot | worst |
 |---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 
 ## Limitations
 
-- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core (parts 2 and 3 of an earlier record took 53 and 51 minutes of one core), more than a working session. That record, on the comparator before its latch-side inverters were changed, wrote three of its eight parts; the record on the present circuit was started again on commit 04f511c at 09:28 on 2026-12-25 and had not written its first part when this was written. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
-- The accuracy row's delay error moves with the round-off of the run: at tt it read 0.578% and 0.035% in two runs whose extractions came out in different orders, 0.512% on commit 55c0012 and 0.065% on commit 04f511c, whose comparator differs; at slow_cold 0.225%, 0.774% and 0.225%. Every reading is inside the row's 2%.
+- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core (parts 2 and 3 of an earlier record took 53 and 51 minutes of one core), more than a working session. That record, on the comparator before its latch-side inverters were changed, wrote three of its eight parts; the record on the present circuit (commit 04f511c) was started at 13:08 on 2026-12-25, after a restart of the machine had ended the one started at 09:28 before its first part, and had written parts 1 and 2 of 8 by 16:02. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
+- The accuracy row's delay error moves with the round-off of the run: at tt it read 0.578% and 0.035% in two runs whose extractions came out in different orders, 0.512% on commit 55c0012 and 0.065% on commit 04f511c, whose comparator differs; at slow_cold 0.225%, 0.774% and 0.225%. Every reading is inside the row's 2%. Magic's element order is the same in every run in one folder but not across folders, so a build in another folder, as on the CI machine, gives figures that differ in their last digits (doc/notes/extraction-order.md).
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
 - signoff/pending lists every open item with its best figure.

@@ -90,3 +90,18 @@ The timed run of `.ci/run` on a clean clone of commit 04f511c, whose comparator 
 | planted cases | 10:59:20 | 836 s |
 
 The runs took longer than in the run on 55c0012 the same morning: the dc bench about 54 minutes a run against 38 to 42, the testmode bench about 49 minutes at tt against 37, an offset sample about 8 minutes against 5.5 to 6.5, the modulator bench 16.8 minutes at tt and 14.0 minutes at slow_cold against 14.0 and 9.1. The processes used 705 minutes of one core against 520. Only the comparator's four inverters changed in the circuit, and the offset bench, which has no comparator, took about as much longer as the rest, so the circuit does not explain it; what the host under this virtual machine did in each run was not measured. Four timed runs now lie between 75 and 105 minutes, and none has ended within 60.
+
+## The run on 4b170ca
+
+The timed run of `.ci/run` on a clean clone of commit 4b170ca, whose circuit is that of 04f511c and whose planted case for loose settings now mixes the steps with backward Euler (note "A planted case that stopped ngspice on another machine"), took 4775 s (79.6 minutes) on 8 cores, with the 4096-cycle record beside it at nice 19. It ended SIGNOFF OPEN, with all five planted cases caught, and every figure equal to that of the 04f511c run.
+
+| part | from | time |
+|---|---|---|
+| set-up, tests and signoff/integrator1.toml | 14:39:37 | 40 s |
+| modulator rows (signoff/mimcapdelta.toml, spec) | 14:40:17 | 3834 s |
+| input common-mode rows (signoff/input_cm.toml, beside the above) | 14:40:04 | 2469 s |
+| planted cases | 15:44:11 | 901 s |
+
+Wall time of each run: the dc bench 35 to 40 minutes a run, an offset sample about 5 minutes, the modulator bench 13 minutes at tt and 8 to 9 minutes at the other corners, the accuracy bench 3 minutes a corner. The processes used 508 minutes of one core (the user time that `time` printed), 64 minutes of eight cores at best. The run times of the benches are those of the 55c0012 run again, so the slow run of 04f511c was not the circuit.
+
+The planted cases took 901 s. signoff runs a case's corners one after another, and under backward-Euler steps the accuracy bench takes about as many time points as on the project's settings, 3.5 to 4 minutes a corner, where trtol 4 took about half; so the case for loose settings ran from 15:44 to 15:59, alone for its last 8 minutes, after the other four cases had ended by 15:51. The spec group ended with the modulator bench at the three corners of the clk_to_dout row (15:34 to 15:43) on three cores.

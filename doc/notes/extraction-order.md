@@ -19,3 +19,5 @@ The Makefile runs Magic under `setarch -R`, without address randomisation (commi
 The four extractions with and the two without `setarch -R`, on commit c5a8c72; the two timed CI runs above; and the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone of commit 79cd70f, which read 101.2%, 25.4%, 59.6% and 109.0% under trtol 4, a fail at every corner. The other planted cases of that run failed their rows too: startup 24.0 us at every corner with the bias absent, settling 0.948 to 0.957 us with OTA 1's tail at a quarter, the model's SNDR 38.9 to 51.8 dB with Cdac2 at half, and one failure in the logic bench with the window edge moved. That run was stopped before its baseline of the whole spec group ended, so signoff gave no verdict on it. The timed run of `.ci/run` on a clean clone of commit 55c0012, the first whole run with the fixed order, read the same figures for every planted case (101.2%, 25.4%, 59.6% and 109.0% under trtol 4), caught all five and ended SIGNOFF OPEN. In that run the accuracy bench read 0.512%, 0.774%, 0.196% and 0.033% at tt, slow_cold, slow_hot and fast_hot on the product's settings, against 0.035%, 0.225%, 0.055% and 0.014% on c5a8c72: the delay error is the one figure that moves with the order, and every reading stays inside the row's 2%.
 
 The trtol 4 case was replaced later, after ngspice stopped under it on the project's CI machine, by a case that mixes the trapezoidal steps with backward Euler (note "A planted case that stopped ngspice on another machine").
+
+The order is the same in every run in one folder only. Clones of the project in three folders of this machine gave three orders of integrator 1's extraction, with the same elements and the same total capacitance on every net, and the CI machine builds in a folder of its own; that is the likeliest reason why the trtol 4 case stopped there and not here (note "A planted case that stopped ngspice on another machine"). At the project's settings the runs of two orders above agreed to three or four digits, apart from the accuracy bench's delay error (0.578% and 0.035% at tt, both far inside 2%).

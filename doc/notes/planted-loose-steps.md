@@ -8,7 +8,7 @@ On this machine the same patch on a clone of 3e2f27d (`signoff sim signoff/mimca
 
 ## Cause
 
-Under a loose step control the outcome hangs on round-off, as the note "Extraction order and a planted case that flipped" found with two element orders: a step that runs across a latch edge either lands near a solution or leaves Newton's iteration without one, and then the step is cut to 5e-20 s and ngspice stops. The CI machine rounds some operations differently from this one, so the same deck took another path there.
+Under a loose step control the outcome hangs on round-off, as the note "Extraction order and a planted case that flipped" found with two element orders: a step that runs across a latch edge either lands near a solution or leaves Newton's iteration without one, and then the step is cut to 5e-20 s and ngspice stops. The CI machine builds the project in another folder, and Magic's extraction of integrator 1, though the same in every run in one folder, lists its elements in another order in another folder: clones of the project in three folders of this machine gave three orders of the same 1199 capacitors and 177 devices, with the same total capacitance on every net, while the two timed runs in one folder (commits 04f511c and 4b170ca, the same circuit) gave the same figure in every row. A new order changes the round-off of every step, so the deck that ran to its end here can stop there. Whether the CI machine also rounds differently was not looked at.
 
 To see how often that happens, the decks that signoff wrote for the four corners were run by hand out of CI with the option line replaced, each as written and with the 100 Ohm reference resistor rrp moved by 0.01 to 0.07 Ohm (in the first runs by 1e-6 Ohm, or ccm's 20 pF by 1e-6 pF), which changes nothing that a figure needs but changes the round-off of every step:
 
@@ -31,6 +31,10 @@ The planted case is now tests/faults/backward_euler_steps.patch: the trapezoidal
 
 The trtol 4 patch is taken out, since a case whose catch hangs on round-off would fail CI without a fault of the product. The accuracy bench still catches a raised trtol whenever the run ends, as every run of the table shows.
 
+## In CI
+
+The timed run of `.ci/run` on a clean clone of commit 4b170ca, the first with the new case, read 6.30%, 4.55%, 6.12% and 7.24% at tt, slow_cold, slow_hot and fast_hot under it, ran every corner to its end and caught all five planted cases. That clone's extraction is in another element order than the decks of the table, and its figures lie within the table's ranges or up to 0.35 points outside them. signoff runs a planted case's corners one after another, and the four runs of this case took 3.5 to 4 minutes each, so the planted cases took 901 s of that run, against 535 s and 836 s in the runs of commits 55c0012 and 04f511c, where trtol 4 took about half the time points.
+
 ## What was run
 
-The four signoff runs of the accuracy bench under the trtol 4 patch on a clone of commit 3e2f27d, and the hand runs of the table from those decks, one thread each, on this machine. The CI machine's log was read only as far as the lines that `issues ci` prints.
+The four signoff runs of the accuracy bench under the trtol 4 patch on a clone of commit 3e2f27d, the hand runs of the table from those decks, one thread each, on this machine, and the timed CI run above. The extractions of integrator 1 were compared by their sorted elements and by the total capacitance on each net. The CI machine's log was read only as far as the lines that `issues ci` prints.
