@@ -20,4 +20,4 @@ The four extractions with and the two without `setarch -R`, on commit c5a8c72; t
 
 The trtol 4 case was replaced later, after ngspice stopped under it on the project's CI machine, by a case that mixes the trapezoidal steps with backward Euler (note "A planted case that stopped ngspice on another machine").
 
-The order is the same in every run in one folder only. Clones of the project in three folders of this machine gave three orders of integrator 1's extraction, with the same elements and the same total capacitance on every net, and the CI machine builds in a folder of its own; that is the likeliest reason why the trtol 4 case stopped there and not here (note "A planted case that stopped ngspice on another machine"). At the project's settings the runs of two orders above agreed to three or four digits, apart from the accuracy bench's delay error (0.578% and 0.035% at tt, both far inside 2%).
+The order is the same in every run in one folder only. Clones of the project in three folders of this machine gave three orders of integrator 1's extraction, with the same devices, the same number of capacitors and the same total capacitance on every net to 0.001 fF, and the CI machine builds in a folder of its own; that is the likeliest reason why the trtol 4 case stopped there and not here (note "A planted case that stopped ngspice on another machine"). At the project's settings the runs of two orders above agreed to three or four digits, apart from the accuracy bench's delay error (0.578% and 0.035% at tt, both far inside 2%).

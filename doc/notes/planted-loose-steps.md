@@ -8,7 +8,7 @@ On this machine the same patch on a clone of 3e2f27d (`signoff sim signoff/mimca
 
 ## Cause
 
-Under a loose step control the outcome hangs on round-off, as the note "Extraction order and a planted case that flipped" found with two element orders: a step that runs across a latch edge either lands near a solution or leaves Newton's iteration without one, and then the step is cut to 5e-20 s and ngspice stops. The CI machine builds the project in another folder, and Magic's extraction of integrator 1, though the same in every run in one folder, lists its elements in another order in another folder: clones of the project in three folders of this machine gave three orders of the same 1199 capacitors and 177 devices, with the same total capacitance on every net, while the two timed runs in one folder (commits 04f511c and 4b170ca, the same circuit) gave the same figure in every row. A new order changes the round-off of every step, so the deck that ran to its end here can stop there. Whether the CI machine also rounds differently was not looked at.
+Under a loose step control the outcome hangs on round-off, as the note "Extraction order and a planted case that flipped" found with two element orders: a step that runs across a latch edge either lands near a solution or leaves Newton's iteration without one, and then the step is cut to 5e-20 s and ngspice stops. The CI machine builds the project in another folder, and Magic's extraction of integrator 1, though the same in every run in one folder, lists its elements in another order in another folder: clones of the project in three folders of this machine gave three orders of 1199 capacitors and 177 devices, with the same total capacitance on every net to 0.001 fF, while the two timed runs in one folder (commits 04f511c and 4b170ca, the same circuit) gave the same figure in every row. A new order changes the round-off of every step, so the deck that ran to its end here can stop there. Whether the CI machine also rounds differently was not looked at.
 
 To see how often that happens, the decks that signoff wrote for the four corners were run by hand out of CI with the option line replaced, each as written and with the 100 Ohm reference resistor rrp moved by 0.01 to 0.07 Ohm (in the first runs by 1e-6 Ohm, or ccm's 20 pF by 1e-6 pF), which changes nothing that a figure needs but changes the round-off of every step:
 
