@@ -137,7 +137,7 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 
 ## Limitations
 
-- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core (parts 2 and 3 of an earlier record took 53 and 51 minutes of one core), more than a working session. That record, on the comparator before its latch-side inverters were changed, wrote three of its eight parts; the record on the present circuit (commit 04f511c) was started at 13:08 on 2026-12-25, after a restart of the machine had ended the one started at 09:28 before its first part, and had written parts 1 and 2 of 8 by 16:02. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
+- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core (parts 2 and 3 of an earlier record took 53 and 51 minutes of one core), more than a working session. That record, on the comparator before its latch-side inverters were changed, wrote three of its eight parts; the record on the present circuit (commit 04f511c) was started at 13:08 on 2026-12-25, after a restart of the machine had ended the one started at 09:28 before its first part, and had written parts 1 to 3 of 8 by 17:15. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
 - The accuracy row's delay error moves with the round-off of the run: at tt it read 0.578% and 0.035% in two runs whose extractions came out in different orders, 0.512% on commit 55c0012 and 0.065% on commit 04f511c, whose comparator differs; at slow_cold 0.225%, 0.774% and 0.225%. Every reading is inside the row's 2%. Magic's element order is the same in every run in one folder but not across folders, so a build in another folder, as on the CI machine, gives figures that differ in their last digits (doc/notes/extraction-order.md).
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
 - signoff/pending lists every open item with its best figure.
