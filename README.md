@@ -130,7 +130,7 @@ The SNDR rule (periodic Hann window, 16 bins of 125 Hz in the band with the edge
 
 ## Run time
 
-The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 7 to 8.5 hours of one core (parts 2 and 3 of the record on commit 805a70f took 53 and 51 minutes of one core for 512 cycles each; that record was stopped after part 3 when the comparator changed; the record on commit 04f511c, started at 13:08 on 2026-12-25, wrote part 1 at 14:16, part 2 at 16:02 and part 3 at 17:15, the second and third while timed CI runs held the cores), more than a working session, and it is the make target `modulator-record`, not a CI bench.
+The whole-modulator transient costs about 7 s of one core a clock cycle at tt alone with the project's transient settings, and about 9 s when eight runs share the machine. The clock generator was redrawn so that every phase edge passes through as few gates as it can, which took 28% of the time points and 29% of the iterations off a cycle (doc/notes/transient-run-time.md). The 4096-cycle record (4128 cycles with its start-up) therefore still needs about 7 to 8.5 hours of one core (parts 2 and 3 of the record on commit 805a70f took 53 and 51 minutes of one core for 512 cycles each; that record was stopped after part 3 when the comparator changed; the record on commit 04f511c, started at 13:08 on 2026-12-25, wrote part 1 at 14:16, part 2 at 16:02 and part 3 at 17:15, the second and third while runs of .ci/run held the cores), more than a working session, and it is the make target `modulator-record`, not a CI bench.
 
 The timed run of `.ci/run` on a clean clone of commit 4b170ca took 4775 s (79.6 minutes) on this machine's 8 cores, with the transistor record running beside it at the lowest priority: 40 s for the set-up, the tests and signoff/integrator1.toml, 64 minutes for the modulator's rows, during which signoff/input_cm.toml ran its two dc runs beside them in 41 minutes, and 15 minutes for the planted cases (signoff runs each case's corners one after another). Its processes used 508 minutes of one core, 64 minutes of eight cores at best. The runs before it took 104.7 minutes (commit 04f511c, the same circuit, 705 minutes of one core), 75.2 minutes (commit 55c0012), 94.3 minutes (commit c5a8c72) and 98.7 minutes (commit 805a70f), and the project's CI ended after 110.7 minutes on commit 3e2f27d, failing on a planted case: the time of a whole run has varied by 40% from one run to the next with the same runs, for reasons not measured (doc/notes/ci-time.md). No run has ended within the 60 minutes that the project keeps to, though all are within CI's two hours, and the run time stays open in signoff/pending (ci:run_time). A cycle costs what the PSP model costs for each transistor at each Newton iteration (about 72% of a run, doc/notes/transient-run-time.md), the records of the dc, testmode and offset benches are as long as their figures need, and a profile of the deck found at most 14% more to take from the circuit (doc/notes/ci-time.md). On a machine with 2 cores the whole run will not fit within 2 hours.
 
