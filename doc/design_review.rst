@@ -155,7 +155,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R29
      - The planted case that raises trtol from 1 to 4 was caught in one timed CI run and not in the next, with the same circuit: on commit 805a70f ngspice stopped with "timestep too small" at 32.2 us at slow_cold, so the accuracy row had no value there, and on commit c5a8c72 it read 25.4% there. Magic wrote the extracted cells in another element order in every run, which changes the round-off of every bench.
      - moderate
-     - Magic runs under setarch -R, without address randomisation, and writes the same netlist in every run (doc/notes/extraction-order.md). The other figures of the two runs agree to three or four digits, except the accuracy row's delay error at tt (0.578% and 0.035%, both far inside 2%). The case itself was replaced after another machine stopped under it (R31).
+     - Magic runs under setarch -R, without address randomisation, and writes the same netlist in every run of one clone, though not in a clone in another folder (R31, doc/notes/extraction-order.md). The other figures of the two runs agree to three or four digits, except the accuracy row's delay error at tt (0.578% and 0.035%, both far inside 2%). The case itself was replaced after another machine stopped under it (R31).
      - four extractions compared byte for byte, and the planted-case runs of `signoff run signoff/mimcapdelta.toml --only faults` on a clean clone of commit 79cd70f: 101.2%, 25.4%, 59.6% and 109.0%, a fail at every corner (that run was stopped before its baseline ended, so signoff gave no verdict); the timed run of .ci/run on a clean clone of commit 55c0012 read the same four figures, caught all five planted cases and ended SIGNOFF OPEN.
    * - R30
      - dout carried full-swing runts of under 1 ns, twice in the 64 cycles of the modulator bench at tt, when a small input made both StrongARM outputs trip the SR latch at once. The first inverters after lp and ln had a threshold of 0.54 to 0.79 V, above the 0.46 to 0.58 V that both outputs fall to before they part, while their comment asked for a low one.

@@ -12,7 +12,7 @@ The order of the elements sets the order of ngspice's matrix and so the round-of
 
 ## Fix
 
-The Makefile runs Magic under `setarch -R`, without address randomisation (commit 79cd70f). Four extractions made that way into separate folders gave the same netlist of integrator 1 byte for byte. The first two were compared file by file: the merged and the fitted netlists of both cells were the same, and the wiring include differed only in the path in its header line. Every bench now sees the same netlist in every run, so a planted case gives the same answer each time.
+The Makefile runs Magic under `setarch -R`, without address randomisation (commit 79cd70f). Four extractions made that way from one clone into separate output folders gave the same netlist of integrator 1 byte for byte. The first two were compared file by file: the merged and the fitted netlists of both cells were the same, and the wiring include differed only in the path in its header line. Every bench of one clone now sees the same netlist in every run, so a planted case gives the same answer each time there; a clone in another folder can see another order (below).
 
 ## What was run
 
