@@ -4,7 +4,7 @@ mimcapdelta DC accuracy at -0.5 FS and +0.5 FS
 .include ../spice/integrator2.spice
 .include ../spice/mimcapdelta.spice
 
-* records: cycles 24 to 151 at -0.5 FS, then 160 to 287 at +0.5 FS after 8 cycles of settling
+* levels: -0.5 FS until cycle 48, +0.5 FS from cycle 49
 .param period=1.953125u amp=0.15
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .param vincm={vcm}
@@ -25,8 +25,8 @@ crn vrefn 0 20p
 ccm vcm 0 20p
 iib ibias 0 pwl(0 0 10u 500n)
 
-* input steps at the start of cycle 152 with a 5 ns edge, through the source impedance
-.param step_time={152*period} rise=5n
+* input step at the start of cycle 49 with a 5 ns edge, through the source impedance
+.param step_time={49*period} rise=5n
 vinp inps 0 pwl(0 0 10u {vincm-amp} {step_time} {vincm-amp} {step_time+rise} {vincm+amp})
 vinn inns 0 pwl(0 0 10u {vincm+amp} {step_time} {vincm+amp} {step_time+rise} {vincm-amp})
 rinp inps vinp 1k
@@ -47,22 +47,26 @@ rir int_rst 0 1k
 xdut vdd vddd vss vinp vinn vrefp vrefn vcm ibias clk rst_n short tie_n tie_p int_rst dac_en dout mimcapdelta
 cout dout 0 50f
 
-.save v(dout) v(xdut.y1p) v(xdut.y1n)
-.tran 1.953125u 0.00056201171875 4.833984375e-05 40n
+* one sample a cycle at the end of p2, 20 ns before each rising clk edge, from cycle 13 to cycle 84
+.param first_sample={14*period-20n} last_sample={85*period-20n}
+.save v(dout) v(vinp) v(vinn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.tran 1.953125u {last_sample} {first_sample} 40n
 
 .control
 run
 
-* bitstream and integrator output, one sample a cycle after settling in p2
+* loop states, input and decision at the end of every cycle
 let y1 = v(xdut.y1p) - v(xdut.y1n)
+let y2 = v(xdut.y2p) - v(xdut.y2n)
+let vin = v(vinp) - v(vinn)
 let y1high = (v(xdut.y1p) + v(xdut.y1n)) / 2 + abs(v(xdut.y1p) - v(xdut.y1n)) / 2
-linearize v(dout) y1 y1high
+linearize v(dout) y1 y2 vin y1high
 let y1_peak = vecmax(abs(y1))
 let y1_side_high = vecmax(y1high)
 echo "y1_peak = $&y1_peak"
 echo "y1_side_high = $&y1_side_high"
 set wr_vecnames
 set wr_singlescale
-wrdata bits.txt v(dout)
+wrdata states.txt v(dout) y1 y2 vin
 .endc
 .end

@@ -1,6 +1,6 @@
 """mimcapdelta measurements"""
 
-from .bitstream import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
+from .bitstream import bits_from_levels, error_pct, sndr_db, spectrum_dbfs, state_corrected_density
 from .loop import phase_margin
 from .noise import NoiseEstimate, chopped_density, noise_estimate
 from .transient import edge_time, settling_time
@@ -16,7 +16,7 @@ __all__ = [
     "phase_margin",
     "read_wrdata",
     "settling_time",
-    "sinc2_density",
     "sndr_db",
     "spectrum_dbfs",
+    "state_corrected_density",
 ]

@@ -105,22 +105,29 @@ def spectrum_dbfs(bits, sample_rate):
     return frequency, level
 
 
-def sinc2_density(bits):
-    """Sinc2-weighted mean of a +1/-1 record of even length L.
+def state_corrected_density(bits, start_state, end_state, gain, reference):
+    """Mean input in FS of a DC record, from its decisions and the first integrator's states.
 
-    The weights are a boxcar of L/2 samples convolved with itself, a triangle
-    of L - 1 samples normalised to sum 1. They lie over the last L - 1
-    samples, so the first sample carries no weight.
+    Each cycle the first integrator takes gain * reference * (u - v), where v is the
+    cycle's decision as +1/-1, so over the N decisions of the record
+    sum(v) = N u - (end_state - start_state) / (gain * reference). The mean of the
+    decisions plus that change of state therefore gives the input without the
+    quantisation residual of a plain count, while leakage, gain and offset errors
+    of the loop stay in it. The states are read at the end of the cycle before
+    the first decision and at the end of the last one.
     """
     bits = _finite_array(bits, "bitstream")
-    length = bits.size
-    if length < 4 or length % 2:
-        raise ValueError(f"record length {length} must be even and at least 4")
-
-    boxcar = np.ones(length // 2)
-    weights = np.convolve(boxcar, boxcar)
-    weights /= weights.sum()
-    return float(np.dot(weights, bits[1:]))
+    if bits.size < 2:
+        raise ValueError(f"record of {bits.size} decisions is too short")
+    if np.any(np.abs(bits) != 1):
+        raise ValueError("decisions must be +1 or -1")
+    for name, value in (("start state", start_state), ("end state", end_state), ("gain", gain), ("reference", reference)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} {value} is not finite")
+    if not (gain > 0 and reference > 0):
+        raise ValueError(f"gain {gain} and reference {reference} must be positive")
+    correction = (end_state - start_state) / (gain * reference * bits.size)
+    return float(bits.mean() + correction)
 
 
 def error_pct(measured_mean, expected_fraction):

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .bitstream import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
+from model.extract import spice_number
+
+from .bitstream import bits_from_levels, error_pct, sndr_db, spectrum_dbfs, state_corrected_density
 from .loop import phase_margin
 from .transient import (charge_per_cycle, clock_to_output_delays, crossing_times, edge_time, settling_time,
                         time_to_band, times_before_edges, toggles_per_period)
@@ -19,9 +21,13 @@ CLOCK_HZ = 512e3
 OSR = 128
 MODULATOR_SAMPLES = 4096
 SIGNAL_BIN = 5
-DC_SAMPLES = 128
-DC_SETTLE = 8
+DC_CYCLES_LEAST = 32
+DC_SETTLE = 4
 DC_LEVELS = {"low": -0.5, "high": 0.5}
+DC_LEVEL_TOLERANCE = 0.01
+# cap_cmim: 1.5 fF/um2 of area and 40 aF/um of edge at the typical corner
+CMIM_AREA_F_M2 = 1.5e-3
+CMIM_EDGE_F_M = 40e-12
 PHASE_END_MARGIN_S = 5e-9
 STARTUP_BAND_V = 0.02
 STARTUP_PHASE_END_S = 30e-9
@@ -124,17 +130,142 @@ def modulator_record(folder, vdd):
 
 
 def dc(folder, vdd):
-    """bits.txt holds each level's record in turn, with the settling cycles of the second between them."""
-    levels = len(DC_LEVELS)
-    bits = read_bits(folder, "bits.txt", levels * DC_SAMPLES + (levels - 1) * DC_SETTLE, vdd)
+    """Each level's input from its decisions, corrected by the first integrator's states at its ends.
+
+    states.txt holds one sample a cycle at the end of p2: the decision of the cycle,
+    y1, y2 and the differential input. Every cycle of a level after its first
+    DC_SETTLE cycles is counted, and the state at the end of the cycle before the
+    first counted one starts the record.
+    """
+    path, table = load(folder, "states.txt")
+    time = next(iter(table.values()))
+    check_one_per_cycle(path, time)
+    bits = bits_from_levels(vector(table, "v(dout)", path), vdd)
+    states = finite(vector(table, "y1", path), path, "y1")
+    finite(vector(table, "y2", path), path, "y2")
+    reference = parameter("VREFP") - parameter("VREFN")
+    if not reference > 0:
+        raise ValueError(f"reference {reference:g} V is not positive")
+    gain = first_integrator_gain(Path(folder) / "cells.spice")
+    progress(f"first integrator gain {gain:.5f} from the netlist, reference {reference:g} V")
+
+    records = level_records(finite(vector(table, "vin", path), path, "vin") / reference, path)
     figures = {}
-    for index, (name, fraction) in enumerate(DC_LEVELS.items()):
-        start = index * (DC_SAMPLES + DC_SETTLE)
-        density = sinc2_density(bits[start:start + DC_SAMPLES])
-        progress(f"{name}: density {density:.6f} for {fraction:+.2f} FS")
+    for name, fraction in DC_LEVELS.items():
+        start, end = records[name]
+        count = bits[start + 1:end + 1]
+        density = state_corrected_density(count, states[start], states[end], gain, reference)
+        progress(f"{name}: {count.size} cycles, count {count.mean():+.6f}, corrected {density:+.6f} for {fraction:+.2f} FS")
         figures[f"error_{name}_pct"] = error_pct(density, fraction)
-    figures["error_pct"] = worst(figures.values())
+        figures[f"count_error_{name}_pct"] = error_pct(count.mean(), fraction)
+        figures[f"cycles_{name}"] = count.size
+    figures["error_pct"] = worst(figures[f"error_{name}_pct"] for name in DC_LEVELS)
+    figures["integrator1_gain"] = gain
     return figures
+
+
+def check_one_per_cycle(path, time):
+    period = 1 / CLOCK_HZ
+    if time.size < 2 or np.any(np.abs(np.diff(time) - period) > 0.01 * period):
+        raise ValueError(f"{path}: samples are not spaced by one clock period ({period:.6g} s)")
+
+
+def finite(values, path, name):
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: {name} holds values that are not finite")
+    return values
+
+
+def level_records(fractions, path):
+    """(start state, last decision) sample indices of each level of DC_LEVELS in a record."""
+    names = list(DC_LEVELS)
+    levels = np.array(list(DC_LEVELS.values()))
+    nearest = np.argmin(np.abs(fractions[:, None] - levels[None, :]), axis=1)
+    stray = np.flatnonzero(np.abs(fractions - levels[nearest]) > DC_LEVEL_TOLERANCE)
+    if stray.size:
+        raise ValueError(f"{path}: input {fractions[stray[0]]:+.4f} FS at sample {stray[0]} is no level of {levels}")
+
+    # split into runs of one level and drop each run's settling cycles
+    changes = np.flatnonzero(np.diff(nearest)) + 1
+    records = {}
+    for first, last in zip(np.r_[0, changes], np.r_[changes, nearest.size] - 1):
+        name = names[nearest[first]]
+        if name in records:
+            raise ValueError(f"{path}: level {name} comes back after another level")
+        start = first + DC_SETTLE - 1
+        if last - start < DC_CYCLES_LEAST:
+            raise ValueError(f"{path}: {max(last - start, 0)} counted cycles at level {name}, fewer than {DC_CYCLES_LEAST}")
+        records[name] = (start, last)
+    missing = [name for name in names if name not in records]
+    if missing:
+        raise ValueError(f"{path}: no record at level {', '.join(missing)}")
+    return records
+
+
+def first_integrator_gain(cells):
+    """Differential gain of integrator 1, sampling over integrating capacitance, from the simulated netlist.
+
+    The MIM units count by area and edge, and an extraction adds its wire couplings:
+    a bottom plate's coupling to a top plate moves charge with the sampled input,
+    and an output's coupling to a virtual ground adds to the integrating capacitor.
+    A coupling to the other side's node counts against the gain.
+    """
+    if not cells.is_file():
+        raise ValueError(f"{cells}: no such file")
+    text = cells.read_text()
+    devices = subcircuit_devices(text, "integrator1")
+    if devices is None:
+        raise ValueError(f"{cells}: no subcircuit integrator1")
+    couplings = mim_units(devices, cells) + wire_couplings(text)
+
+    # sum the capacitance between two groups of nets
+    def between(first, second):
+        return sum(value for nets, value in couplings if len(nets) == 2 and nets & first and nets & second)
+
+    bottoms = {"p": {"b0p", "b1p"}, "n": {"b0n", "b1n"}}
+    sides = {"sampling p": between(bottoms["p"], {"tp"}), "sampling n": between(bottoms["n"], {"tn"}),
+             "integrating p": between({"y1p"}, {"vgp"}), "integrating n": between({"y1n"}, {"vgn"})}
+    missing = [name for name, value in sides.items() if not value > 0]
+    if missing:
+        raise ValueError(f"{cells}: no cap_cmim of integrator1 as its {', '.join(missing)} capacitor")
+    sampling = (sides["sampling p"] - between(bottoms["n"], {"tp"})
+                + sides["sampling n"] - between(bottoms["p"], {"tn"})) / 2
+    integrating = (sides["integrating p"] - between({"y1n"}, {"vgp"})
+                   + sides["integrating n"] - between({"y1p"}, {"vgn"})) / 2
+    return sampling / integrating
+
+
+def mim_units(devices, cells):
+    """({net, net}, farads) of every cap_cmim instance of a subcircuit."""
+    units = []
+    for fields in devices.values():
+        if len(fields) < 3 or fields[2] != "cap_cmim":
+            continue
+        keys = dict(field.split("=", 1) for field in fields[3:] if "=" in field)
+        if "w" not in keys or "l" not in keys:
+            raise ValueError(f"{cells}: a cap_cmim of integrator1 has no w or l")
+        width, length = spice_number(keys["w"]), spice_number(keys["l"])
+        units.append(({fields[0], fields[1]}, CMIM_AREA_F_M2 * width * length + CMIM_EDGE_F_M * 2 * (width + length)))
+    return units
+
+
+def wire_couplings(text):
+    """({net, net}, farads) of every plain capacitor line of integrator 1 in a netlist."""
+    found = []
+    inside = False
+    for line in text.splitlines():
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "integrator1"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0][0] == "c":
+            if len(fields) < 4:
+                raise ValueError(f"cannot read capacitor line '{line.strip()}'")
+            found.append(({fields[1], fields[2]}, spice_number(fields[3])))
+    return found
 
 
 def worst(errors):

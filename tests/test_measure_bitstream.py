@@ -4,9 +4,9 @@ import math
 
 import numpy as np
 import pytest
-from ideal_modulator import modulate
+from ideal_modulator import modulate, modulate_with_states
 
-from measure import bits_from_levels, error_pct, sinc2_density, sndr_db, spectrum_dbfs
+from measure import bits_from_levels, error_pct, sndr_db, spectrum_dbfs, state_corrected_density
 from measure.bitstream import noise_bins
 
 LENGTH = 4096
@@ -105,31 +105,44 @@ def test_spectrum_reads_dbfs():
     assert level[SIGNAL_BIN + 2] < -250
 
 
-def test_sinc2_weights_and_placement():
-    bits = -np.ones(256)
-    assert sinc2_density(bits) == pytest.approx(-1.0)
-
-    # the first sample carries no weight, the second 1/16384, sample 128 the peak 1/128
-    first = bits.copy()
-    first[0] = 1.0
-    assert sinc2_density(first) == pytest.approx(-1.0)
-    second = bits.copy()
-    second[1] = 1.0
-    assert sinc2_density(second) == pytest.approx(-1.0 + 2 / 16384)
-    peak = bits.copy()
-    peak[128] = 1.0
-    assert sinc2_density(peak) == pytest.approx(-1.0 + 2 / 128)
-
-    with pytest.raises(ValueError, match="even"):
-        sinc2_density(bits[:255])
+def corrected_error(level, cycles=32, start=64, polarity=1.0, scale=1.0):
+    bits, states = modulate_with_states(np.full(start + cycles + 1, level))
+    first = states[start, 0]
+    last = states[start + cycles, 0]
+    record = bits[start + 1:start + cycles + 1]
+    return error_pct(state_corrected_density(record, polarity * first, polarity * last, 0.2 * scale, 0.6), level)
 
 
-@pytest.mark.parametrize("level, limit", [(0.5, 1e-9), (-0.5, 1e-9), (0.3, 0.02)])
-def test_sinc2_density_of_ideal_modulator(level, limit):
-    bits = modulate(np.full(256 + 256, level))[256:]
-    error = error_pct(sinc2_density(bits), level)
-    print(f"DC {level:+.2f} FS: sinc2 error {error:.4f} %, plain mean error {error_pct(bits.mean(), level):.4f} %")
-    assert error < limit
+@pytest.mark.parametrize("level", [-0.5, 0.5, 0.37])
+def test_state_corrected_density_of_the_loop(level):
+    error = corrected_error(level)
+    print(f"DC {level:+.2f} FS over 32 cycles: corrected error {error:.2e} %FS")
+    assert error < 0.01
+
+
+def test_state_correction_catches_sign_and_scale():
+    # the +-0.5 FS records repeat every four cycles and need no correction, while
+    # this 0.37 FS record ends far from its start
+    bits, _ = modulate_with_states(np.full(73, 0.37))
+    plain = error_pct(bits[41:73].mean(), 0.37)
+    print(f"0.37 FS over 32 cycles from cycle 41: plain count error {plain:.3f} %FS")
+    assert plain > 5
+    assert corrected_error(0.37, start=40) < 0.01
+    assert corrected_error(0.37, start=40, polarity=-1.0) > 10
+    assert corrected_error(0.37, start=40, scale=2.0) > 2
+    assert corrected_error(0.37, start=40, scale=0.5) > 5
+
+
+def test_state_corrected_density_refuses_bad_input():
+    bits = np.r_[np.ones(16), -np.ones(16)]
+    with pytest.raises(ValueError, match="not finite"):
+        state_corrected_density(bits, 0.0, float("nan"), 0.2, 0.6)
+    with pytest.raises(ValueError, match="positive"):
+        state_corrected_density(bits, 0.0, 0.1, 0.0, 0.6)
+    with pytest.raises(ValueError, match=r"\+1 or -1"):
+        state_corrected_density(np.r_[bits[:-1], 0.5], 0.0, 0.1, 0.2, 0.6)
+    with pytest.raises(ValueError, match="too short"):
+        state_corrected_density(bits[:1], 0.0, 0.1, 0.2, 0.6)
 
 
 def test_error_pct_is_in_percent():

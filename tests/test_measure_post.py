@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from ideal_modulator import modulate
+from ideal_modulator import modulate, modulate_with_states
 
 from measure import post, sndr_db
 
@@ -83,21 +83,96 @@ def test_modulator_record_bench_checks_the_record(tmp_path, monkeypatch, capsys)
     assert code == 1 and "clock period" in error
 
 
+DC_CELLS = """* integrator 1 as an extraction gives it, with one dummy unit
+.subckt integrator1 vinp vinn y1p y1n vss
+X0 vss vss cap_cmim l=12.86u w=12.86u
+""" + "".join(f"X{index} tp b{0 if index == 1 else 1}p cap_cmim l=12.86u w=12.86u\n" for index in range(1, 5)) + \
+    "".join(f"X{index} tn b{0 if index == 5 else 1}n cap_cmim w=12.86u l=12.86u\n" for index in range(5, 9)) + \
+    "".join(f"X{index} vgp y1p cap_cmim l=12.86u w=12.86u\nX{index + 20} vgn y1n cap_cmim l=12.86u w=12.86u\n"
+            for index in range(10, 30)) + ".ends\n"
+
+
+def write_dc_record(folder, low, high, settle_low=36, cycles=36, columns=None, cells=DC_CELLS):
+    """The dc deck's states.txt: 36 cycles at each level, one sample at the end of every cycle."""
+    inputs = np.r_[np.full(200, low), np.full(settle_low, low), np.full(cycles, high)]
+    bits, states = modulate_with_states(inputs)
+    keep = slice(200, None)
+    time = (np.arange(inputs.size - 200) + 14) * PERIOD - 20e-9
+    table = {
+        "v(dout)": VDD / 2 + VDD / 2 * bits[keep],
+        "y1": states[keep, 0],
+        "y2": states[keep, 1],
+        "vin": 0.6 * inputs[keep],
+    }
+    table.update(columns or {})
+    write_wrdata(folder / "states.txt", ("time", time), {name: value for name, value in table.items() if value is not None})
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+
+
+def run_dc(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VREFP", "0.9")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.3")
+    return run_post(folder, "dc", monkeypatch, capsys)
+
+
 @pytest.mark.parametrize("low, high", [(-0.497, 0.5), (-0.5, 0.492)])
 def test_dc_bench_reports_the_worse(tmp_path, monkeypatch, capsys, low, high):
-    # 128 samples at the low level, 8 settling and 128 at the high level; the
-    # sinc2 density of 128 samples resolves about 0.15 %FS of an ideal modulator
-    inputs = np.r_[np.full(384, low), np.full(8, high), np.full(128, high)]
-    write_bits(tmp_path / "bits.txt", inputs)
-    code, figures, _ = run_post(tmp_path, "dc", monkeypatch, capsys)
+    write_dc_record(tmp_path, low, high)
+    code, figures, _ = run_dc(tmp_path, monkeypatch, capsys)
     assert code == 0
+    assert figures["cycles_low"] == figures["cycles_high"] == 32
 
+    # the states take the quantisation residual out of a 32-cycle count
     expected_low = 100 * abs(low + 0.5)
     expected_high = 100 * abs(high - 0.5)
-    assert figures["error_low_pct"] == pytest.approx(expected_low, abs=0.2)
-    assert figures["error_high_pct"] == pytest.approx(expected_high, abs=0.2)
+    assert figures["error_low_pct"] == pytest.approx(expected_low, abs=0.01)
+    assert figures["error_high_pct"] == pytest.approx(expected_high, abs=0.01)
     assert figures["error_pct"] == max(figures["error_low_pct"], figures["error_high_pct"])
-    assert figures["error_pct"] == pytest.approx(max(expected_low, expected_high), abs=0.2)
+
+
+def test_dc_bench_counts_the_cycles_after_settling(tmp_path, monkeypatch, capsys):
+    # 0.492 FS leaves the state of the 40-cycle record far from where it began
+    write_dc_record(tmp_path, -0.5, 0.492, cycles=44)
+    code, figures, _ = run_dc(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["cycles_low"] == 32 and figures["cycles_high"] == 40
+    assert figures["count_error_high_pct"] > 3
+    assert figures["error_high_pct"] == pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("columns, cells, message", [
+    ({"y1": None}, DC_CELLS, "y1"),
+    ({"y1": np.full(72, np.nan)}, DC_CELLS, "not finite"),
+    ({"vin": np.full(72, 0.1)}, DC_CELLS, "no level"),
+    ({}, None, "cells.spice"),
+    ({}, DC_CELLS.replace("vgp y1p", "vgp y1x"), "no cap_cmim"),
+])
+def test_dc_bench_refuses_a_bad_record(tmp_path, monkeypatch, capsys, columns, cells, message):
+    write_dc_record(tmp_path, -0.5, 0.5, columns=columns, cells=cells)
+    code, _, error = run_dc(tmp_path, monkeypatch, capsys)
+    assert code == 1 and message in error
+
+
+def test_first_integrator_gain_takes_the_wire_couplings(tmp_path):
+    # a MIM unit of 12.86 um by 12.86 um at 1.5 fF/um2 and 40 aF/um of edge
+    unit = 1.5e-3 * 12.86e-6**2 + 40e-12 * 4 * 12.86e-6
+    cells = tmp_path / "cells.spice"
+    cells.write_text(DC_CELLS)
+    assert post.first_integrator_gain(cells) == pytest.approx(0.2, rel=1e-12)
+
+    # same-side couplings add, cross couplings subtract
+    couplings = "C1 b0p tp 10f\nC2 b1n tp 4f\nC3 y1p vgp 50f\nC4 vgn y1p 20f\n"
+    cells.write_text(DC_CELLS.replace(".ends", couplings + ".ends"))
+    expected = (4 * unit + 3e-15) / (20 * unit + 15e-15)
+    assert post.first_integrator_gain(cells) == pytest.approx(expected, rel=1e-9)
+    assert expected < 0.2
+
+
+def test_dc_bench_needs_32_cycles_a_level(tmp_path, monkeypatch, capsys):
+    write_dc_record(tmp_path, -0.5, 0.5, settle_low=20)
+    code, _, error = run_dc(tmp_path, monkeypatch, capsys)
+    assert code == 1 and "fewer than 32" in error
 
 
 def test_settling_bench(tmp_path, monkeypatch, capsys):
