@@ -8,9 +8,9 @@ mimcapdelta transient accuracy of the project's simulator settings
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .csparam half={vdd/2}
 
-* chain of six minimum inverters on a supply of its own, edges at 3 ns and in p2 of cycle 16
+* chain of six minimum inverters on a supply of its own, edges at 3 ns, 9 ns and in p2 of cycle 16
 vchain vchain 0 {vdd}
-vcin cins 0 pwl(0 0 3n 0 5n {vdd} 20n {vdd} 22n 0
+vcin cins 0 pwl(0 0 3n 0 5n {vdd} 9n {vdd} 11n 0
 + {16.7*period} 0 {16.7*period+2n} {vdd} {16.85*period} {vdd} {16.85*period+2n} 0)
 rcin cins c0 1k
 xc1 c1 c0 vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -61,7 +61,7 @@ cout dout 0 50f
 
 .control
 * reference: the first chain edges with steps of 2 ps
-tran 2p 30n 0 2p
+tran 2p 14n 0 2p
 meas tran reference_rise trig v(c0) val=$&half rise=1 targ v(c6) val=$&half rise=1
 meas tran reference_fall trig v(c0) val=$&half fall=1 targ v(c6) val=$&half fall=1
 set reference_rise = $&reference_rise
