@@ -6,8 +6,11 @@ mimcapdelta modulator, -6 dBFS sine, 4096-cycle record
 
 * record: 4096 cycles after 32 of start-up, sampled at three quarters of each cycle
 .include modulator_sine.inc
+.param stop={start+4095*period} part_length={512*period}
+.csparam stop={stop} part_length={part_length}
 
 .save v(dout)
+.tran {period} {stop} {start} 40n
 
 .control
 * keep to one thread, also when run by hand
@@ -18,16 +21,15 @@ set wr_singlescale
 * Run the record in eight parts of 512 cycles. After each part the bits so far,
 * the part's number and a snapshot are written, so that an interrupted record can
 * be resumed from its last part with scripts/record.py.
-let start = 63.96484375u
 let part = 1
-let until = start + 512 * 1.953125u
+let until = start + part_length
 stop when time > $&until
-tran 1.953125u 8.06201171875m 63.96484375u 40n
+run
 while part < 8
 
   * A run that stopped early also returns here, so check the time reached first.
   let reached = time[length(time) - 1]
-  if reached < until - 1.953125u
+  if reached < until - period
     echo "record: error, the run stopped at $&reached s before part $&part ended"
     quit 1
   end
@@ -41,7 +43,7 @@ while part < 8
   delete all
   let part = part + 1
   if part < 8
-    let until = start + part * 512 * 1.953125u
+    let until = start + part * part_length
     stop when time > $&until
   end
   resume
@@ -49,7 +51,7 @@ end
 
 * whole bitstream, one sample a cycle after the comparator has decided
 let reached = time[length(time) - 1]
-if reached < 8.06201171875m
+if reached < stop
   echo "record: error, the run stopped at $&reached s in the last part"
   quit 1
 end

@@ -1,9 +1,15 @@
 * whole modulator with its -6 dBFS sine, supplies, clock and controls
 
+* Records start at three quarters of cycle 32, in p2, where dout holds its decision.
+* The 64-cycle window of the modulator bench is centred on the positive peak of the
+* sine, so that the loads and swings there are those of +0.5 FS. The phase does not
+* change the SNDR of the coherent 4096-cycle record.
 .param period=1.953125u fin={5/(4096*period)} amp=0.15
+.param start={32.75*period} window={64*period} centre={start+window/2}
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 
 .csparam vsupply={vdd} vreferencep={vrefp} vreferencen={vrefn}
+.csparam period={period} start={start}
 
 * supplies and references, ramped together
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -22,8 +28,8 @@ ccm vcm 0 20p
 iib ibias 0 pwl(0 0 10u 500n)
 
 * input, through the source impedance
-binp inps 0 v = min(1, time/10u) * ({vcm} + {amp}*sin(2*pi*{fin}*time))
-binn inns 0 v = min(1, time/10u) * ({vcm} - {amp}*sin(2*pi*{fin}*time))
+binp inps 0 v = min(1, time/10u) * ({vcm} + {amp}*cos(2*pi*{fin}*(time-{centre})))
+binn inns 0 v = min(1, time/10u) * ({vcm} - {amp}*cos(2*pi*{fin}*(time-{centre})))
 rinp inps vinp 1k
 rinn inns vinn 1k
 

@@ -34,6 +34,9 @@ CHOP_FROM_S = 8 / CLOCK_HZ
 CHOP_PERIODS_LEAST = 12
 MODULATOR_TRANSITIONS_LEAST = 8
 MODULATOR_CYCLES_LEAST = 32
+# The loop's states are defined at the end of p2, so the integrators are read 20 ns
+# before each rising clk edge, not in the middle of p2.
+MODULATOR_STATE_LEAD_S = 20e-9
 LOOPS = {"ota1": "ota1_dm", "ota1_cm": "ota1_cm", "ota2": "ota2_dm", "ota2_cm": "ota2_cm"}
 
 
@@ -67,7 +70,7 @@ def read_bits(folder, name, samples, vdd):
 
 
 def modulator(folder, vdd):
-    """clk-to-dout delays and the charge that each input pin takes in a clock cycle."""
+    """clk-to-dout delays, integrator peaks and the charge that each input pin takes in a clock cycle."""
     path, table = load(folder, "wave.txt")
     time = next(iter(table.values()))
     clock = vector(table, "clk", path)
@@ -92,9 +95,20 @@ def modulator(folder, vdd):
     runts = int(np.count_nonzero(np.bincount(cycle) > 1))
     progress(f"{runts} clock cycles in which dout crosses half the supply more than once")
 
+    # integrator states at the end of p2, once a cycle
+    ends = edges - MODULATOR_STATE_LEAD_S
+    ends = ends[ends > time[0]]
+    if ends.size < MODULATOR_CYCLES_LEAST:
+        raise ValueError(f"{path}: {ends.size} ends of p2, fewer than {MODULATOR_CYCLES_LEAST}")
+    states = {name: np.interp(ends, time, vector(table, name, path)) for name in ("y1", "y2", "y1high")}
+    progress(f"integrators read at {ends.size} ends of p2, {MODULATOR_STATE_LEAD_S * 1e9:g} ns before clk rises")
+
     # input charge over each whole cycle between rising clk edges
     charges = np.concatenate([charge_per_cycle(time, vector(table, name, path), edges) for name in ("iinp", "iinn")])
     return {
+        "y1_peak": np.max(np.abs(states["y1"])),
+        "y2_peak": np.max(np.abs(states["y2"])),
+        "y1_side_high": np.max(states["y1high"]),
         "clk_to_dout_least_ns": delays.min() * 1e9,
         "clk_to_dout_largest_ns": delays.max() * 1e9,
         "dout_transitions": delays.size,

@@ -32,19 +32,28 @@ LOGIC_SOURCES = {"RTL", "routed logic"}
 MODULATOR_FIGURES = [
     ("power_uw", "supply power, vdd and vddd", "uW", "largest"),
     ("clock_power_uw", "clock generator and drivers (vddd)", "uW", "largest"),
-    ("vrefp_current_na", "current drawn from vrefp", "nA", "largest"),
-    ("vrefn_current_na", "current drawn from vrefn", "nA", "largest"),
-    ("vcm_current_na", "current drawn from vcm", "nA", "largest"),
-    ("vrefp_charge_fc", "charge from vrefp per clock cycle", "fC", "largest"),
-    ("vrefn_charge_fc", "charge from vrefn per clock cycle", "fC", "largest"),
-    ("vcm_charge_fc", "charge from vcm per clock cycle", "fC", "largest"),
-    ("vinp_current_na", "average current into vinp", "nA", "largest"),
-    ("vinn_current_na", "average current into vinn", "nA", "largest"),
-    ("input_charge_rms_fc", "charge into an input pin per cycle, rms", "fC", "largest"),
-    ("input_charge_largest_fc", "charge into an input pin per cycle, largest", "fC", "largest"),
+    ("input_least_fs", "differential input over the record, least", "FS", "least"),
+    ("input_largest_fs", "differential input over the record, largest", "FS", "largest"),
+    ("vrefp_current_na", "current drawn from vrefp at +0.5 FS", "nA", "largest"),
+    ("vrefn_current_na", "current drawn from vrefn at +0.5 FS", "nA", "largest"),
+    ("vcm_current_na", "current drawn from vcm at +0.5 FS", "nA", "largest"),
+    ("vrefp_charge_fc", "charge from vrefp per clock cycle at +0.5 FS", "fC", "largest"),
+    ("vrefn_charge_fc", "charge from vrefn per clock cycle at +0.5 FS", "fC", "largest"),
+    ("vcm_charge_fc", "charge from vcm per clock cycle at +0.5 FS", "fC", "largest"),
+    ("vinp_current_na", "average current into vinp at +0.5 FS", "nA", "largest"),
+    ("vinn_current_na", "average current into vinn at +0.5 FS", "nA", "largest"),
+    ("input_charge_rms_fc", "charge into an input pin per cycle at +0.5 FS, rms", "fC", "largest"),
+    ("input_charge_largest_fc", "charge into an input pin per cycle at +0.5 FS, largest", "fC", "largest"),
+    ("y1_peak", "integrator 1 output at the end of p2, largest differential", "V", "largest"),
+    ("y2_peak", "integrator 2 output at the end of p2, largest differential", "V", "largest"),
+    ("y1_side_high", "integrator 1 output at the end of p2, highest single side", "V", "largest"),
     ("clk_to_dout_least_ns", "clk to dout, least delay", "ns", "least"),
     ("clk_to_dout_largest_ns", "clk to dout, largest delay", "ns", "largest"),
 ]
+
+# where the bench's loads and peaks were taken
+MODULATOR_LEVEL = ("The bench records 64 cycles centred on the positive peak of the -6 dBFS sine, where the input is "
+                   "+0.5 FS. At the negative peak vrefp and vrefn swap their figures, because the circuit is symmetric.")
 
 STATUSES = {"pass": "met", "fail": "missed", "error": "no value"}
 
@@ -145,6 +154,7 @@ def read_bench_figures(folder):
 
     A corner without a run folder did not run the bench, and a figure that
     neither log prints is left out, while a figure printed without a number fails.
+    A run without the input level is of an earlier deck and fails.
     """
     names = {name for name, *_ in MODULATOR_FIGURES}
     figures = {}
@@ -154,6 +164,7 @@ def read_bench_figures(folder):
             continue
         if not (run / "run.log").is_file():
             raise ValueError(f"{run / 'run.log'}: no such file")
+
         printed = {}
         for log in (run / "run.log", run / "post.log"):
             if not log.is_file():
@@ -162,6 +173,10 @@ def read_bench_figures(folder):
                 match = re.match(r"\s*(\w+)\s*=\s*(\S*)", line)
                 if match and match.group(1) in names:
                     printed[match.group(1)] = number(match.group(2), f"{log}: {match.group(1)}")
+
+        # a run without the input level recorded another part of the sine
+        if "input_largest_fs" not in printed:
+            raise ValueError(f"{run / 'run.log'}: no input_largest_fs, so not a run of the bench at the positive peak")
         figures[corner] = printed
     if not figures:
         raise ValueError(f"{folder}: the modulator bench ran at no corner")
@@ -175,7 +190,7 @@ def worst(values, rule):
 
 
 def modulator_table(figures):
-    """Power, loads and clk-to-dout delay of the modulator bench at every corner, with the worst of them."""
+    """Power, loads, integrator peaks and clk-to-dout delay of the modulator bench at every corner, with the worst of them."""
     lines = ["| figure | unit | " + " | ".join(CORNERS) + " | worst |", "|---" * (3 + len(CORNERS)) + "|"]
     for name, quantity, unit, rule in MODULATOR_FIGURES:
         found = [figures[corner][name] for corner in CORNERS if name in figures.get(corner, {})]
@@ -247,7 +262,7 @@ def main(argv=None):
         text = arguments.document.read_text()
         text = replace(text, RESULTS, f"Figures from {arguments.run}{ended}.\n\n"
                        f"{table(values, limits, statuses, arguments.extracted)}", arguments.document)
-        text = replace(text, MODULATOR, f"Figures of the modulator bench from {arguments.run}.\n\n"
+        text = replace(text, MODULATOR, f"Figures of the modulator bench from {arguments.run}. {MODULATOR_LEVEL}\n\n"
                        f"{modulator_table(bench)}", arguments.document)
         arguments.document.write_text(text)
     except (ValueError, OSError) as error:

@@ -349,7 +349,7 @@ def test_accuracy_bench_needs_a_long_record(tmp_path, monkeypatch, capsys):
     assert "fewer than 12" in error
 
 
-def write_wave(path, delays, charge=(40e-15, -25e-15), cycles=40, drop=None, runts=()):
+def write_wave(path, delays, charge=(40e-15, -25e-15), cycles=40, drop=None, runts=(), integrators=None):
     # clk rises at 20 ns into each period; dout toggles once a cycle after its delay, cycling through delays
     time = np.arange(0, cycles * PERIOD, 1e-9)
     phase = (time - 20e-9) / PERIOD
@@ -366,7 +366,8 @@ def write_wave(path, delays, charge=(40e-15, -25e-15), cycles=40, drop=None, run
     # each pin takes its charge in a 100 ns pulse after p1 rises, alternating in sign
     pulse = (phase % 1 > 0.1) & (phase % 1 < 0.1 + 100e-9 / PERIOD)
     sign = np.where(cycle % 2 == 0, 1.0, -1.0)
-    columns = {"v(clk)": clk, "v(dout)": dout, "y1": 0.1 * np.sin(phase), "y2": 0.2 * np.cos(phase),
+    y1, y2 = integrators(phase) if integrators else (0.1 * np.sin(phase), 0.2 * np.cos(phase))
+    columns = {"v(clk)": clk, "v(dout)": dout, "y1": y1, "y2": y2, "y1high": 0.6 + np.abs(y1) / 2,
                "iinp": pulse * sign * charge[0] / 100e-9, "iinn": pulse * sign * charge[1] / 100e-9}
     if drop:
         del columns[drop]
@@ -404,7 +405,29 @@ def test_modulator_bench_measures_from_the_rising_edge(tmp_path, monkeypatch, ca
     assert figures["clk_to_dout_least_ns"] == pytest.approx(1200, abs=1)
 
 
-@pytest.mark.parametrize("drop, message", [("v(dout)", "no vector 'dout'"), ("iinn", "no vector 'iinn'")])
+def ends_of_p2(phase):
+    # integrators that swing far in p1 and mid-p2 and end each p2 on a known state
+    cycle = np.floor(phase).astype(int)
+    within = phase % 1
+    y1_end = np.where(cycle == 17, -0.2, 0.05 + 0.002 * cycle)
+    y2_end = np.where(cycle == 30, 0.3, -0.1 - 0.001 * cycle)
+    y1 = np.where(within < 0.5, 0.5, np.where(within < 0.9, 0.35, y1_end))
+    y2 = np.where(within < 0.5, -0.6, np.where(within < 0.9, -0.45, y2_end))
+    return y1, y2
+
+
+def test_modulator_bench_reads_the_integrators_at_the_end_of_p2(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path / "wave.txt", [40e-9], integrators=ends_of_p2)
+    code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)
+    assert code == 0, error
+    # the largest state of either sign, never the swing in p1 or mid-p2
+    assert figures["y1_peak"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["y2_peak"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["y1_side_high"] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("drop, message", [("v(dout)", "no vector 'dout'"), ("iinn", "no vector 'iinn'"),
+                                           ("y1high", "no vector 'y1high'")])
 def test_modulator_bench_needs_every_vector(tmp_path, monkeypatch, capsys, drop, message):
     write_wave(tmp_path / "wave.txt", [40e-9], drop=drop)
     code, figures, error = run_post(tmp_path, "modulator", monkeypatch, capsys)

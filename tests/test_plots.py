@@ -12,11 +12,14 @@ ROOT = Path(__file__).resolve().parent.parent
 TITLE = "schematic at tt, a test run"
 
 
-def write_wave(path, names=("v(clk)", "v(dout)", "y1", "y2")):
+def write_wave(path, names=("v(clk)", "v(dout)", "y1", "y2"), clock=True):
     time = np.linspace(0, 20e-6, 400)
     lines = [" time " + " ".join(names)]
     for value in time:
-        lines.append(f" {value:.8e}" + "".join(f" {np.sin(index * 1e6 * value):.8e}" for index, _ in enumerate(names)))
+        # a clock of 2 us, then sines of rising frequency
+        levels = [np.sin(index * 1e6 * value) for index, _ in enumerate(names)]
+        levels[0] = 1.2 * (value % 2e-6 < 1e-6) if clock else 0.0
+        lines.append(f" {value:.8e}" + "".join(f" {level:.8e}" for level in levels))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -46,6 +49,13 @@ def test_waveform_plot_refuses(tmp_path, names, title, message):
     write_wave(tmp_path / "wave.txt", names)
     result = plot(["-m", "scripts.plot_waveform", str(tmp_path / "wave.txt"), str(tmp_path / "wave.png"), title], tmp_path)
     assert result.returncode != 0 and message in result.stderr
+    assert not (tmp_path / "wave.png").exists()
+
+
+def test_waveform_plot_needs_clock_edges(tmp_path):
+    write_wave(tmp_path / "wave.txt", clock=False)
+    result = plot(["-m", "scripts.plot_waveform", str(tmp_path / "wave.txt"), str(tmp_path / "wave.png"), TITLE], tmp_path)
+    assert result.returncode != 0 and "no rising clk edge" in result.stderr
     assert not (tmp_path / "wave.png").exists()
 
 

@@ -1,5 +1,6 @@
 """Record resumption tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import record  # noqa: E402
 
 from test_measure_post import write_wrdata  # noqa: E402
 
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 SAMPLES = record.PARTS * record.PART_CYCLES
 TIMES = record.START_S + record.PERIOD_S * np.arange(SAMPLES)
 
@@ -54,3 +56,19 @@ def test_merge_takes_each_sample_from_the_latest_run(tmp_path):
 def test_merge_needs_bits(tmp_path):
     with pytest.raises(ValueError, match="no bits_from"):
         record.merge(tmp_path)
+
+
+def test_record_deck_shares_the_sine_and_the_window():
+    source = (BENCHES / "modulator_sine.inc").read_text()
+    deck = (BENCHES / "modulator_record.sp").read_text()
+    print("checking the record deck against modulator_sine.inc and scripts/record.py")
+    for name in ("modulator.sp", "modulator_record.sp"):
+        assert re.search(r"^\.include modulator_sine\.inc$", (BENCHES / name).read_text(), re.M), name
+
+    # the resumed parts must continue on the grid of the first run
+    period = float(re.search(r"period=([0-9.]+)u\b", source).group(1)) * 1e-6
+    start = float(re.search(r"start=\{([0-9.]+)\*period\}", source).group(1)) * period
+    assert record.PERIOD_S == pytest.approx(period, rel=1e-12)
+    assert record.START_S == pytest.approx(start, rel=1e-12)
+    assert f"stop={{start+{SAMPLES - 1}*period}}" in deck
+    assert f"part_length={{{record.PART_CYCLES}*period}}" in deck

@@ -78,9 +78,30 @@ def test_modulator_table_picks_the_worst_corner(tmp_path, swap):
     table = rows((tmp_path / "sheet.md").read_text())
     tt, fast = ("20.28", "24.66") if not swap else ("24.66", "20.28")
     assert table["supply power, vdd and vddd"].endswith(f" | {tt} | not run | not run | {fast} | 24.66 |")
-    assert table["current drawn from vrefn"].endswith(" | -131 |")
+    assert table["current drawn from vrefn at +0.5 FS"].endswith(" | -131 |")
     assert table["clk to dout, least delay"].endswith(" | 24.75 |")
     assert table["clk to dout, largest delay"].endswith(" | 48.25 |")
+
+
+def test_modulator_table_names_the_level_and_the_integrator_peaks(tmp_path):
+    write_case(tmp_path)
+    assert run(tmp_path) == 0
+    text = (tmp_path / "sheet.md").read_text()
+    assert "centred on the positive peak of the -6 dBFS sine, where the input is +0.5 FS" in text
+    assert "vrefp and vrefn swap their figures" in text
+    table = rows(text)
+    assert table["differential input over the record, least"].endswith(" | 0.485 | not run | not run | 0.485 | 0.485 |")
+    assert table["integrator 1 output at the end of p2, largest differential"].endswith(
+        " | 0.31 | not run | not run | 0.325 | 0.325 |")
+    assert table["integrator 2 output at the end of p2, largest differential"].endswith(" | 0.245 | not run | not run | 0.26 | 0.26 |")
+    assert table["integrator 1 output at the end of p2, highest single side"].endswith(" | 0.76 |")
+
+
+def test_modulator_table_refuses_a_run_without_the_input_level(tmp_path):
+    # a run of the deck that recorded the rising slope of the sine printed no input level
+    log = write_case(tmp_path) / "spec" / "modulator" / "fast_hot" / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("input_")) + "\n")
+    assert run(tmp_path) == 1
 
 
 def test_modulator_table_marks_missing_corners_and_figures(tmp_path):
@@ -91,7 +112,7 @@ def test_modulator_table_marks_missing_corners_and_figures(tmp_path):
     (bench / "tt" / "post.log").unlink()
     assert run(tmp_path) == 0
     table = rows((tmp_path / "sheet.md").read_text())
-    assert table["current drawn from vcm"].endswith(" | -4 | not run | not run | no figure | -4 |")
+    assert table["current drawn from vcm at +0.5 FS"].endswith(" | -4 | not run | not run | no figure | -4 |")
     assert table["clk to dout, largest delay"].endswith(" | no figure | not run | not run | 40.5 | 40.5 |")
 
 
