@@ -32,12 +32,12 @@ echo "clock_power_uw = $&clock_uw"
 echo "clock_share_pct = $&clock_share_pct"
 echo "reference_power_uw = $&reference_uw"
 
-* input level over the record, in FS of plus and minus 2 (vrefp - vrefn)
+* input level over the record, in FS of plus and minus (vrefp - vrefn)
 let vin = v(inps) - v(inns)
 meas tran vin_least min vin from=start to=stop
 meas tran vin_largest max vin from=start to=stop
-let input_least_fs = vin_least / (2 * (vreferencep - vreferencen))
-let input_largest_fs = vin_largest / (2 * (vreferencep - vreferencen))
+let input_least_fs = vin_least / (vreferencep - vreferencen)
+let input_largest_fs = vin_largest / (vreferencep - vreferencen)
 echo "input_least_fs = $&input_least_fs"
 echo "input_largest_fs = $&input_largest_fs"
 
