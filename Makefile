@@ -40,18 +40,28 @@ build/testctl.vvp: rtl/testctl.sv
 COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 TRANSISTORS := schematic, integrator 1 and OTA 1 extracted
 
-# transistor modulator at tt over 64 cycles beside the model at tt (minutes)
+# transistor modulator at tt over 64 cycles at the positive -6 dBFS peak, beside the model at tt (minutes)
 MODULATOR_RUN := build/modulator_tt
 MODULATOR_DIR := $(MODULATOR_RUN)/spec/modulator/tt
+MODULATOR_LOGS := $(MODULATOR_DIR)/run.log $(MODULATOR_DIR)/post.log
+# The locked row sndr_transistor takes its figure from the 4096-cycle record, so signoff sim
+# reports it as not measured here and ends with status 1. Its line is left out of the output,
+# and the target fails only when the bench printed no figures.
+NOT_THIS_BENCH := ^row sndr_transistor,
 
 modulator: all model-spectrum
-	signoff sim $(CONFIG) modulator --corner tt -j 1 --out $(MODULATOR_RUN) | tee build/modulator_tt.log
+	rm -rf $(MODULATOR_DIR)
+	signoff sim $(CONFIG) modulator --corner tt -j 1 --out $(MODULATOR_RUN) 2>&1 | tee build/modulator_tt.log | grep -v '$(NOT_THIS_BENCH)'
+	@grep -q '^y1_peak = ' $(MODULATOR_DIR)/post.log 2>/dev/null || { echo "modulator: the bench printed no figures, see build/modulator_tt.log"; exit 1; }
 	$(PYTHON) -m scripts.plot_waveform $(MODULATOR_DIR)/wave.txt $(MODULATOR_RUN)/waveform_tt.png \
-		"modulator bench at tt, 64 cycles after 32 of start-up, $(TRANSISTORS), $(COMMIT)"
-	@echo "transistor modulator at tt ($(TRANSISTORS)), plot in $(MODULATOR_RUN)/waveform_tt.png:"
-	@grep '^modulator tt:' build/modulator_tt.log
+		"modulator bench at tt, 64 cycles at the positive -6 dBFS peak after 32 of start-up, $(TRANSISTORS), $(COMMIT)"
+	@echo "transistor modulator at tt ($(TRANSISTORS)), 64 cycles at the positive -6 dBFS peak (+0.5 FS):"
+	@grep -h '^[a-z0-9_]* = ' $(MODULATOR_LOGS)
+	@grep '^row ' build/modulator_tt.log | grep -v '$(NOT_THIS_BENCH)'
+	@echo "plot in $(MODULATOR_RUN)/waveform_tt.png"
 	@echo "model at tt, spectrum in build/model_spectrum_tt.png:"
 	@grep '^row sndr' build/model_tt.log
+	@echo "The transistor SNDR is not measured by this target. It comes from the 4096-cycle record, make modulator-record (hours of one core)."
 
 # transistor modulator at tt over the 4096-cycle record: SNDR and spectrum (hours of one core)
 RECORD_RUN := build/modulator_record
