@@ -27,7 +27,7 @@ C {lab_pin.sym} 1280 30 0 1 {name=l13 lab=fn}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 1280 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vdd}
-T {folding source, 8 x reference diode} 1320 40 0 0 0.2 0.2 {}
+T {folding source, 10 x reference diode} 1320 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M4 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 1 {name=l17 lab=fp}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vbp}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1280 170 0 1 {name=l37 lab=sp}
 C {lab_pin.sym} 1240 200 0 0 {name=l38 lab=cmg}
 C {lab_pin.sym} 1280 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1280 200 0 1 {name=l40 lab=vss}
-T {sink under CMFB, 16 x replica} 1320 240 0 0 0.2 0.2 {}
+T {sink under CMFB, 2 x replica} 1320 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=M10 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 1 {name=l41 lab=sn}
 C {lab_pin.sym} 1660 200 0 0 {name=l42 lab=cmg}
