@@ -26,6 +26,7 @@ LEVEL_DBFS = -6.0
 SELFTEST_VIN = 0.1
 SEEDS = tuple(range(1, 9))
 STEP_STARTS = (0.2e-6, 3.0e-6, 6.0e-6)
+SETTLE_START = 0.2e-6
 FAILURES = re.compile(r"(?m)^\s*(Error|ERROR)\b|failed!|[Tt]imestep too small|simulation\(s\) aborted")
 
 
@@ -119,14 +120,14 @@ def block_parameters(folder):
     for role, value in capacitors.items():
         progress(f"{role}: {value * 1e15:.1f} fF")
 
-    # loop time constants and gains with the p2 loads
-    ngspice(folder, "ota", render(DECKS / "ota.sp", header, netlist))
-    table = read_wrdata(folder / "ota_ac.txt")
-    frequency = next(iter(table.values()))
-    tau1, unity1, margin1 = extract.loop_time_constant(frequency, vector(table, "t1", "ota_ac.txt", complex_data=True))
-    tau2, unity2, margin2 = extract.loop_time_constant(frequency, vector(table, "t2", "ota_ac.txt", complex_data=True))
-    progress(f"OTA 1 loop: unity gain {unity1 / 1e6:.3f} MHz, margin {margin1:.1f} deg")
-    progress(f"OTA 2 loop: unity gain {unity2 / 1e6:.3f} MHz, margin {margin2:.1f} deg")
+    # settling time constants of both integrators with their p2 loads
+    ngspice(folder, "step", render(DECKS / "step.sp", header, netlist))
+    table = read_wrdata(folder / "ota_settle.txt")
+    time = next(iter(table.values()))
+    tau1, fit1 = extract.settling_time_constant(time, vector(table, "y1", "ota_settle.txt"), SETTLE_START)
+    tau2, fit2 = extract.settling_time_constant(time, vector(table, "y2", "ota_settle.txt"), SETTLE_START)
+    progress(f"integrator 1 settles with tau {tau1 * 1e9:.2f} ns (fit within {fit1:.1%})")
+    progress(f"integrator 2 settles with tau {tau2 * 1e9:.2f} ns (fit within {fit2:.1%})")
 
     # DC gain, swing and slew into the p2 loads
     ngspice(folder, "slew", render(DECKS / "slew.sp", header, netlist))

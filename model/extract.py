@@ -6,7 +6,6 @@ from decimal import Decimal
 
 import numpy as np
 
-from measure.loop import phase_margin
 from measure.transient import crossing_times
 
 # node pairs of each capacitor role, positive and negative side
@@ -117,10 +116,60 @@ def role_capacitance(sizes, unit):
             for role, sides in sizes.items()}
 
 
-def loop_time_constant(frequency, loop):
-    """Closed-loop time constant in seconds, 1 / (2 pi f_u) of the return ratio."""
-    unity, margin = phase_margin(frequency, loop)
-    return 1 / (2 * math.pi * unity), unity, margin
+def settling_time_constant(time, output, start, high=0.3, low=0.03, points=200):
+    """Time constant of the exponential tail of a step response that starts at start, seconds.
+
+    The final value is the mean over the last tenth of the record. The tail runs
+    from the last time the error exceeds high times the step to the first time
+    after it that the error falls below low times the step, so slewing and the
+    feedthrough at the edge are left out. log |error| is fitted with a line over
+    points samples spread evenly in time. Returns (tau, fit error), the latter
+    the largest deviation of the fitted exponential from the tail, relative.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.ndim != 1 or time.shape != output.shape or time.size < 20:
+        raise ValueError("the step response needs two equal arrays of 20 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output))):
+        raise ValueError("the step response holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not time[0] < start < time[-1]:
+        raise ValueError(f"the step at {start:.4g} s lies outside the record")
+
+    # step size from the values before the start and over the last tenth
+    final = float(np.mean(output[time >= time[-1] - 0.1 * (time[-1] - start)]))
+    step = final - float(np.interp(start, time, output))
+    if step == 0 or abs(step) < 1e-4 * max(1.0, float(np.max(np.abs(output)))):
+        raise ValueError(f"the output moves {step:.3g} after {start:.4g} s, no step")
+    error = (output - final) / step
+
+    # find the tail between the two fractions of the step
+    after = time > start
+    above = np.flatnonzero(after & (np.abs(error) > high))
+    if above.size == 0:
+        raise ValueError(f"the error never exceeds {high:g} of the step")
+    first = above[-1]
+    below = np.flatnonzero(np.abs(error[first:]) < low)
+    if below.size == 0:
+        raise ValueError(f"the output does not settle within {low:g} of the step")
+    last = first + below[0]
+    if time[last] >= time[-1] - 0.1 * (time[-1] - start):
+        raise ValueError("the tail reaches into the last tenth of the record, which sets the final value")
+
+    # fit log |error| over the tail, evenly in time
+    tail = np.linspace(time[first], time[last], points)
+    values = np.interp(tail, time, error)
+    if np.any(values * values[0] <= 0):
+        raise ValueError("the error changes sign within the tail")
+    slope, offset = np.polyfit(tail, np.log(np.abs(values)), 1)
+    if slope >= 0:
+        raise ValueError("the tail does not decay")
+    fitted = np.exp(offset + slope * tail)
+    deviation = float(np.max(np.abs(fitted - np.abs(values)) / np.abs(values)))
+    if deviation > 0.1:
+        raise ValueError(f"the tail is not exponential: the fit is off by {deviation:.0%}")
+    return float(-1 / slope), deviation
 
 
 def gain_and_swing(drive, output):

@@ -78,15 +78,55 @@ C4 y1n vgn 40f
         extract.wire_load(text.replace("vgn", "other"), OUTPUTS1)
 
 
-def test_time_constant_of_a_one_pole_loop():
-    # T = A / (1 + j f / fp) crosses one near A fp
-    frequency = np.logspace(3, 9, 241)
-    gain, pole = 800.0, 10e3
-    loop = gain / (1 + 1j * frequency / pole)
-    tau, unity, margin = extract.loop_time_constant(frequency, loop)
-    assert unity == pytest.approx(gain * pole, rel=0.01)
-    assert tau == pytest.approx(1 / (2 * math.pi * gain * pole), rel=0.01)
-    assert margin == pytest.approx(90, abs=1)
+def step_response(tau, slew=None, start=0.2e-6, step=-4e-3, end=2.2e-6):
+    """Feedthrough at the edge, an optional slewing ramp, then one pole of tau."""
+    time = np.linspace(0, end, 4401)
+    output = np.zeros_like(time)
+    after = time >= start
+    elapsed = time[after] - start
+    if slew is None:
+        output[after] = step * (1 - 2.5 * np.exp(-elapsed / tau))
+    else:
+        # slew until the error is slew * tau, then settle exponentially
+        ramp = (abs(step) - slew * tau) / slew
+        tail = step - np.sign(step) * slew * tau * np.exp(-(elapsed - ramp) / tau)
+        output[after] = np.where(elapsed < ramp, np.sign(step) * slew * elapsed, tail)
+    return time, output
+
+
+@pytest.mark.parametrize("tau", [15e-9, 50e-9, 120e-9])
+def test_settling_time_constant_of_one_pole(tau):
+    time, output = step_response(tau)
+    found, deviation = extract.settling_time_constant(time, output, 0.2e-6)
+    assert found == pytest.approx(tau, rel=0.01)
+    assert deviation < 0.01
+
+
+def test_settling_time_constant_after_slewing():
+    # 5 V/us slews 0.25 of 0.4 V in 50 ns, then settles with 30 ns from 0.15 V of error
+    time, output = step_response(30e-9, slew=5e6, step=0.4)
+    assert np.interp(0.24e-6, time, output) == pytest.approx(0.2)
+    found, _ = extract.settling_time_constant(time, output, 0.2e-6)
+    assert found == pytest.approx(30e-9, rel=0.01)
+
+
+def test_settling_time_constant_rejects_garbled_responses():
+    time, output = step_response(50e-9)
+    with pytest.raises(ValueError, match="no step"):
+        extract.settling_time_constant(time, np.zeros_like(time), 0.2e-6)
+    with pytest.raises(ValueError, match="outside the record"):
+        extract.settling_time_constant(time, output, 3e-6)
+    with pytest.raises(ValueError, match="not finite"):
+        extract.settling_time_constant(time, np.where(time > 1e-6, np.nan, output), 0.2e-6)
+    with pytest.raises(ValueError, match="equal arrays"):
+        extract.settling_time_constant(time, output[:-1], 0.2e-6)
+    with pytest.raises(ValueError, match="does not settle|last tenth"):
+        slow_time, slow_output = step_response(2e-6)
+        extract.settling_time_constant(slow_time, slow_output, 0.2e-6)
+    ringing = np.where(time > 0.2e-6, -4e-3 * (1 - np.exp(-(time - 0.2e-6) / 50e-9)
+                                             * np.cos(2 * np.pi * (time - 0.2e-6) / 100e-9)), 0)
+    with pytest.raises(ValueError, match="changes sign|not exponential"):
+        extract.settling_time_constant(time, ringing, 0.2e-6)
 
 
 def transfer(drive, gain, positive, negative):
