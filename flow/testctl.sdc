@@ -23,12 +23,13 @@ set_load 0.02 [get_ports {short tie_n tie_p int_rst}]
 set_load 0.02 [get_ports {done pass count_short[*] count_low[*] count_high[*]}]
 
 # Bound dout by the strobe that follows each rising clk edge
-# dout moves only after p1 rises and the comparator decides. clk to p1 took
-# 16.6 ns at the fastest crossing (ff, 1.32 V, 0 C) and 40.4 ns at the slowest
-# (ss, 1.08 V, 70 C) in the clock generator's testbench, so 15 ns is the hold
-# bound. The comparator decides within p1, which lasts half a period, and
-# 100 ns leaves room for slow decisions on inputs near zero.
-set_input_delay -clock clk -min 15.0 [get_ports dout]
+# The modulator bench measured 14.31 ns least (fast_hot) and 32.22 ns largest
+# (slow_hot) from the rising clk edge to a dout transition over the four corners.
+# The hold bound keeps 30% below the least, which covers the fast process at
+# 0 C, where the clock generator is 16% faster and which the corners do not pair.
+# The setup bound is three times the largest, for slow decisions on inputs near
+# zero that 64 cycles of the bench may not hold.
+set_input_delay -clock clk -min 10.0 [get_ports dout]
 set_input_delay -clock clk -max 100.0 [get_ports dout]
 
 # Time test_start and rst_n as asynchronous pins
@@ -45,10 +46,11 @@ set_false_path -hold -from [get_ports {test_start rst_n}]
 
 # Settle the modulator controls before p1 rises
 # The controls change on the rising clk edge, and the clock generator gates
-# them with p1, which follows that edge by 15 ns at least (see dout). Settling
-# first keeps every p1 phase on one setting. They are levels, so no hold time
-# is required.
-set_output_delay -clock clk -max [expr {$clk_period - 15.0}] [get_ports {short tie_n tie_p int_rst}]
+# them with p1. clk to p1 took 8.53 ns at ff, 1.32 V, 0 C and 10.19 ns at 70 C
+# in a run of the clock generator alone with 30 fF on each phase, and the bound
+# keeps 30% below the former. Settling first keeps every p1 phase on one
+# setting. They are levels, so no hold time is required.
+set_output_delay -clock clk -max [expr {$clk_period - 6.0}] [get_ports {short tie_n tie_p int_rst}]
 set_output_delay -clock clk -min 0.0 [get_ports {short tie_n tie_p int_rst}]
 
 # Give the results half a period towards the tester
