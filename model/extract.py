@@ -119,12 +119,13 @@ def role_capacitance(sizes, unit):
 def settling_time_constant(time, output, start, high=0.3, low=0.03, points=200):
     """Time constant of the exponential tail of a step response that starts at start, seconds.
 
-    The final value is the mean over the last tenth of the record. The tail runs
-    from the last time the error exceeds high times the step to the first time
-    after it that the error falls below low times the step, so slewing and the
-    feedthrough at the edge are left out. log |error| is fitted with a line over
-    points samples spread evenly in time. Returns (tau, fit error), the latter
-    the largest deviation of the fitted exponential from the tail, relative.
+    The final value is a line fitted over the last fifth of the record, which
+    takes out a slow leak of the settled output. The tail runs from the last time
+    the error exceeds high times the step to the first time after it that the
+    error falls below low times the step, so slewing and the feedthrough at the
+    edge are left out. log |error| is fitted with a line over points samples
+    spread evenly in time. Returns (tau, fit error), the latter the largest
+    deviation of the fitted exponential from the tail, relative.
     """
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -137,11 +138,17 @@ def settling_time_constant(time, output, start, high=0.3, low=0.03, points=200):
     if not time[0] < start < time[-1]:
         raise ValueError(f"the step at {start:.4g} s lies outside the record")
 
-    # step size from the values before the start and over the last tenth
-    final = float(np.mean(output[time >= time[-1] - 0.1 * (time[-1] - start)]))
-    step = final - float(np.interp(start, time, output))
+    # step size from the value at the start and the line over the last fifth
+    settled = time >= time[-1] - 0.2 * (time[-1] - start)
+    if np.count_nonzero(settled) < 5:
+        raise ValueError("the last fifth of the record holds fewer than 5 points")
+    slope, offset = np.polyfit(time[settled], output[settled], 1)
+    final = offset + slope * time
+    step = float(np.interp(start, time, final - output))
     if step == 0 or abs(step) < 1e-4 * max(1.0, float(np.max(np.abs(output)))):
         raise ValueError(f"the output moves {step:.3g} after {start:.4g} s, no step")
+    if abs(slope * (time[-1] - start)) > 0.02 * abs(step):
+        raise ValueError("the settled output still moves by more than 2% of the step over the record")
     error = (output - final) / step
 
     # find the tail between the two fractions of the step
@@ -154,8 +161,8 @@ def settling_time_constant(time, output, start, high=0.3, low=0.03, points=200):
     if below.size == 0:
         raise ValueError(f"the output does not settle within {low:g} of the step")
     last = first + below[0]
-    if time[last] >= time[-1] - 0.1 * (time[-1] - start):
-        raise ValueError("the tail reaches into the last tenth of the record, which sets the final value")
+    if settled[last]:
+        raise ValueError("the tail reaches into the last fifth of the record, which sets the final value")
 
     # fit log |error| over the tail, evenly in time
     tail = np.linspace(time[first], time[last], points)

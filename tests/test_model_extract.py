@@ -102,6 +102,14 @@ def test_settling_time_constant_of_one_pole(tau):
     assert deviation < 0.01
 
 
+def test_settling_time_constant_beside_a_slow_leak():
+    # the settled output leaks away by 0.1% a microsecond, as through 1 GOhm across 1 pF
+    time, output = step_response(45e-9)
+    leak = np.where(time > 0.2e-6, 1 - (time - 0.2e-6) / 1e-3, 1)
+    found, _ = extract.settling_time_constant(time, output * leak, 0.2e-6)
+    assert found == pytest.approx(45e-9, rel=0.01)
+
+
 def test_settling_time_constant_after_slewing():
     # 5 V/us slews 0.25 of 0.4 V in 50 ns, then settles with 30 ns from 0.15 V of error
     time, output = step_response(30e-9, slew=5e6, step=0.4)
@@ -120,7 +128,7 @@ def test_settling_time_constant_rejects_garbled_responses():
         extract.settling_time_constant(time, np.where(time > 1e-6, np.nan, output), 0.2e-6)
     with pytest.raises(ValueError, match="equal arrays"):
         extract.settling_time_constant(time, output[:-1], 0.2e-6)
-    with pytest.raises(ValueError, match="does not settle|last tenth"):
+    with pytest.raises(ValueError, match="still moves"):
         slow_time, slow_output = step_response(2e-6)
         extract.settling_time_constant(slow_time, slow_output, 0.2e-6)
     ringing = np.where(time > 0.2e-6, -4e-3 * (1 - np.exp(-(time - 0.2e-6) / 50e-9)
