@@ -95,7 +95,7 @@ rcs1 cms1 cmg1 1t
 rcs2 cms2 cmg2 1t
 .csparam vcmc={vcm}
 
-* Tighten the tolerance, because a tail at 2% of a 4 mV step is 80 uV on nodes near 0.6 V.
+* Tighten the tolerance, because the fit ends 120 uV (3% of a 4 mV step) from the final value on nodes near 0.6 V.
 .options reltol=1e-5
 
 .subckt cint1 a b
