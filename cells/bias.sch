@@ -75,7 +75,7 @@ C {lab_pin.sym} 2120 170 0 1 {name=l45 lab=nbncs}
 C {lab_pin.sym} 2080 200 0 0 {name=l46 lab=nbncs}
 C {lab_pin.sym} 2120 230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2120 200 0 1 {name=l48 lab=vss}
-T {lower diode, 0.21 V at fast_hot to 0.30 V at slow_cold, so OTA 1's sink keeps 0.2 V of VDS at fast_hot; the long channel narrows the spread over the corners} 2160 240 0 0 0.2 0.2 {}
+T {lower diode, 0.21 V at fast_hot and 0.30 V at slow_cold, so OTA 1's sink keeps 0.2 V of VDS at fast_hot. The long channel narrows the spread over the corners.} 2160 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN6 l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vbp2}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=vbn1}
