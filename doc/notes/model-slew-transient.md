@@ -10,4 +10,4 @@ The broken loop closes at DC through 1e12 H and opens for AC through 1 F. Both e
 
 ## Fix
 
-benches/model/slew.sp drives each OTA's inputs directly and loads its outputs with its own p2 network (integrating capacitor, sampling capacitors on the references through their switches, the next stage and the wire loads). Each virtual ground is held at vcm through 1 GOhm, which is 6 ms with its capacitance and therefore invisible over the 9 us of the steps. The common-mode loops are broken through 1 TOhm with the sink gates held where the output common mode sits at vcm, as in the loops bench. The return ratios for the settling time constants still come from the broken-loop networks in an AC run (benches/model/ota.sp).
+benches/model/slew.sp drives each OTA's inputs directly and loads its outputs with its own p2 network (integrating capacitor, sampling capacitors on the references through their switches, the next stage and the wire loads). Each virtual ground is held at vcm through 1 GOhm, which is 6 ms with its capacitance and therefore invisible over the 9 us of the steps. The common-mode loops are broken through 1 TOhm with the sink gates held where the output common mode sits at vcm, as in the loops bench. The settling time constants come from a small-signal step of each integrator closed in p2 (benches/model/step.sp).

@@ -36,7 +36,7 @@ The model bench (`python3 -m model.bench`, bench `model`) extracts every paramet
 |---|---|
 | cs1_unit0_ff, cs1_others_ff, cint1_ff, cs2_ff, cdac2_ff, cint2_ff | cap_cmim instances in `spice/integrator1.spice` and `spice/integrator2.spice` of the tree that runs, each size measured in an AC run at the corner, both sides averaged |
 | cvg1_ff, cvg2_ff | wire loads on the virtual grounds in the same files |
-| tau1_ns, tau2_ns | 1 / (2 pi f_u) of each OTA's return ratio with its p2 load (`benches/model/ota.sp`) |
+| tau1_ns, tau2_ns | time constant of the exponential tail of a small-signal step of each integrator, closed in p2 with its load (`benches/model/step.sp`, note "Settling time constants of the model") |
 | gain1, gain2, swing1, swing2 | DC transfer of each OTA into its p2 load, gain at the peak and the output at which it halves (`benches/model/slew.sp`) |
 | slew1_v_per_us, slew2_v_per_us | slower 20% to 80% slew of a 0.1 V input step either way (`benches/model/slew.sp`) |
 | comparator_offset, comparator_hysteresis, decision_delay_ns | staircase of 20 uV rungs up and down through the trip point (`benches/model/comparator.sp`) |
