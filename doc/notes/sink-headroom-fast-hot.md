@@ -23,7 +23,7 @@ The operating points below were read from the loops bench's deck (OTA 1 and OTA 
 | slow_hot | 0.208 | 0.264 | 0.217 | 0.271 | 0.157 | 0.258 | 0.311 |
 | fast_hot | 0.128 | 0.211 | 0.121 | 0.201 | 0.169 | 0.163 | 0.243 |
 
-Note that the loops deck sets its own `.param vdd=1.2` after the corner's header, and the later definition wins, so the deck itself runs every corner at 1.2 V. The operating points above were taken with that line left out. The bias voltages move by less than 1 mV between the two supplies, because the bias cell runs from the fixed 500 nA of the pin.
+The deck's own `.param vdd=1.2` is a default: signoff writes the corner's parameters again after the deck in the run folder's run.sp, and the later definition wins, so every corner runs at its own supply (dout reaches 1.08 V at slow_cold in the dc bench's run). The bias voltages move by less than 1 mV between 1.2 V and a corner's supply, because the bias cell runs from the fixed 500 nA of the pin.
 
 ## Results
 
