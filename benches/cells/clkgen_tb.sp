@@ -20,11 +20,17 @@ rrst rsts rst_n 1k
 vint ints 0 pwl(0 0 {13*per} 0 {13*per+2n} {vdd} {14*per} {vdd} {14*per+2n} 0)
 rint ints int_rst 1k
 
-* step the modes: normal up to cycle 13, then short, tie_n and tie_p for two cycles each
-* change short and the ties mid phase 2 and dac_en mid phase 1 so that no line is cut short
-vshort shorts 0 pwl(0 0 {13.25*per} 0 {13.25*per+2n} {vdd} {15.25*per} {vdd} {15.25*per+2n} 0)
-vtien tiens 0 pwl(0 0 {15.25*per} 0 {15.25*per+2n} {vdd} {17.25*per} {vdd} {17.25*per+2n} 0)
-vtiep tieps 0 pwl(0 0 {17.25*per} 0 {17.25*per+2n} {vdd})
+* step the select inputs mid phase 2, two cycles a setting: normal use up to cycle 13,
+* then the controller's three steps (short, short with tie_n, short with tie_p), then the
+* settings it never drives (tie_n alone, tie_p alone, both ties, all three), then normal use
+* change dac_en mid phase 1 so that no line is cut short
+vshort shorts 0 pwl(0 0 {13.25*per} 0 {13.25*per+2n} {vdd} {19.25*per} {vdd} {19.25*per+2n} 0
++ {25.25*per} 0 {25.25*per+2n} {vdd} {27.25*per} {vdd} {27.25*per+2n} 0)
+vtien tiens 0 pwl(0 0 {15.25*per} 0 {15.25*per+2n} {vdd} {17.25*per} {vdd} {17.25*per+2n} 0
++ {19.25*per} 0 {19.25*per+2n} {vdd} {21.25*per} {vdd} {21.25*per+2n} 0
++ {23.25*per} 0 {23.25*per+2n} {vdd} {27.25*per} {vdd} {27.25*per+2n} 0)
+vtiep tieps 0 pwl(0 0 {17.25*per} 0 {17.25*per+2n} {vdd} {19.25*per} {vdd} {19.25*per+2n} 0
++ {21.25*per} 0 {21.25*per+2n} {vdd} {27.25*per} {vdd} {27.25*per+2n} 0)
 vdacen dacens 0 pwl(0 {vdd} {13.75*per} {vdd} {13.75*per+2n} 0 {15.75*per} 0 {15.75*per+2n} {vdd})
 rshort shorts short 1k
 rtien tiens tie_n 1k
@@ -82,8 +88,8 @@ bg2 g2 0 v=max(max(max(v(p2),{vdd}-v(p2b)),max(v(p2d),{vdd}-v(p2db))),max(max(ma
 
 .control
 set num_threads=1
-echo running clkgen transient, 19 cycles
-tran 0.5n 37.5u
+echo running clkgen transient, 29 cycles
+tran 0.5n 57u
 let per = 1.953125u
 let vh = 0.5*v(vddg)[0]
 let bad = 0
@@ -94,7 +100,7 @@ let gap = 1
 let wmin = 1
 let lag = 1
 let k = 1
-while k <= 17
+while k <= 27
   let kk = k + 1
   let gx = -1
   meas tran gx trig v(g1) val=$&vh fall=$&k targ v(g2) val=$&vh rise=$&k
@@ -154,10 +160,10 @@ if cx < vh
 end
 let last = 1
 let k = 2
-while k <= 18
+while k <= 28
   let tat = (k + 0.9)*per
   meas tran cx find v(chop) at=$&tat
-  let now = cx > vh
+  let now = cx gt vh
   if now eq last
     let bad = bad + 1
   end
@@ -181,6 +187,121 @@ meas tran px find v(prst) at=26.4e-6
 if (rx < vh) or (px > vh)
   let bad = bad + 1
 end
+
+* check every selection line against its truth table, twice in p1d and twice in p2d of each setting;
+* the ties act only with short, and unit 0 never has two sources on unless both ties are set
+echo checking selection lines
+echo columns: cycle short tie_n tie_p p1d smp smpb zro zrob smp0 smp0b zro0 zro0b tien tienb tiep tiepb
+let selbad = 0
+foreach start 10 13 15 17 19 21 23 25 27
+  foreach offset 0.4 0.75 1.25 1.75
+    let tat = ($start + $offset)*per
+    let phase1 = ($offset - floor($offset)) gt 0.5
+    meas tran sx find v(short) at=$&tat
+    meas tran nx find v(tie_n) at=$&tat
+    meas tran px find v(tie_p) at=$&tat
+    meas tran dx find v(p1d) at=$&tat
+    let s = sx gt vh
+    let n = nx gt vh
+    let p = px gt vh
+    let d = dx gt vh
+    if d ne phase1
+      let selbad = selbad + 1
+    end
+    let want = vector(12)
+    let want[0] = d*(1 - s)
+    let want[2] = d*s
+    let want[4] = d*(1 - s)
+    let want[6] = d*s*(1 - n)*(1 - p)
+    let want[8] = d*s*n
+    let want[10] = d*s*p
+    let want[1] = 1 - want[0]
+    let want[3] = 1 - want[2]
+    let want[5] = 1 - want[4]
+    let want[7] = 1 - want[6]
+    let want[9] = 1 - want[8]
+    let want[11] = 1 - want[10]
+    let got = vector(12)
+    set row = ""
+    let j = 0
+    foreach line smp smpb zro zrob smp0 smp0b zro0 zro0b tien tienb tiep tiepb
+      meas tran lx find v($line) at=$&tat
+      let got[j] = lx gt vh
+      let bit = got[j]
+      if bit ne want[j]
+        let selbad = selbad + 1
+      end
+      set row = "$row $&bit"
+      let j = j + 1
+    end
+    let units = got[0] + got[2]
+    let unit0 = got[4] + got[6] + got[8] + got[10]
+    if (units > 1) or ((unit0 > 1) and (n*p < 0.5))
+      let selbad = selbad + 1
+    end
+    let cyc = $start + $offset
+    echo row $&cyc $&s $&n $&p $&d $row
+  end
+end
+echo selection_failures = $&selbad
+let bad = bad + selbad
+
+* time each selection line's edges (10% to 90%) and their lag behind p1d, in a setting that toggles it;
+* a line that opens its bottom-plate switch less than 0.5 ns after p1 opens the top plate is a failure
+echo timing selection lines
+let v10 = 0.1*v(vddg)[0]
+let v90 = 0.9*v(vddg)[0]
+compose starts values 10 10 10 10 13 13 13 13 15 15 17 17 10
+compose follows values 1 0 1 0 1 0 1 0 1 0 1 0 1
+let sampling_edge = 0
+let mux_edge = 0
+let mux_lag = 0
+let turnoff_lag = 1
+let j = 0
+foreach line smp smpb smp0 smp0b zro zrob zro0 zro0b tien tienb tiep tiepb p1d
+  let t0 = (starts[j] + 0.4)*per
+  let tr = -1
+  let tf = -1
+  meas tran tr trig v($line) val=$&v10 rise=1 td=$&t0 targ v($line) val=$&v90 rise=1 td=$&t0
+  meas tran tf trig v($line) val=$&v90 fall=1 td=$&t0 targ v($line) val=$&v10 fall=1 td=$&t0
+  let lr = -1
+  let lf = -1
+  if follows[j] > 0.5
+    meas tran lr trig v(p1d) val=$&vh rise=1 td=$&t0 targ v($line) val=$&vh rise=1 td=$&t0
+    meas tran lf trig v(p1d) val=$&vh fall=1 td=$&t0 targ v($line) val=$&vh fall=1 td=$&t0
+  else
+    meas tran lr trig v(p1d) val=$&vh rise=1 td=$&t0 targ v($line) val=$&vh fall=1 td=$&t0
+    meas tran lf trig v(p1d) val=$&vh fall=1 td=$&t0 targ v($line) val=$&vh rise=1 td=$&t0
+  end
+  let lo = -1
+  if follows[j] > 0.5
+    meas tran lo trig v(p1) val=$&vh fall=1 td=$&t0 targ v($line) val=$&vh fall=1 td=$&t0
+  else
+    meas tran lo trig v(p1) val=$&vh fall=1 td=$&t0 targ v($line) val=$&vh rise=1 td=$&t0
+  end
+  if (tr < 0) or (tf < 0) or (lr < -0.5) or (lf < -0.5) or (lo < 0.5e-9)
+    let bad = bad + 1
+  end
+  let turnoff_lag = (lo lt turnoff_lag)*lo + (lo ge turnoff_lag)*turnoff_lag
+  let edge_ns = 1e9*((tr gt tf)*tr + (tr le tf)*tf)
+  let lag_ns = 1e9*((lr gt lf)*lr + (lr le lf)*lf)
+  echo edge_{$line}_ns = $&edge_ns
+  echo lag_{$line}_ns = $&lag_ns
+  if j < 4
+    let sampling_edge = (edge_ns gt sampling_edge)*edge_ns + (edge_ns le sampling_edge)*sampling_edge
+  end
+  if j < 12
+    let mux_edge = (edge_ns gt mux_edge)*edge_ns + (edge_ns le mux_edge)*mux_edge
+    let mux_lag = (lag_ns gt mux_lag)*lag_ns + (lag_ns le mux_lag)*mux_lag
+  end
+  let j = j + 1
+end
+echo sampling_edge_max_ns = $&sampling_edge
+echo mux_edge_max_ns = $&mux_edge
+echo mux_lag_max_ns = $&mux_lag
+let turnoff_lag_ns = turnoff_lag*1e9
+echo mux_turnoff_lag_min_ns = $&turnoff_lag_ns
+
 echo check_failures = $&bad
 
 * average the supply current over eight normal cycles
