@@ -240,7 +240,7 @@ foreach start 10 13 15 17 19 21 23 25 27
       let selbad = selbad + 1
     end
     let cyc = $start + $offset
-    echo row $&cyc $&s $&n $&p $&d $row
+    echo select $&cyc $&s $&n $&p $&d $row
   end
 end
 echo selection_failures = $&selbad
