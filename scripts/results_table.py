@@ -31,7 +31,7 @@ LOGIC_SOURCES = {"RTL", "routed logic"}
 # modulator bench figures: name, quantity, unit, and which value is the worst
 MODULATOR_FIGURES = [
     ("power_uw", "supply power, vdd and vddd", "uW", "largest"),
-    ("clock_power_uw", "clock generator and drivers (vddd)", "uW", "largest"),
+    ("clock_power_uw", "vddd: clock generator, switch drivers and comparator", "uW", "largest"),
     ("input_least_fs", "differential input over the record, least", "FS", "least"),
     ("input_largest_fs", "differential input over the record, largest", "FS", "largest"),
     ("vrefp_current_na", "current drawn from vrefp at +0.5 FS", "nA", "largest"),
