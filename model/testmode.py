@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .bench import ROOT, SELFTEST_VIN, block_parameters, echoed, ngspice, render, write_parameters
@@ -44,17 +45,18 @@ def main():
         raise ValueError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     progress(f"testmode bench at corner {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}")
 
-    # model parameters first, because they take a minute and the transistors half an hour
-    blocks = folder / "blocks"
-    blocks.mkdir(exist_ok=True)
-    parameters, _ = block_parameters(blocks)
-    write_parameters(blocks, parameters)
-    model = selftest(blocks, parameters, SELFTEST_VIN)
-    progress("model counts: " + ", ".join(f"{name} {model[name]}" for name in RESULTS))
-
-    # whole modulator on transistors
+    # Start the whole modulator first, because it takes half an hour, and find the
+    # model's parameters and counts in a second process meanwhile.
     progress("running the whole modulator with the controller in d_cosim, about half an hour")
-    transistor = transistor_counts(folder, header, netlist)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_run = pool.submit(transistor_counts, folder, header, netlist)
+        blocks = folder / "blocks"
+        blocks.mkdir(exist_ok=True)
+        parameters, _ = block_parameters(blocks)
+        write_parameters(blocks, parameters)
+        model = selftest(blocks, parameters, SELFTEST_VIN)
+        progress("model counts: " + ", ".join(f"{name} {model[name]}" for name in RESULTS))
+        transistor = transistor_run.result()
 
     for name in RESULTS:
         print(f"{name} = {transistor[name]}")
