@@ -95,8 +95,6 @@ rcs1 cms1 cmg1 1t
 rcs2 cms2 cmg2 1t
 .csparam vcmc={vcm}
 
-* Tighten the tolerance, because the fit ends 120 uV (3% of a 4 mV step) from the final value on nodes near 0.6 V.
-.options reltol=1e-5
 
 .subckt cint1 a b
 x1 a b cap_cmim w=12.86u l=12.86u
@@ -158,6 +156,10 @@ echo "ota1_hold_v = $hold1"
 echo "ota2_hold_v = $hold2"
 
 * settle both integrators after the reference step
+* Tighten the tolerance for the transient alone, because the fit ends 120 uV (3% of a
+* 4 mV step) from the final value on nodes near 0.6 V. The common-mode searches above
+* keep the project's tolerance, under which they run in seconds instead of minutes.
+option reltol=1e-5
 tran 0.1n 2.2u 0 0.5n
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)

@@ -10,7 +10,7 @@ At slow_cold the chopper and the p2 switches have the highest resistance of the 
 
 ## Fix
 
-`benches/model/step.sp` closes both integrators in p2 with their own networks as in `benches/model/slew.sp`: the chopper, Cs1 on its DAC switches and Cint1 with the drawn integrator's wiring for OTA 1, and Cs2, Cdac2, Cint2 and the precharged comparator for OTA 2. A 1 GOhm resistor across each integrating capacitor sets the operating point. The common-mode gates are held where the output common modes sit at vcm, as in the other model decks. At 0.2 us each integrator's DAC references move 10 mV apart on either side, which puts a step of about 4 mV on each output. No OTA slews at that size. The transient runs 2 us past the step at a relative tolerance of 1e-5, since the tail of the fit lies only tens of microvolts from its final value.
+`benches/model/step.sp` closes both integrators in p2 with their own networks as in `benches/model/slew.sp`: the chopper, Cs1 on its DAC switches and Cint1 with the drawn integrator's wiring for OTA 1, and Cs2, Cdac2, Cint2 and the precharged comparator for OTA 2. A 1 GOhm resistor across each integrating capacitor sets the operating point. The common-mode gates are held where the output common modes sit at vcm, as in the other model decks. At 0.2 us each integrator's DAC references move 10 mV apart on either side, which puts a step of about 4 mV on each output. No OTA slews at that size. The transient runs 2 us past the step at a relative tolerance of 1e-5, since the tail of the fit lies only tens of microvolts from its final value. The common-mode searches before it run at the project's 1e-3: at 1e-5 every point of their DC sweeps took gmin stepping, and the deck took 3 minutes 10 seconds at tt, against 15 seconds with the tighter tolerance on the transient alone. The fitted time constants moved by 0.1% and 0.2% (tau1 45.88 ns and 45.84 ns, tau2 52.44 ns and 52.33 ns, one run each, side by side, on a loaded machine).
 
 `model.extract.settling_time_constant` takes the final value from a line fitted over the last fifth of the record, which follows the slow leak through the 1 GOhm resistor (0.1% of the step a microsecond with Cint2), and fits a line to the logarithm of the error, from the last time the error exceeds 30% of the step to the first time it falls below 3%. That window leaves out the feedthrough through the integrating capacitor at the edge, which first drives the output the wrong way, and any slewing. The fit fails when the settled output still moves by more than 2% of the step, when the error changes sign within the window, when the window reaches into the last fifth of the record, or when the fitted exponential is more than 10% off the tail anywhere. Every fit of the runs below was within 0.1%.
 
