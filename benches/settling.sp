@@ -7,6 +7,8 @@ mimcapdelta first integrator settling, largest step at -6 dBFS
 .options reltol=1e-4
 
 .param period=1.953125u
+* p2 of cycle 8, which holds the step
+.csparam step_from={8.5*period} step_to={9*period}
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .param vincm={vcm}
 
@@ -65,8 +67,8 @@ run
 * device of its own to probe, and the capacitor corner moves the figure by its share
 let icint_p = 5p * abs(deriv(v(y1p) - v(xint1.vgp)))
 let icint_n = 5p * abs(deriv(v(y1n) - v(xint1.vgn)))
-meas tran icint_p_max max icint_p from=16.6015625u to=17.578125u
-meas tran icint_n_max max icint_n from=16.6015625u to=17.578125u
+meas tran icint_p_max max icint_p from=step_from to=step_to
+meas tran icint_n_max max icint_n from=step_from to=step_to
 let peak_output_ua = max(icint_p_max, icint_n_max) * 1e6
 echo "peak_output_ua = $&peak_output_ua"
 let y1 = v(y1p) - v(y1n)

@@ -7,6 +7,7 @@
 .include ../../build/cells/comparator.spice
 .options method=gear reltol=1e-4
 .param per=1.953125u
+.csparam normal_from={4*per} normal_to={12*per}
 
 * split the supplies of the clock generator and the comparator
 vddg vddg 0 {vdd}
@@ -305,8 +306,8 @@ echo mux_turnoff_lag_min_ns = $&turnoff_lag_ns
 echo check_failures = $&bad
 
 * average the supply current over eight normal cycles
-meas tran ig avg i(vddg) from=7.8125e-6 to=23.4375e-6
-meas tran ic avg i(vddc) from=7.8125e-6 to=23.4375e-6
+meas tran ig avg i(vddg) from=normal_from to=normal_to
+meas tran ic avg i(vddc) from=normal_from to=normal_to
 let ig_ua = -ig*1e6
 let ic_ua = -ic*1e6
 let itot_ua = ig_ua + ic_ua
