@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 to R28 in a review of the landed design, its run time and its documents; R29 to R31 were found in later runs. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
+The plan was reviewed before any circuit work, and a second reading of it found one more case. R12 to R15 were found later, in the runs on transistors, R16 to R20 in the runs on the extraction of the drawn integrator 1, and R21 to R28 in a review of the landed design, its run time and its documents; R29 to R31 were found in later runs, and R32 to R34 in a third review of the landed design. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it here. Figures are from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - At the -6 dBFS negative peak (vinp 0.45 V, d selecting vrefp) each side of Cs1 steps 0.45 V, and a 2 uA tail slews too long to settle within 0.8 us.
      - serious
      - OTA 1 has a 4 uA tail and 2 uA cascode branches (5 uA and 2.5 uA since R17). The settling bench uses that step and the real second integrator as load.
-     - settling bench at every corner: 0.49 us at tt, 0.67 us at slow_cold. The planted fault that runs OTA 1 at a quarter of its tail makes the row fail (0.96 us at tt).
+     - settling bench at every corner: 0.529 us at tt and 0.715 us at slow_cold in the timed run of commit 4c935a7. The planted fault that runs OTA 1 at a quarter of its tail makes the row fail.
    * - R2
      - The whole-modulator transient does not fit CI's time at 4096 cycles.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - Top-plate switch injection lies outside the chopper and gives a residual offset near 1 mV in the worst of 20 samples.
      - serious
      - The top-plate gates are the smallest that meet 20 kOhm at slow_cold (0.9/0.28 um NMOS, 1.5/0.15 um PMOS, 0.48 um2 of gate).
-     - offset bench over 20 mismatch samples at tt: met, 0.067 mV worst on gear steps. With mismatch on the four top-plate switches alone, 0.047 mV worst and 0.024 mV rms against 0.033 mV rms with mismatch on every device (doc/notes/offset.md). make planted checks that the chopper cancels 5 mV at OTA 1's input (0.0014 mV).
+     - offset bench over 20 mismatch samples at tt on the extraction: met, 0.299 mV worst in the timed run of commit 4c935a7 (0.067 mV on gear steps and the schematic before the extraction). With mismatch on the four top-plate switches alone, 0.047 mV worst and 0.024 mV rms against 0.033 mV rms with mismatch on every device (doc/notes/offset.md). make planted checks that the chopper cancels 5 mV at OTA 1's input (0.0014 mV).
    * - R4
      - A long-channel input pair and output chopper load the virtual ground and the output, dropping beta and slowing settling.
      - serious
@@ -135,8 +135,8 @@ The plan was reviewed before any circuit work, and a second reading of it found 
    * - R25
      - CI was at its limit: the spec group alone took 104.6 minutes of the 120 allowed, and the input common-mode runs of the dc bench were queued after every locked row, so they ended the run.
      - serious
-     - Not fixed within 60 minutes. The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. A profile of the modulator deck found at most 14% more to take from the circuit (the self-test selection gates), against about a third that 60 minutes needs (doc/notes/transient-run-time.md). The timed runs on commits 805a70f, c5a8c72, 55c0012, 04f511c and 4b170ca took 98.7, 94.3, 75.2, 104.7 and 79.6 minutes; the least work was 508 minutes of one core, 64 minutes of eight cores at best, and a profile puts about 72% of a run in the PSP model's evaluation, the same for every transistor at every iteration. The run time stands as the project row ci:run_time in signoff/pending.
-     - the timed clean-clone run of .ci/run recorded in the README (Run time) and doc/notes/ci-time.md.
+     - The cost cut of R24, and the input common-mode rows in a configuration of their own (signoff/input_cm.toml), which make test starts on two cores beside the modulator's so that its two long runs begin at once. The benches and cells of both configurations are in one shared file, signoff/benches.toml. These left CI at 75 to 105 minutes, with at least 508 minutes of one core. The state-corrected dc records and the rest of R34 brought a run under 60 minutes.
+     - the timed clean-clone runs of .ci/run recorded in doc/notes/ci-time.md and the README (Run time).
    * - R26
      - The transistor SNDR's pending row started with 'tool:', but the record had been stopped by hand, and run time is not a fault of a tool. The main figure had never been measured on transistors.
      - serious
@@ -167,3 +167,18 @@ The plan was reviewed before any circuit work, and a second reading of it found 
      - moderate
      - The planted case is tests/faults/backward_euler_steps.patch: xmu 0 mixes the trapezoidal steps fully with backward Euler while trtol stays 1 (doc/notes/planted-loose-steps.md). Out of CI, with the deck's round-off moved by a reference resistor changed in its fifth to ninth digit, trtol 4 stopped in 1 of 28 runs and three other loosened settings in 2 or 3 of 12 to 32, while xmu 0 ran all 32 runs to their end at a delay error of 4.13% to 7.63%. The element order that hangs on the folder is not fixed; at the project's settings two orders gave figures that agree to three or four digits, apart from the accuracy row's delay error, which stayed far inside 2% (R29).
      - the planted case in every CI run (6.30%, 4.55%, 6.12% and 7.24% in the timed run of .ci/run on a clean clone of commit 4b170ca), and the hand runs of the note.
+   * - R32
+     - The modulator bench never saw -6 dBFS. Over its 64 cycles the 625 Hz sine spanned 0.25 to 0.74 rad of its phase, so the input ran from 0.075 V to 0.203 V, one-sided and at most -9.4 dBFS. y1_peak and y2_peak were read mid-p2 and gave 0.211 V and 0.151 V against the model's 0.33 V and 0.25 V, and the datasheet called the loads of this slice -6 dBFS figures.
+     - moderate
+     - The sine is phased so that the 64 cycles are centred on its positive peak (+0.485 to +0.5 FS, printed as input_least_fs and input_largest_fs), the integrator peaks are read 20 ns before each rising clk edge at the end of p2, and every load figure is stated at +0.5 FS, with vrefp and vrefn swapped at the negative peak. The reference charge at +0.5 FS is about 17% lower than on the old slice, because the share of Cs1 that meets a reference falls about as 1 - x^2, so the reference buffer must be sized from small inputs (doc/notes/modulator-bench-peak.md).
+     - the modulator bench at every corner in CI: input from +0.485 to +0.5 FS, y1_peak 0.264, 0.265, 0.264 and 0.265 V and y2_peak 0.163, 0.168, 0.157 and 0.173 V at tt, slow_cold, slow_hot and fast_hot in the timed run of commit 4c935a7. The review's test, both peaks within 10% of the model's, is not met: the bench reads 20% to 37% below the model, whose peaks are the largest end-of-p2 states over 524288 cycles of both signs, while an ideal loop over single 64-cycle windows at the positive peak spreads from 0.245 V to 0.319 V on y1 and 0.144 V to 0.235 V on y2 and every corner's figures lie in that spread. The model run over the bench's own input, start-up and window was not made.
+   * - R33
+     - OTA 1's sink ran at VDS = 121 mV at fast_hot, because the lower bias diode MN8 sat at 0.128 V against its comment's 0.2 V, and OTA 1's gain fell from 769 to 206. Two size comments of the OTA cell gave wrong ratios. The flow's minimum input delay of dout (15 ns) lay above the least clk-to-dout of 14.31 ns at fast_hot. The model's tau1 at slow_cold (16.9 ns) was half of tt's, fitted from a return ratio that flattens with switch resistance. The vddd row was named for the clock generator alone, and the README said that every bench decouples the references.
+     - minor
+     - MN8 is 1.5/10 um, which gives the sink 0.201 V at fast_hot and 0.309 V at slow_cold, and OTA 1's gain at fast_hot is 607 (doc/notes/sink-headroom-fast-hot.md). The comments give 10 and 2. dout's bounds come from the modulator bench (10 ns, 30% below the least delay, and 100 ns), and the controls' output bound from a measured clk to p1 of 8.53 ns (doc/notes/testctl-dout-bounds.md). The model fits tau1 and tau2 to the tail of a small-signal step of each integrator closed in p2 (benches/model/step.sp), and tau1 is now largest at the slow corners (doc/notes/model-settling-time-constant.md). The vddd row names the clock generator, switch drivers and comparator, and the README names the benches that decouple the references.
+     - loops, settling, startup, noise and model benches at every corner in CI (timed run of commit 4c935a7: phase margins of at least 88.4 deg, settling 0.529 to 0.715 us, startup 0 to 2.22 us, noise 15.57 to 16.68 uVrms, model SNDR 80.32 to 80.67 dB); the flow row (4.013 ns of setup slack, 0.195 ns of hold slack and no violation, with the least clk-to-dout at 14.28 ns against the 10 ns bound); tests/test_model_extract.py for the step fit.
+   * - R34
+     - CI took 75 to 105 minutes against the 60 that the project keeps to. The dc bench's six runs held about 44% of the work, because a sinc2-weighted count needs 128 cycles a level to resolve 0.05 %FS, and the self-test selection gates of the clock generator were loaded at every Newton iteration of every whole-modulator cycle.
+     - serious
+     - The dc bench corrects each level's count by the change of y1 over the record, with a1 read from the simulated netlist, which takes the quantisation residual out of the count and leaves every real error in it. Each level counts 32 cycles after 4, and a run is 85 cycles instead of 288 (doc/notes/dc-estimator.md). The selection lines take 42 transistors instead of 50, for 1% to 3% of a cycle, because moving a toggling line later added iterations (doc/notes/clkgen-selection-gates.md). The accuracy bench simulates its 2 ps reference over 14 ns instead of 30 ns.
+     - tests/test_measure_bitstream.py and tests/test_measure_post.py (the loop's records within 0.01 %FS, a swapped sign or a factor of 2 fails, garbled states fail), the dc and dc_input_cm rows at every corner in CI, the long records of the note, and the timed clean-clone run in doc/notes/ci-time.md (59.3 minutes on commit 4c935a7 and 56.8 minutes on commit 60da63a, against 75 to 105 before).

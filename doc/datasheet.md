@@ -39,69 +39,76 @@ The corners of the results are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, pas
 Each figure names its source. Schematic means a transistor simulation in ngspice of the xschem schematics with estimated wire loads and the kit's junction areas. Integrator 1 and OTA 1 are drawn, and every such simulation takes them as their extraction (capacitance and the junctions of the drawn fingers, no resistance), which the source column says; the other blocks stay schematics. Model means the real-number model with block parameters taken from those simulations at the same corner. Estimate means the noise estimate from the OTA's .noise white floor and computed kT/C, because ngspice devices are silent in a transient. A corner marked "not run" has no figure in that run, either because the row is judged at fewer corners or because the run stopped (see Limitations).
 
 <!-- results table, written by scripts/results_table.py -->
-Figures from the timed run of .ci/run on a clean clone of commit 4b170ca (Sparse 1.3), which ended SIGNOFF OPEN, and input_cm ended SIGNOFF PASS.
+Figures from the timed run of .ci/run on a clean clone of commit 4c935a7 (3555 s on 8 cores), which ended SIGNOFF OPEN, and input_cm ended SIGNOFF PASS.
 
 | row | limit | unit | source | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| power | at most 25 | uW | schematic, integrator 1 and OTA 1 extracted | 20.27 | not run | not run | not run | met |
-| dc_accuracy | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | 0.04883 | 0.1465 | 0.1465 | 0.1465 | met |
+| power | at most 25 | uW | schematic, integrator 1 and OTA 1 extracted | 20.25 | not run | not run | not run | met |
+| dc_accuracy | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | 0.04783 | 0.0659 | 0.09345 | 0.04247 | met |
 | testmode_short | at least 29, at most 35 |  | schematic, integrator 1 and OTA 1 extracted | 32 | 32 | 32 | 32 | met |
 | testmode_low | at least 21, at most 27 |  | schematic, integrator 1 and OTA 1 extracted | 24 | 24 | 24 | 24 | met |
 | testmode_high | at least 37, at most 43 |  | schematic, integrator 1 and OTA 1 extracted | 40 | 40 | 40 | 40 | met |
 | testmode_pass | at least 1 |  | schematic, integrator 1 and OTA 1 extracted | 1 | 1 | 1 | 1 | met |
-| settling | at most 0.8 | us | schematic, integrator 1 and OTA 1 extracted | 0.5291 | 0.7149 | 0.6788 | 0.5385 | met |
-| ota1_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 98.17 | 104.6 | 106.6 | 93.47 | met |
-| offset | at most 0.5 | mV | schematic, integrator 1 and OTA 1 extracted | 0.01225 to 0.3028 | not run | not run | not run | met |
-| noise | at most 20 | uVrms | estimate, integrator 1 and OTA 1 extracted | 15.81 | 15.57 | 15.57 | 16.6 | met |
-| ota1_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 95.86 | 104.6 | 100 | 93.8 | met |
-| ota2_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.51 | 104.2 | 95.37 | 88.4 | met |
-| ota2_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.52 | 96.4 | 92.58 | 89.61 | met |
-| startup | at most 15.6 | us | schematic, integrator 1 and OTA 1 extracted | 0 | 2.171 | 1.746 | 0 | met |
-| sndr | at least 78 | dB | model, integrator 1 and OTA 1 extracted | 80.58 | 80.5 | 80.3 | 80.14 | met |
-| sndr_stretch | at least 84 | dB | model, integrator 1 and OTA 1 extracted | 80.58 | 80.5 | 80.3 | 80.14 | stretch |
+| settling | at most 0.8 | us | schematic, integrator 1 and OTA 1 extracted | 0.5293 | 0.715 | 0.679 | 0.5458 | met |
+| ota1_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 98.17 | 104.6 | 106.6 | 93.22 | met |
+| offset | at most 0.5 | mV | schematic, integrator 1 and OTA 1 extracted | 0.004537 to 0.2994 | not run | not run | not run | met |
+| noise | at most 20 | uVrms | estimate, integrator 1 and OTA 1 extracted | 15.83 | 15.57 | 15.57 | 16.68 | met |
+| ota1_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 95.91 | 104.7 | 100.1 | 93.35 | met |
+| ota2_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.51 | 104.1 | 95.37 | 88.4 | met |
+| ota2_cm_phase_margin | at least 60 | deg | schematic, integrator 1 and OTA 1 extracted | 90.54 | 96.43 | 92.6 | 89.55 | met |
+| startup | at most 15.6 | us | schematic, integrator 1 and OTA 1 extracted | 0 | 2.215 | 1.843 | 0 | met |
+| sndr | at least 78 | dB | model, integrator 1 and OTA 1 extracted | 80.6 | 80.67 | 80.36 | 80.32 | met |
+| sndr_stretch | at least 84 | dB | model, integrator 1 and OTA 1 extracted | 80.6 | 80.67 | 80.36 | 80.32 | stretch |
 | model_agreement | at most 2 |  | model and schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 | met |
 | logic_bench | at most 0 |  | RTL | 0 | not run | not run | not run | met |
 | logic_reset | at most 0 |  | RTL | 0 | not run | not run | not run | met |
-| flow_setup | at least 0 | ns | routed logic | 8.026 | not run | not run | not run | met |
-| flow_hold | at least 0 | ns | routed logic | 0.193 | not run | not run | not run | met |
+| flow_setup | at least 0 | ns | routed logic | 4.013 | not run | not run | not run | met |
+| flow_hold | at least 0 | ns | routed logic | 0.195 | not run | not run | not run | met |
 | flow_violations | at most 0 |  | routed logic | 0 | not run | not run | not run | met |
-| clk_to_dout | at most 781 | ns | schematic, integrator 1 and OTA 1 extracted | 19.03 | 28.1 | 32.22 | 15.17 | met |
-| accuracy_delay | at most 2 | % | schematic, integrator 1 and OTA 1 extracted | 0.06531 | 0.2254 | 0.111 | 0.02783 | met |
+| clk_to_dout | at most 781 | ns | schematic, integrator 1 and OTA 1 extracted | 18.81 | 28.11 | 32.02 | 15.8 | met |
+| accuracy_delay | at most 2 | % | schematic, integrator 1 and OTA 1 extracted | 0.3458 | 0.2253 | 0.3888 | 0.01314 | met |
 | accuracy_chop | at most 0 |  | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 | met |
 | dout_runts | at most 0 |  | schematic, integrator 1 and OTA 1 extracted | 0 | 0 | 0 | 0 | met |
-| dc_input_cm | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | not run | 0.1465 to 0.2441 | not run | not run | met |
+| dc_input_cm | at most 1.0 | %FS | schematic, integrator 1 and OTA 1 extracted | not run | 0.2028 to 0.2192 | not run | not run | met |
 | sndr_transistor | at least 78 |  | schematic, integrator 1 and OTA 1 extracted | not run | not run | not run | not run | pending |
 <!-- end of results table -->
 
 The table is written by `python3 scripts/results_table.py build/signoff/mimcapdelta/report.json signoff/mimcapdelta.limits.toml signoff/mimcapdelta.toml signoff/input_cm.toml --also build/signoff/input_cm/report.json --document doc/datasheet.md --run "..." --extracted "integrator 1 and OTA 1"` from the report.json and spec/values.csv that each `signoff run` leaves.
 
-That run ended SIGNOFF OPEN: every row was met except sndr_transistor, which signoff/pending lists (run time), and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. It applied the five planted cases of signoff/mimcapdelta.toml, each a patch on a copy of the project, and ran the row that each must fail, and all five were caught: the bias current absent (startup, no start-up within the 24 us record at any corner), OTA 1's tail at a quarter (settling, 0.948 to 0.957 us), the test controller's windows comparing their lower bound with > in place of >= (logic_bench, one failure), Cdac2 at half its size (sndr, 38.9 to 51.7 dB) and the trapezoidal steps mixed fully with backward Euler at the project's trtol 1 (accuracy_delay, 6.30%, 4.55%, 6.12% and 7.24% at tt, slow_cold, slow_hot and fast_hot). The last case replaces trtol raised from 1 to 4, under which ngspice stopped in the project's CI on commit 3e2f27d, so that the row had no value and the case was no catch (doc/notes/planted-loose-steps.md). signoff/integrator1.toml's one planted case, a unit of Cint1 drawn without its connection, was caught.
+That run ended SIGNOFF OPEN: every row was met except sndr_transistor, which signoff/pending lists (run time), and signoff/input_cm.toml and signoff/integrator1.toml ended SIGNOFF PASS. It applied the five planted cases of signoff/mimcapdelta.toml, each a patch on a copy of the project, and ran the row that each must fail, and all five were caught: the bias current absent (startup, no start-up within the 24 us record at any corner), OTA 1's tail at a quarter (settling, 0.948 to 0.957 us), the test controller's windows comparing their lower bound with > in place of >= (logic_bench, one failure), Cdac2 at half its size (sndr, 34.7 to 51.6 dB) and the trapezoidal steps mixed fully with backward Euler at the project's trtol 1 (accuracy_delay, 5.08%, 4.07%, 5.28% and 7.33% at tt, slow_cold, slow_hot and fast_hot). signoff/integrator1.toml's one planted case, a unit of Cint1 drawn without its connection, was caught.
+
+The dc_accuracy and dc_input_cm rows read each DC level over 32 clock cycles, from the mean of the decisions corrected by the change of integrator 1's output between the record's ends, with a1 read from the simulated netlist (0.2021 on the extraction). The correction removes the residual that a count of 32 cycles leaves in the loop's states, up to 6 %FS, and keeps every real error of the loop, such as leakage from finite OTA gain, offset and charge injection (measure/README.md, section DC estimator).
 
 ## Loads and timing
 
-The modulator bench runs the whole modulator at every corner with the -6 dBFS sine and reads its supplies, references and input over 64 cycles after 32 of start-up. A current drawn from a pin is positive when it flows out of the source into the modulator, so a negative figure is current that the modulator returns to that source, and the charge per clock cycle is that current times 1.953 us. The input charge is taken over each whole cycle between rising clk edges, separately for vinp and vinn. The clk-to-dout delays run from the rising clk edge to each dout transition, both at vdd/2, over every transition of the record. The dout transitions follow the comparator's decision at the rise of p1, so dout is valid for a decimator or the test controller from this delay after the rising clk edge until the same delay after the next one. The project row clk_to_dout limits the largest delay to 781 ns, 40% of the period, because the clock generator takes dout into its DAC latch only while p1 is high.
+The modulator bench runs the whole modulator at every corner with the -6 dBFS sine and reads its supplies, references and input over 64 cycles after 32 of start-up, centred on the sine's positive peak, where the input lies between +0.485 and +0.5 FS. Every load figure is therefore taken at +0.5 FS, and at the negative peak vrefp and vrefn swap their figures, because the circuit is symmetric. The reference charge at +0.5 FS is about 17% lower than at +0.13 to +0.34 FS, because the share of Cs1 that meets a reference falls about as 1 - x^2 with the input x, so you should size the reference buffer for small inputs, not from these figures alone (doc/notes/modulator-bench-peak.md). The integrator outputs are read at the end of p2, 20 ns before each rising clk edge. A current drawn from a pin is positive when it flows out of the source into the modulator, so a negative figure is current that the modulator returns to that source, and the charge per clock cycle is that current times 1.953 us. The input charge is taken over each whole cycle between rising clk edges, separately for vinp and vinn. The clk-to-dout delays run from the rising clk edge to each dout transition, both at vdd/2, over every transition of the record. The dout transitions follow the comparator's decision at the rise of p1, so dout is valid for a decimator or the test controller from this delay after the rising clk edge until the same delay after the next one. The project row clk_to_dout limits the largest delay to 781 ns, 40% of the period, because the clock generator takes dout into its DAC latch only while p1 is high.
 
 The worst column is the largest magnitude, and the least value for the least delay. The source of every figure is the schematic, with integrator 1 and OTA 1 as their extraction.
 
 <!-- modulator table, written by scripts/results_table.py -->
-Figures of the modulator bench from the timed run of .ci/run on a clean clone of commit 4b170ca (Sparse 1.3).
+Figures of the modulator bench from the timed run of .ci/run on a clean clone of commit 4c935a7 (3555 s on 8 cores). The bench records 64 cycles centred on the positive peak of the -6 dBFS sine, where the input is +0.5 FS. At the negative peak vrefp and vrefn swap their figures, because the circuit is symmetric.
 
 | figure | unit | tt | slow_cold | slow_hot | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| supply power, vdd and vddd | uW | 20.27 | 17.64 | 17.86 | 23.52 | 23.52 |
-| clock generator and drivers (vddd) | uW | 1.095 | 0.8371 | 0.8547 | 1.651 | 1.651 |
-| current drawn from vrefp | nA | 204.8 | 222.3 | 222.2 | 188.8 | 222.3 |
-| current drawn from vrefn | nA | -205.3 | -223.3 | -223.5 | -189.3 | -223.5 |
-| current drawn from vcm | nA | -1.974 | -0.8315 | -0.6555 | -5.22 | -5.22 |
-| charge from vrefp per clock cycle | fC | 400 | 434.2 | 434 | 368.8 | 434.2 |
-| charge from vrefn per clock cycle | fC | -400.9 | -436 | -436.5 | -369.8 | -436.5 |
-| charge from vcm per clock cycle | fC | -3.855 | -1.624 | -1.28 | -10.2 | -10.2 |
-| average current into vinp | nA | 3.33 | 3.708 | 3.854 | 3.288 | 3.854 |
-| average current into vinn | nA | -2.497 | -2.933 | -2.756 | -1.932 | -2.933 |
-| charge into an input pin per cycle, rms | fC | 342.1 | 371.5 | 371.6 | 309.7 | 371.6 |
-| charge into an input pin per cycle, largest | fC | 468.5 | 508.5 | 508.5 | 426.8 | 508.5 |
-| clk to dout, least delay | ns | 18.1 | 27.08 | 30.71 | 14.31 | 14.31 |
-| clk to dout, largest delay | ns | 19.03 | 28.1 | 32.22 | 15.17 | 32.22 |
+| supply power, vdd and vddd | uW | 20.25 | 17.63 | 17.85 | 23.5 | 23.5 |
+| vddd: clock generator, switch drivers and comparator | uW | 1.082 | 0.8308 | 0.8474 | 1.64 | 1.64 |
+| differential input over the record, least | FS | 0.485 | 0.485 | 0.485 | 0.485 | 0.485 |
+| differential input over the record, largest | FS | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| current drawn from vrefp at +0.5 FS | nA | 170.8 | 185.2 | 185.2 | 156.3 | 185.2 |
+| current drawn from vrefn at +0.5 FS | nA | -171.4 | -186.7 | -186.7 | -156.4 | -186.7 |
+| current drawn from vcm at +0.5 FS | nA | -2.063 | -0.7484 | -0.6595 | -6.887 | -6.887 |
+| charge from vrefp per clock cycle at +0.5 FS | fC | 333.6 | 361.7 | 361.6 | 305.3 | 361.7 |
+| charge from vrefn per clock cycle at +0.5 FS | fC | -334.8 | -364.7 | -364.7 | -305.4 | -364.7 |
+| charge from vcm per clock cycle at +0.5 FS | fC | -4.03 | -1.462 | -1.288 | -13.45 | -13.45 |
+| average current into vinp at +0.5 FS | nA | -0.8189 | 5.395 | -0.624 | 4.585 | 5.395 |
+| average current into vinn at +0.5 FS | nA | 1.849 | -4.097 | 2.018 | -3.22 | -4.097 |
+| charge into an input pin per cycle at +0.5 FS, rms | fC | 304.9 | 330.9 | 331 | 279 | 331 |
+| charge into an input pin per cycle at +0.5 FS, largest | fC | 527.2 | 571.7 | 571.9 | 481.9 | 571.9 |
+| integrator 1 output at the end of p2, largest differential | V | 0.2641 | 0.2648 | 0.2636 | 0.2651 | 0.2651 |
+| integrator 2 output at the end of p2, largest differential | V | 0.1628 | 0.168 | 0.1573 | 0.1725 | 0.1725 |
+| integrator 1 output at the end of p2, highest single side | V | 0.727 | 0.7271 | 0.7249 | 0.7397 | 0.7397 |
+| clk to dout, least delay | ns | 18.1 | 27.08 | 30.72 | 14.28 | 14.28 |
+| clk to dout, largest delay | ns | 18.81 | 28.11 | 32.02 | 15.8 | 32.02 |
 <!-- end of modulator table -->
 
 ## Spectrum and SNDR against level
@@ -127,7 +134,7 @@ SNDR against input level from the model at tt (`make model-sweep` on commit 6ea3
 | low | unit 0 tied to give -FS/4 | 24 | 21 to 27 |
 | high | unit 0 tied to give +FS/4 | 40 | 37 to 43 |
 
-Each step first holds both integrators in reset for 8 cycles and then counts over exactly 64 cycles, so the counts do not depend on the state before the test. pass is high when all three counts lie in their windows. The counts and pass hold until the next rising edge of test_start, and a new edge restarts the test from the first step.
+Each step first holds both integrators in reset for 8 cycles and then counts over exactly 64 cycles, so the counts do not depend on the state before the test. pass is high when all three counts lie in their windows. tie_n and tie_p act only while short is high, as the test controller drives them, so a tie without short leaves unit 0 on the input. The counts and pass hold until the next rising edge of test_start, and a new edge restarts the test from the first step.
 
 ## Layout
 
@@ -137,7 +144,7 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 
 ## Limitations
 
-- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record (4128 cycles with its start-up) needs about 7 to 8.5 hours of one core (parts 2 and 3 of an earlier record took 53 and 51 minutes of one core), more than a working session. That record, on the comparator before its latch-side inverters were changed, wrote three of its eight parts; the record on the present circuit (commit 04f511c) was started at 13:08 on 2026-12-25, after a restart of the machine had ended the one started at 09:28 before its first part, and had written parts 1 to 3 of 8 by 17:15. It writes a snapshot after each part and resumes from the last one. The model gives the SNDR at every corner (signoff/pending).
-- The accuracy row's delay error moves with the round-off of the run: at tt it read 0.578% and 0.035% in two runs whose extractions came out in different orders, 0.512% on commit 55c0012 and 0.065% on commit 04f511c, whose comparator differs; at slow_cold 0.225%, 0.774% and 0.225%. Every reading is inside the row's 2%. Magic's element order is the same in every run in one folder but not across folders, so a build in another folder, as on the CI machine, gives figures that differ in their last digits (doc/notes/extraction-order.md).
+- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record needs about 7 hours of one core, more than a working session, and runs as `make modulator-record` in eight parts with a snapshot after each. The record on the circuit of commit 29befb7 had written three of its eight parts by the end of the last working session and resumes from its snapshot (`make modulator-record-resume`). That circuit differs from today's in the bias cell's lower cascode diode and the clock generator's selection lines (doc/notes/sink-headroom-fast-hot.md, doc/notes/clkgen-selection-gates.md). The model gives the SNDR at every corner.
+- The accuracy row's delay error moves with the round-off of the run, between 0.01% and 0.8% at the four corners in the runs so far, far inside the row's 2%. Magic writes the extraction of integrator 1 in one element order in every run of one clone but in another order in a clone in another folder, so a build elsewhere, as on the CI machine, gives figures that differ in their last digits (doc/notes/extraction-order.md).
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
 - signoff/pending lists every open item with its best figure.

@@ -105,3 +105,58 @@ The timed run of `.ci/run` on a clean clone of commit 4b170ca, whose circuit is 
 Wall time of each run: the dc bench 35 to 40 minutes a run, an offset sample about 5 minutes, the modulator bench 13 minutes at tt and 8 to 9 minutes at the other corners, the accuracy bench 3 minutes a corner. The processes used 508 minutes of one core (the user time that `time` printed), 64 minutes of eight cores at best. The run times of the benches are those of the 55c0012 run again, so the slow run of 04f511c was not the circuit.
 
 The planted cases took 901 s. signoff runs a case's corners one after another, and under backward-Euler steps the accuracy bench takes about as many time points as on the project's settings, 3.5 to 4 minutes a corner, where trtol 4 took about half; so the case for loose settings ran from 15:44 to 15:59, alone for its last 8 minutes, after the other four cases had ended by 15:51. The spec group ended with the modulator bench at the three corners of the clk_to_dout row (15:34 to 15:43) on three cores.
+
+## Runs with the state-corrected dc records
+
+The dc bench now reads each level over 32 cycles with its count corrected by the first integrator's states (note "DC estimator of the dc bench"), so a dc run holds 85 cycles of the whole modulator in place of 288. The clock generator's selection lines lost 8 of their 50 transistors (note "Selection lines of the clock generator"), and the accuracy bench simulates its 2 ps reference over 14 ns in place of 30 ns.
+
+The timed run of `.ci/run` on a clean clone of commit 60da63a, with the 4096-cycle record beside it at nice 19, took 3410 s (56.8 minutes) on 8 cores and ended SIGNOFF OPEN, with every row met but sndr_transistor, all five planted cases caught and signoff/input_cm.toml and signoff/integrator1.toml at SIGNOFF PASS. Its processes used 350.5 minutes of one core, against 508 minutes in the run of 4b170ca.
+
+| part | from | time |
+|---|---|---|
+| set-up, tests and signoff/integrator1.toml | 23:58:29 | 41 s |
+| modulator rows (signoff/mimcapdelta.toml, spec) | 23:59:10 | 2594 s |
+| input common-mode rows (signoff/input_cm.toml, beside the above) | 23:59:10 | 612 s |
+| planted cases | 00:42:24 | 778 s |
+
+Wall time of each run, from its deck to its last output:
+
+| bench | runs | wall time of a run |
+|---|---|---|
+| testmode | 4 | 1767 s to 1775 s (tt, slow_cold and slow_hot, from the start), 1554 s (fast_hot, from 00:08) |
+| dc | 6 (with the two input common-mode runs) | 547 s to 609 s |
+| modulator | 4 | 635 s at tt, 427 s to 457 s at the other corners |
+| offset | 20 samples at tt | about 5 minutes, four at a time from 00:10 to 00:37 |
+| model | 4 | 139 s to 224 s |
+| accuracy | 4 | 131 s to 139 s |
+| startup | 4 | 79 s to 96 s |
+| settling | 4 | 83 s to 94 s |
+| flow | 1 | 99 s |
+| loops, noise, logic | 4, 4, 1 | 8 s or less |
+
+Three things set the length of this run. The fourth testmode run (fast_hot) started only at 00:08, when the first dc run ended, because signoff starts the runs in the order of the rows and the first eight slots go to the modulator at tt, the four dc runs and three testmode runs, so it ended at 00:34. The modulator bench at the other three corners, which runs for the project rows, started last, between 00:34 and 00:36, and ended the spec group at 00:43. The planted case of Cdac2 at half size reruns the model bench at four corners one after another, and its step deck ran its common-mode searches at a relative tolerance of 1e-5, about 3 minutes a corner. The step deck now tightens the tolerance for its transient alone (15 s in place of 3 minutes 10 s at tt, note "Settling time constants of the model"), and the testmode bench finds the model's parameters beside its transistor run instead of before it, which took 4 minutes of every testmode run's critical path.
+
+The timed run of `.ci/run` on a clean clone of commit 4c935a7, which has both changes, took 3555 s (59.3 minutes) on 8 cores, again with the record beside it at nice 19, and two single-bench runs at nice 19 that got almost no processor time and ended by their own time-out. It ended SIGNOFF OPEN with every row met but sndr_transistor, all five planted cases caught and signoff/input_cm.toml and signoff/integrator1.toml at SIGNOFF PASS, and its processes used 362.7 minutes of one core.
+
+| part | from | time |
+|---|---|---|
+| set-up, tests and signoff/integrator1.toml | 00:56:14 | 48 s |
+| modulator rows (signoff/mimcapdelta.toml, spec) | 00:57:02 | 2765 s |
+| input common-mode rows (signoff/input_cm.toml, beside the above) | 00:57:02 | 746 s |
+| planted cases | 01:43:07 | 744 s |
+
+| bench | runs | wall time of a run |
+|---|---|---|
+| testmode | 4 | 1735 s to 1785 s (tt, slow_cold and slow_hot, from the start), 1492 s (fast_hot, from 01:07:35) |
+| dc | 6 (with the two input common-mode runs) | 633 s to 746 s |
+| modulator | 4 | 741 s at tt, 496 s to 561 s at the other corners (from 01:33:44) |
+| offset | 20 samples at tt | 331 s on average, four at a time from 01:10:22 to 01:36:44 |
+| accuracy | 4 | 156 s to 173 s |
+| settling | 4 | 93 s to 141 s |
+| startup | 4 | 84 s to 101 s |
+| model | 4 | 71 s to 79 s |
+| flow | 1 | 101 s |
+| loops, noise, logic | 4, 4, 1 | 9 s or less |
+
+The model bench took about a minute again, and the planted case of Cdac2 ended within five minutes. The testmode runs did not get shorter: with the model part beside them each ran a second process for its first minutes on a machine that already held ten runs. The run ended 44 s inside the project's 60 minutes, so its margin is small. The spec group still ends with the modulator bench at three corners, which starts only after the last testmode run, and the planted cases end with the backward-Euler case, which runs the accuracy bench at four corners one after another (about 11 minutes). The two runs in the table above took 56.8 and 59.3 minutes, and earlier runs of one commit have differed by up to 40%, so a slower host can still take a run past 60 minutes.
+

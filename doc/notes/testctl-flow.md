@@ -58,7 +58,7 @@ dout changes only after the comparator strobe that p1 starts, so the delay from 
 | ss, 1.08 V, 0 C | 33.8 |
 | ss, 1.08 V, 70 C | 40.4 |
 
-The SDC takes 15 ns, below the fastest crossing, as dout's minimum input delay and as the time by which the controls must settle. The maximum input delay of 100 ns is an allowance for the comparator's decision and was not measured.
+These figures belong to the clock generator before it was redrawn. The SDC took 15 ns from them, which lay above the least clk-to-dout delay of 14.31 ns that the modulator bench later measured at fast_hot. The bounds now come from the modulator bench and from a clk to p1 delay of 8.53 ns measured on the present clock generator (note "Delay bounds of the test controller's modulator pins"), and with them the flow gives 4.013 ns of setup slack and 0.195 ns of hold slack. The table of Results above is that of the earlier bounds.
 
 ## Failures met
 

@@ -99,3 +99,7 @@ A cycle of the whole modulator still costs about 7 s of one core at tt alone, an
 The record's deck at tt (run.sp of the record's run folder, commit 805a70f, cut to 0 to 40 us, project settings, one core) was run once under `perf record`, while the 4096-cycle record ran on one other core. It took 89.2 s for 44196 iterations, 10680 accepted and 3643 rejected time points; ngspice's rusage gave 71.4 s to loading and 12.1 s to factoring. perf placed 51% of the samples in the PSP model's evaluation (eval_0 of psp103.osdi), 17% in the maths library's pow, log and exp that it calls, and 4% in its Jacobian and right-hand-side loading, so about 72% of a run is the PSP model itself, the same for every device at every iteration. The cost of a cycle is therefore the count of transistors times the count of iterations, and the kit's compiled model is used as it is.
 
 The same deck with the largest step raised from 40 ns to 200 ns and to 1 us, once each beside each other: 43481 and 43472 iterations (1.6% fewer), 87.7 s and 88.1 s against 88.4 s for the run above. The largest step does not set the cost, and the benches keep 40 ns.
+
+## Selection lines
+
+The self-test selection logic, which the profile above put at up to 14% of a cycle, was reduced from 50 to 42 transistors, and the whole modulator holds 353 PSP devices instead of 361. On the window of the profile the iterations fell from 44336 to 43933 and a cycle took 1% to 3% less, side by side. Arrangements that took more devices out moved a line that toggles in normal use one gate later and added more iterations than they saved (note "Selection lines of the clock generator"). CI's run time came down instead with the dc bench's shorter records (note "DC estimator of the dc bench").
