@@ -144,7 +144,7 @@ Integrator 1 is drawn in Magic by the scripts in layout/ (`make layout`, picture
 
 ## Limitations
 
-- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record needs about 7 hours of one core, more than a working session, and runs as `make modulator-record` in eight parts with a snapshot after each. The record on the circuit of commit 29befb7 had written three of its eight parts by the end of the last working session and resumes from its snapshot (`make modulator-record-resume`). That circuit differs from today's in the bias cell's lower cascode diode and the clock generator's selection lines (doc/notes/sink-headroom-fast-hot.md, doc/notes/clkgen-selection-gates.md). The model gives the SNDR at every corner.
+- The transistor SNDR at tt (4096-cycle record) has no figure yet. The record needs about 7 hours of one core, more than a working session, and runs as `make modulator-record` in eight parts with a snapshot after each. The record on the circuit of commit 29befb7 had written four of its eight parts by the end of the last working session and resumes from its snapshot (`make modulator-record-resume`). That circuit differs from today's in the bias cell's lower cascode diode and the clock generator's selection lines (doc/notes/sink-headroom-fast-hot.md, doc/notes/clkgen-selection-gates.md). The model gives the SNDR at every corner.
 - The accuracy row's delay error moves with the round-off of the run, between 0.01% and 0.8% at the four corners in the runs so far, far inside the row's 2%. Magic writes the extraction of integrator 1 in one element order in every run of one clone but in another order in a clone in another folder, so a build elsewhere, as on the CI machine, gives figures that differ in their last digits (doc/notes/extraction-order.md).
 - Only integrator 1 and OTA 1 are drawn. Every other block is simulated from its schematic, integrator 2 with wire loads estimated from integrator 1's extraction.
 - signoff/pending lists every open item with its best figure.
