@@ -116,6 +116,19 @@ def role_capacitance(sizes, unit):
             for role, sides in sizes.items()}
 
 
+def curve(scale, values, what, scale_name, least):
+    """Two equal finite arrays of at least least points, the scale increasing."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if scale.ndim != 1 or scale.shape != values.shape or scale.size < least:
+        raise ValueError(f"{what} needs two equal arrays of {least} points or more")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise ValueError(f"{what} holds values that are not finite")
+    if np.any(np.diff(scale) <= 0):
+        raise ValueError(f"{scale_name} must increase")
+    return scale, values
+
+
 def settling_time_constant(time, output, start, high=0.3, low=0.03, points=200):
     """Time constant of the exponential tail of a step response that starts at start, seconds.
 
@@ -127,14 +140,7 @@ def settling_time_constant(time, output, start, high=0.3, low=0.03, points=200):
     spread evenly in time. Returns (tau, fit error), the latter the largest
     deviation of the fitted exponential from the tail, relative.
     """
-    time = np.asarray(time, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if time.ndim != 1 or time.shape != output.shape or time.size < 20:
-        raise ValueError("the step response needs two equal arrays of 20 points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output))):
-        raise ValueError("the step response holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
+    time, output = curve(time, output, "the step response", "time", 20)
     if not time[0] < start < time[-1]:
         raise ValueError(f"the step at {start:.4g} s lies outside the record")
 
@@ -185,14 +191,7 @@ def gain_and_swing(drive, output):
     The swing is the smaller distance from zero at which the incremental gain
     falls to half its peak, on either side. The sweep must reach past both.
     """
-    drive = np.asarray(drive, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if drive.ndim != 1 or drive.shape != output.shape or drive.size < 20:
-        raise ValueError("the DC transfer needs two equal arrays of 20 points or more")
-    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(output))):
-        raise ValueError("the DC transfer holds values that are not finite")
-    if np.any(np.diff(drive) <= 0):
-        raise ValueError("the DC drive must increase")
+    drive, output = curve(drive, output, "the DC transfer", "the DC drive", 20)
 
     slope = np.abs(np.gradient(output, drive))
     peak = int(np.argmax(slope))
@@ -217,12 +216,7 @@ def slew_rate(time, output, steps):
     Each transition runs from its start to the next start (or the end), and
     its plateaus are the values just before the start and at the end.
     """
-    time = np.asarray(time, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if time.ndim != 1 or time.shape != output.shape or time.size < 10:
-        raise ValueError("the step response needs two equal arrays of 10 points or more")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
+    time, output = curve(time, output, "the step response", "time", 10)
     bounds = list(steps) + [time[-1]]
     rates = []
     for start, end in zip(bounds[:-1], bounds[1:]):
