@@ -160,3 +160,5 @@ The timed run of `.ci/run` on a clean clone of commit 4c935a7, which has both ch
 
 The model bench took about a minute again, and the planted case of Cdac2 ended within five minutes. The testmode runs did not get shorter: with the model part beside them each ran a second process for its first minutes on a machine that already held ten runs. The run ended 44 s inside the project's 60 minutes, so its margin is small. The spec group still ends with the modulator bench at three corners, which starts only after the last testmode run, and the planted cases end with the backward-Euler case, which runs the accuracy bench at four corners one after another (about 11 minutes). The two runs in the table above took 56.8 and 59.3 minutes, and earlier runs of one commit have differed by up to 40%, so a slower host can still take a run past 60 minutes.
 
+
+The commits after 4c935a7 define two bench windows once each, check the model's curves through one helper and change documents. They were not timed on a clean clone: a whole run takes about an hour and did not fit in the working session after them. The settling bench and the clock generator's cell bench at tt and the model bench at tt were run with `signoff sim` on them and gave the figures of the timed run (settling 0.5291 us, model SNDR 80.60 dB).
